@@ -1,0 +1,4 @@
+loop_m40 whole-circuit regulation at M = 40
+.param gain0=0 gain1=1 gain2=1
+.include loop_common.spice
+.end

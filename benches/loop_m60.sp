@@ -1,0 +1,4 @@
+loop_m60 whole-circuit regulation at M = 60
+.param gain0=1 gain1=1 gain2=1
+.include loop_common.spice
+.end

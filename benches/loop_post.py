@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# loop_post.py    figures of a whole-circuit regulation run
+# ----------------------------------------------------------------------------
+"""Reads loop.raw from the run folder and prints the loop figures.
+
+Means are time-weighted over the last cycles of the run. Stress figures
+cover the whole transient and every g5v0d10v5 device and MIM capacitor
+that scripts/hv_probes.py found in the netlist.
+"""
+
+import argparse
+import json
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from rawfile import RawFileError, read_raw  # noqa: E402
+
+RL1_UNITS = 120
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def vector(vectors, name):
+    """A voltage by node name or a current by source name."""
+    name = name.lower()
+    for key in (name, f"v({name})", f"i({name})", f"{name}#branch"):
+        if key in vectors:
+            values = vectors[key]
+            if not np.all(np.isfinite(values)):
+                raise MeasureError(f"{name} holds a value that is not finite")
+            return values
+    if name == "0":
+        return np.zeros_like(vectors["time"])
+    raise MeasureError(f"no vector {name} in the raw file")
+
+
+def window(time, start, stop):
+    """Indices of the samples in [start, stop], which must lie in the run."""
+    if stop > time[-1] * (1 + 1e-9) or start < time[0] or start >= stop:
+        raise MeasureError(f"window {start:.3e} to {stop:.3e} s is outside the run "
+                           f"({time[0]:.3e} to {time[-1]:.3e} s)")
+    selected = np.nonzero((time >= start) & (time <= stop))[0]
+    if len(selected) < 3:
+        raise MeasureError("fewer than three samples in the window")
+    return selected
+
+
+def time_mean(time, values, selected):
+    t = time[selected]
+    v = values[selected]
+    return float(np.trapezoid(v, t) / (t[-1] - t[0]))
+
+
+def loop_figures(vectors, ladder_units, period, cycles):
+    time = vector(vectors, "time")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    stop = time[-1]
+    selected = window(time, stop - cycles * period, stop)
+
+    current_a1 = time_mean(time, vector(vectors, "vma1"), selected)
+    current_a2 = time_mean(time, vector(vectors, "vma2"), selected)
+    if current_a1 <= 0:
+        raise MeasureError("no current from APD1 into A1")
+    gain = current_a2 / current_a1
+    target = RL1_UNITS / ladder_units
+
+    bias = vector(vectors, "bias")[selected]
+    supply = -(time_mean(time, vector(vectors, "vsupply"), selected)
+               + time_mean(time, vector(vectors, "vsupply3"), selected))
+    return {
+        "gain": gain,
+        "gain_err_pct": 100.0 * (gain / target - 1.0),
+        "ripple_mv": 1e3 * float(bias.max() - bias.min()),
+        "bias_mean_v": float(bias.mean()),
+        "supply_current_ua": 1e6 * supply,
+    }
+
+
+def stress_figures(vectors, probes):
+    """Worst stress over the whole run.
+
+    Drain and source swap in the pump every half-cycle, so gate stress is
+    taken to either diffusion and junction stress from either diffusion.
+    """
+    worst = {"hv_vds_max_v": 0.0, "hv_vdb_max_v": 0.0, "hv_vgs_max_v": 0.0, "mim_v_max_v": 0.0}
+    where = {}
+    if not probes.get("mosfets") or not probes.get("capacitors"):
+        raise MeasureError("the probe list names no device")
+
+    def take(figure, value, name):
+        if value > worst[figure]:
+            worst[figure] = value
+            where[figure] = name
+
+    for device in probes["mosfets"]:
+        d, g, s, b = (vector(vectors, device[t]) for t in "dgsb")
+        take("hv_vds_max_v", float(np.max(np.abs(d - s))), device["name"])
+        take("hv_vdb_max_v", float(max(np.max(np.abs(d - b)), np.max(np.abs(s - b)))),
+             device["name"])
+        take("hv_vgs_max_v", float(max(np.max(np.abs(g - s)), np.max(np.abs(g - d)))),
+             device["name"])
+    for capacitor in probes["capacitors"]:
+        across = vector(vectors, capacitor["top"]) - vector(vectors, capacitor["bottom"])
+        take("mim_v_max_v", float(np.max(np.abs(across))), capacitor["name"])
+    return worst, where
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--ladder-units", type=int, required=True)
+    parser.add_argument("--period-ns", type=float, default=20.0)
+    parser.add_argument("--cycles", type=int, default=100)
+    parser.add_argument("--raw", default=None)
+    parser.add_argument("--probes", default="build/hv/davgate_probes.json")
+    args = parser.parse_args(argv)
+    if args.ladder_units not in (2, 3, 4, 5, 6, 8, 10, 12):
+        parser.error("the ladder has no tap at that count")
+
+    raw = args.raw
+    if raw is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            sys.exit("loop_post: SIGNOFF_DIR is not set and no --raw given")
+        raw = os.path.join(folder, "loop.raw")
+    try:
+        vectors = read_raw(raw)
+        with open(args.probes) as handle:
+            probes = json.load(handle)
+        figures = loop_figures(vectors, args.ladder_units, args.period_ns * 1e-9, args.cycles)
+        stress, where = stress_figures(vectors, probes)
+    except (OSError, RawFileError, MeasureError, json.JSONDecodeError, KeyError) as error:
+        sys.exit(f"loop_post: {error}")
+
+    figures.update(stress)
+    for name in ("gain_err_pct", "ripple_mv", "supply_current_ua", "hv_vds_max_v",
+                 "hv_vdb_max_v", "hv_vgs_max_v", "mim_v_max_v"):
+        print(f"{name} = {figures[name]:.6g}")
+    for figure, name in sorted(where.items()):
+        print(f"# {figure} at {name}")
+    print(f"# gain {figures['gain']:.5g}, mean BIAS {figures['bias_mean_v']:.4f} V")
+
+
+if __name__ == "__main__":
+    main()

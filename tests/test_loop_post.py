@@ -1,0 +1,172 @@
+# ----------------------------------------------------------------------------
+# test_loop_post.py    loop figures on waveforms with known answers
+# ----------------------------------------------------------------------------
+
+import json
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import loop_post  # noqa: E402
+from rawfile import RawFileError, read_raw  # noqa: E402
+from rawwriter import write_raw  # noqa: E402
+
+PERIOD = 20e-9
+POINTS_PER_CYCLE = 40
+
+
+def run_vectors(cycles=200, ladder_units=3, gain_ratio=1.0, ripple=0.04,
+                supply_ua=(300.0, 150.0)):
+    """A run whose A2 current is gain_ratio times M = 120/k times A1's."""
+    time = np.linspace(0, cycles * PERIOD, cycles * POINTS_PER_CYCLE + 1)
+    phase = 2 * np.pi * time / (3 * PERIOD)
+    target = 120 / ladder_units
+    return {
+        "time": time,
+        "v(bias)": 9.2 + 0.5 * ripple * np.sin(phase),
+        "i(vsupply)": np.full_like(time, -supply_ua[0] * 1e-6),
+        "i(vsupply3)": np.full_like(time, -supply_ua[1] * 1e-6),
+        "i(vma1)": np.full_like(time, 1e-6),
+        "i(vma2)": gain_ratio * target * 1e-6 * (1 + 0.1 * np.sin(phase)),
+    }
+
+
+def test_gain_error_sign_and_size():
+    high = loop_post.loop_figures(run_vectors(gain_ratio=1.02), 3, PERIOD, 100)
+    low = loop_post.loop_figures(run_vectors(gain_ratio=0.99), 3, PERIOD, 100)
+    assert high["gain_err_pct"] == pytest.approx(2.0, abs=0.05)
+    assert low["gain_err_pct"] == pytest.approx(-1.0, abs=0.05)
+
+
+def test_gain_uses_the_ladder_tap():
+    figures = loop_post.loop_figures(run_vectors(ladder_units=12), 12, PERIOD, 100)
+    assert figures["gain"] == pytest.approx(10.0, rel=1e-3)
+    wrong = loop_post.loop_figures(run_vectors(ladder_units=12), 6, PERIOD, 100)
+    assert wrong["gain_err_pct"] == pytest.approx(-50.0, abs=0.1)
+
+
+def test_ripple_and_supply():
+    figures = loop_post.loop_figures(run_vectors(ripple=0.05, supply_ua=(321.0, 100.0)),
+                                     3, PERIOD, 100)
+    assert figures["ripple_mv"] == pytest.approx(50.0, rel=0.01)
+    assert figures["supply_current_ua"] == pytest.approx(421.0, rel=1e-6)
+
+
+def test_mean_covers_only_the_last_cycles():
+    vectors = run_vectors()
+    time = vectors["time"]
+    # A2 runs at twice the gain in the first half only
+    vectors["i(vma2)"] = np.where(time < 100 * PERIOD, 80e-6, 40e-6)
+    figures = loop_post.loop_figures(vectors, 3, PERIOD, 100)
+    assert figures["gain_err_pct"] == pytest.approx(0.0, abs=0.2)
+
+
+def test_mean_is_weighted_by_time():
+    time = np.concatenate([np.linspace(0, 50e-9, 1001), np.linspace(51e-9, 100e-9, 2)])
+    current = np.where(time <= 50e-9, 2e-6, 1e-6)
+    vectors = {"time": time, "x": current}
+    selected = loop_post.window(time, 0, 100e-9)
+    assert loop_post.time_mean(time, vectors["x"], selected) == pytest.approx(1.5e-6, rel=0.02)
+
+
+def test_window_outside_the_run_fails():
+    with pytest.raises(loop_post.MeasureError):
+        loop_post.loop_figures(run_vectors(cycles=50), 3, PERIOD, 100)
+
+
+def probes():
+    return {"mosfets": [
+        {"name": "xa", "model": "pfet_g5v0d10v5", "d": "n1", "g": "n2", "s": "n3", "b": "n3"},
+        {"name": "xb", "model": "nfet_g5v0d10v5", "d": "n4", "g": "n5", "s": "0", "b": "0"}],
+        "capacitors": [{"name": "xc", "top": "n1", "bottom": "n5"},
+                       {"name": "xd", "top": "n4", "bottom": "0"}]}
+
+
+def stress_vectors(first, second):
+    time = np.linspace(0, 1e-6, 11)
+    flat = np.ones_like(time)
+    return {"time": time, "v(n1)": first * flat, "v(n2)": 0.0 * flat, "v(n3)": 0.5 * flat,
+            "v(n4)": second * flat, "v(n5)": 1.0 * flat}
+
+
+@pytest.mark.parametrize("first,second", [(9.0, 7.0), (7.0, 9.0)])
+def test_stress_picks_the_worst_either_way(first, second):
+    worst, where = loop_post.stress_figures(stress_vectors(first, second), probes())
+    assert worst["hv_vds_max_v"] == pytest.approx(max(first - 0.5, second))
+    assert worst["hv_vdb_max_v"] == pytest.approx(max(first - 0.5, second))
+    assert where["hv_vds_max_v"] == ("xa" if first - 0.5 > second else "xb")
+    assert worst["mim_v_max_v"] == pytest.approx(max(first - 1.0, second))
+
+
+def test_gate_stress_counts_either_diffusion():
+    vectors = stress_vectors(9.0, 2.0)
+    vectors["v(n2)"] = np.full_like(vectors["time"], 4.0)
+    worst, where = loop_post.stress_figures(vectors, probes())
+    # gate 4 V against a drain at 9 V is 5 V, more than the 3.5 V to the source
+    assert worst["hv_vgs_max_v"] == pytest.approx(5.0)
+    assert where["hv_vgs_max_v"] == "xa"
+
+
+def test_missing_node_fails():
+    vectors = stress_vectors(9.0, 2.0)
+    del vectors["v(n4)"]
+    with pytest.raises(loop_post.MeasureError):
+        loop_post.stress_figures(vectors, probes())
+
+
+def test_raw_file_round_trip(tmp_path):
+    path = tmp_path / "loop.raw"
+    write_raw(path, run_vectors())
+    vectors = read_raw(path)
+    assert vectors["v(bias)"][0] == pytest.approx(9.2)
+
+
+def test_truncated_raw_file_fails(tmp_path):
+    path = tmp_path / "loop.raw"
+    write_raw(path, run_vectors())
+    data = path.read_bytes()
+    path.write_bytes(data[:-100])
+    with pytest.raises(RawFileError):
+        read_raw(path)
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    path = tmp_path / "loop.raw"
+    path.write_text("Title: nothing here\n")
+    with pytest.raises(RawFileError):
+        read_raw(path)
+
+
+def test_script_fails_without_its_raw_file(tmp_path):
+    probe_file = tmp_path / "probes.json"
+    probe_file.write_text(json.dumps(probes()))
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "loop_post.py"),
+                             "--ladder-units", "3", "--raw", str(tmp_path / "none.raw"),
+                             "--probes", str(probe_file)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "gain_err_pct" not in result.stdout
+
+
+def test_script_prints_figures(tmp_path):
+    vectors = run_vectors(gain_ratio=1.01)
+    time = vectors["time"]
+    for node, level in (("n1", 9.0), ("n2", 0.0), ("n3", 0.5), ("n4", 2.0), ("n5", 1.0)):
+        vectors[f"v({node})"] = np.full_like(time, level)
+    raw = tmp_path / "loop.raw"
+    write_raw(raw, vectors)
+    probe_file = tmp_path / "probes.json"
+    probe_file.write_text(json.dumps(probes()))
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "loop_post.py"),
+                             "--ladder-units", "3", "--raw", str(raw), "--probes", str(probe_file)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(lines["gain_err_pct"]) == pytest.approx(1.0, abs=0.05)
+    assert float(lines["hv_vds_max_v"]) == pytest.approx(8.5)
