@@ -83,13 +83,26 @@ def loop_figures(vectors, ladder_units, period, cycles):
     }
 
 
-def stress_figures(vectors, probes):
-    """Worst stress over the whole run.
+def gate_stress(model, drain, gate, source):
+    """Gate-source and gate-drain stress at each time point.
 
-    Drain and source swap in the pump every half-cycle, so gate stress is
-    taken to either diffusion and junction stress from either diffusion.
+    Drain and source swap in the pump every half-cycle, so the physical
+    source is taken anew at each point: the lower diffusion of an NMOS,
+    the higher of a PMOS.
     """
-    worst = {"hv_vds_max_v": 0.0, "hv_vdb_max_v": 0.0, "hv_vgs_max_v": 0.0, "mim_v_max_v": 0.0}
+    if model.startswith("nfet"):
+        low, high = np.minimum(drain, source), np.maximum(drain, source)
+    elif model.startswith("pfet"):
+        low, high = np.maximum(drain, source), np.minimum(drain, source)
+    else:
+        raise MeasureError(f"no polarity for model {model}")
+    return float(np.max(np.abs(gate - low))), float(np.max(np.abs(gate - high)))
+
+
+def stress_figures(vectors, probes):
+    """Worst stress over the whole run, with the device that set it."""
+    worst = {"hv_vds_max_v": 0.0, "hv_vdb_max_v": 0.0, "hv_vgs_max_v": 0.0,
+             "hv_vgd_max_v": 0.0, "mim_v_max_v": 0.0}
     where = {}
     if not probes.get("mosfets") or not probes.get("capacitors"):
         raise MeasureError("the probe list names no device")
@@ -101,11 +114,12 @@ def stress_figures(vectors, probes):
 
     for device in probes["mosfets"]:
         d, g, s, b = (vector(vectors, device[t]) for t in "dgsb")
+        gate_source, gate_drain = gate_stress(device["model"], d, g, s)
         take("hv_vds_max_v", float(np.max(np.abs(d - s))), device["name"])
         take("hv_vdb_max_v", float(max(np.max(np.abs(d - b)), np.max(np.abs(s - b)))),
              device["name"])
-        take("hv_vgs_max_v", float(max(np.max(np.abs(g - s)), np.max(np.abs(g - d)))),
-             device["name"])
+        take("hv_vgs_max_v", gate_source, device["name"])
+        take("hv_vgd_max_v", gate_drain, device["name"])
     for capacitor in probes["capacitors"]:
         across = vector(vectors, capacitor["top"]) - vector(vectors, capacitor["bottom"])
         take("mim_v_max_v", float(np.max(np.abs(across))), capacitor["name"])
@@ -140,7 +154,7 @@ def main(argv=None):
 
     figures.update(stress)
     for name in ("gain_err_pct", "ripple_mv", "supply_current_ua", "hv_vds_max_v",
-                 "hv_vdb_max_v", "hv_vgs_max_v", "mim_v_max_v"):
+                 "hv_vdb_max_v", "hv_vgs_max_v", "hv_vgd_max_v", "mim_v_max_v"):
         print(f"{name} = {figures[name]:.6g}")
     for figure, name in sorted(where.items()):
         print(f"# {figure} at {name}")

@@ -6,7 +6,7 @@
 + TRIM4 TRIM5 TEST TP TN DOUT BIAS A1 A2
 
 * reference
-xbias VDD VSS IBP IBT IBB bias_gen
+xbias VDD VSS IBP IBT IBB IBO VBG bias_gen
 
 * sense
 xladder VDD VSS A1 A2 V1 V2 GAIN0 GAIN1 GAIN2 gain_ladder
@@ -25,20 +25,22 @@ xdrv VDD VDD3 VSS CLK PUMP_EN0 PUMP_EN1 PUMP_EN2 PH1_0 PH2_0 PH1_1 PH2_1
 + PH1_2 PH2_2 pump_drv
 xpump VDD3 VSS BIAS PH1_0 PH2_0 PH1_1 PH2_1 PH1_2 PH2_2 pump
 xbleed VDD VDD3 VSS BIAS BLEED_EN IBB bleed
-xovp VDD VSS BIAS OVP ovp
+xovp VDD VSS CLK BIAS VBG IBO OVP ovp
 
 * wire loads
-cw_clk   CLK   VSS 40f
-cw_dec   DEC   VSS 10f
-cw_v1    V1    VSS 15f
-cw_v2    V2    VSS 15f
-cw_bias  BIAS  VSS 60f
-cw_ibp   IBP   VSS 10f
-cw_ibt   IBT   VSS 10f
-cw_ibb   IBB   VSS 20f
+cw_clk   CLK      VSS 40f
+cw_dec   DEC      VSS 10f
+cw_v1    V1       VSS 15f
+cw_v2    V2       VSS 15f
+cw_bias  BIAS     VSS 60f
+cw_ibp   IBP      VSS 10f
+cw_ibt   IBT      VSS 10f
+cw_ibb   IBB      VSS 20f
+cw_ibo   IBO      VSS 10f
+cw_vbg   VBG      VSS 10f
 cw_en0   PUMP_EN0 VSS 10f
 cw_en1   PUMP_EN1 VSS 10f
 cw_en2   PUMP_EN2 VSS 10f
 cw_bleed BLEED_EN VSS 10f
-cw_ovp   OVP   VSS 10f
+cw_ovp   OVP      VSS 10f
 .ends davgate

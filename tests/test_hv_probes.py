@@ -75,3 +75,18 @@ def test_netlist_without_thick_devices_fails(tmp_path):
     text = NETLIST.replace("pfet_g5v0d10v5", "pfet_01v8")
     result, _, _ = run(tmp_path, text)
     assert result.returncode != 0
+
+
+def test_series_pair_halves_are_listed_apart(tmp_path):
+    # each half of a series pair is its own physical capacitor, so both
+    # carry a probe, and the middle plate is saved
+    result, save, listing = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = json.loads(listing.read_text())
+    plates = sorted((c["name"], c["top"], c["bottom"]) for c in found["capacitors"])
+    assert plates == [("xdut.x1.xc1", "a", "xdut.x1.mid"),
+                      ("xdut.x1.xc2", "xdut.x1.mid", "clk"),
+                      ("xdut.x2.xc1", "xdut.n1", "xdut.x2.mid"),
+                      ("xdut.x2.xc2", "xdut.x2.mid", "clk")]
+    saved = save.read_text()
+    assert ".save v(xdut.x1.mid)" in saved and ".save v(xdut.x2.mid)" in saved

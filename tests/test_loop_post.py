@@ -109,9 +109,53 @@ def test_gate_stress_counts_either_diffusion():
     vectors = stress_vectors(9.0, 2.0)
     vectors["v(n2)"] = np.full_like(vectors["time"], 4.0)
     worst, where = loop_post.stress_figures(vectors, probes())
-    # gate 4 V against a drain at 9 V is 5 V, more than the 3.5 V to the source
+    # PMOS xa: source is the higher diffusion (9 V), so 5 V; the 0.5 V side is its drain
     assert worst["hv_vgs_max_v"] == pytest.approx(5.0)
     assert where["hv_vgs_max_v"] == "xa"
+    assert worst["hv_vgd_max_v"] == pytest.approx(3.5)
+
+
+def one_device(model, drain, gate, source):
+    time = np.linspace(0, 1e-6, 11)
+    flat = np.ones_like(time)
+    vectors = {"time": time, "v(d)": drain * flat, "v(g)": gate * flat, "v(s)": source * flat}
+    listing = {"mosfets": [{"name": "xm", "model": model, "d": "d", "g": "g", "s": "s", "b": "0"}],
+               "capacitors": [{"name": "xc", "top": "d", "bottom": "s"}]}
+    return loop_post.stress_figures(vectors, listing)[0]
+
+
+@pytest.mark.parametrize("drain,source", [(9.0, 0.0), (0.0, 9.0)])
+def test_nmos_gate_is_taken_to_the_lower_diffusion(drain, source):
+    # the bleed: gate near 1 V, one diffusion at BIAS, the other at ground
+    worst = one_device("nfet_g5v0d10v5", drain, 1.0, source)
+    assert worst["hv_vgs_max_v"] == pytest.approx(1.0)
+    assert worst["hv_vgd_max_v"] == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("drain,source", [(9.0, 3.0), (3.0, 9.0)])
+def test_pmos_gate_is_taken_to_the_higher_diffusion(drain, source):
+    worst = one_device("pfet_g5v0d10v5", drain, 7.0, source)
+    assert worst["hv_vgs_max_v"] == pytest.approx(2.0)
+    assert worst["hv_vgd_max_v"] == pytest.approx(4.0)
+
+
+def test_gate_source_moves_with_the_swap():
+    # diffusions swap halfway, so the worst gate-source is at the second half
+    time = np.linspace(0, 1e-6, 11)
+    high = np.where(time < 0.5e-6, 6.0, 2.0)
+    low = np.where(time < 0.5e-6, 2.0, 8.0)
+    vectors = {"time": time, "v(d)": high, "v(g)": np.full_like(time, 3.0), "v(s)": low}
+    listing = {"mosfets": [{"name": "xm", "model": "pfet_g5v0d10v5", "d": "d", "g": "g",
+                            "s": "s", "b": "0"}],
+               "capacitors": [{"name": "xc", "top": "d", "bottom": "s"}]}
+    worst = loop_post.stress_figures(vectors, listing)[0]
+    assert worst["hv_vgs_max_v"] == pytest.approx(5.0)
+    assert worst["hv_vgd_max_v"] == pytest.approx(1.0)
+
+
+def test_unknown_model_fails():
+    with pytest.raises(loop_post.MeasureError):
+        one_device("npn_05v5", 9.0, 1.0, 0.0)
 
 
 def test_missing_node_fails():

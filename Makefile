@@ -1,0 +1,73 @@
+# ----------------------------------------------------------------------------
+# Makefile    build, main run and tests of davgate
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCKS  := $(wildcard spice/*.spice)
+
+export TMPDIR  := /tmp
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all build tables ctrl probes main test pytest signoff-all clean
+
+all: main
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+
+build: tables ctrl
+
+tables: build/tables/delay_inverter.csv
+
+build/tables/delay_inverter.csv: scripts/gmid_tables.py
+	$(PYTHON) scripts/gmid_tables.py --out build/tables
+
+ctrl: build/spice/loop_ctrl.spice
+
+build/ctrl/loop_ctrl.json: rtl/loop_ctrl.sv scripts/synth_ctrl.tcl
+	mkdir -p build/ctrl
+	yosys -q -l build/ctrl/loop_ctrl.yosys.log -c scripts/synth_ctrl.tcl
+
+build/spice/loop_ctrl.spice: build/ctrl/loop_ctrl.json scripts/yosys_to_spice.py
+	$(PYTHON) scripts/yosys_to_spice.py --json build/ctrl/loop_ctrl.json --output $@
+
+probes: build/hv/davgate_probes.json
+
+build/hv/davgate_probes.json: scripts/hv_probes.py $(BLOCKS) build/spice/loop_ctrl.spice
+	$(PYTHON) scripts/hv_probes.py --cell davgate --instance xdut \
+	  --ports "vdd3 vdd 0 clk en gain0 gain1 gain2 trim0 trim1 trim2 trim3 trim4 trim5 test tp tn dout bias a1 a2" \
+	  --save build/hv/davgate_probes.spice --json $@ $(BLOCKS) build/spice/loop_ctrl.spice
+
+# ----------------------------------------------------------------------------
+# Main run: the whole circuit at M = 40, typical corner
+# ----------------------------------------------------------------------------
+
+main: build probes
+	$(SIGNOFF) sim signoff/davgate.toml loop_m40 --corner tt
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+test:
+	@t0=$$(date +%s); $(MAKE) --no-print-directory build || exit 1; \
+	t1=$$(date +%s); $(MAKE) --no-print-directory pytest || exit 1; \
+	t2=$$(date +%s); status=0; $(MAKE) --no-print-directory signoff-all || status=1; \
+	t3=$$(date +%s); echo "== signoff/pending"; cat signoff/pending; \
+	echo "== wall time: build $$((t1 - t0)) s, pytest $$((t2 - t1)) s, signoff $$((t3 - t2)) s"; \
+	exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff-all:
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build
