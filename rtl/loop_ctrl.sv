@@ -22,7 +22,7 @@ module loop_ctrl (
     logic [1:0] above_count;
     logic       below;
 
-    // OVP forces "above" and TEST holds the pump off
+    // OVP forces "above" and TEST holds the pump and bleed off
     assign below = DEC & ~OVP & ~TEST;
 
     // Decision register, falling edge
@@ -35,9 +35,15 @@ module loop_ctrl (
             BLEED_EN    <= 1'b0;
         end else begin
             PUMP_EN  <= below ? strength : 3'd0;
-            BLEED_EN <= ~below & ~TEST & (strength == STRENGTH_MIN);
+            BLEED_EN <= ~TEST & (OVP | (~below & (strength == STRENGTH_MIN)));
 
-            if (below) begin
+            // An overvoltage trip drops to the weakest chain at once, because
+            // the steps already decided still land after it.
+            if (OVP & ~TEST) begin
+                strength    <= STRENGTH_MIN;
+                below_count <= '0;
+                above_count <= '0;
+            end else if (below) begin
                 above_count <= '0;
                 if (below_count == BELOW_RUN - 3'd1) begin
                     below_count <= '0;

@@ -55,8 +55,12 @@ module loop_ctrl_tb;
         int below;
         below       = d_in && !ovp_in && !test_in;
         model_pump  = below ? model_strength : 0;
-        model_bleed = (!below && !test_in && model_strength == 1) ? 1 : 0;
-        if (below) begin
+        model_bleed = (!test_in && (ovp_in || (!below && model_strength == 1))) ? 1 : 0;
+        if (ovp_in && !test_in) begin
+            model_strength = 1;
+            model_below    = 0;
+            model_above    = 0;
+        end else if (below) begin
             model_above = 0;
             model_below = model_below + 1;
             if (model_below == 6) begin
@@ -177,9 +181,18 @@ module loop_ctrl_tb;
         run_cycles(36, 1'b1, 1'b0, 1'b0, "belows to S=7");
         expect_value("S at upper limit", dut.strength, 7);
 
-        // OVP forces above
-        run_cycles(30, 1'b1, 1'b1, 1'b0, "OVP forcing");
+        // OVP forces above, drops to S=1 at once and turns the bleed on
+        run_cycles(1, 1'b1, 1'b1, 1'b0, "OVP at S=7");
+        expect_value("S after one OVP cycle", dut.strength, 1);
+        expect_value("bleed on the OVP cycle", bleed_en, 1);
+        run_cycles(29, 1'b1, 1'b1, 1'b0, "OVP forcing");
         expect_value("S after OVP", dut.strength, 1);
+        run_cycles(6, 1'b1, 1'b0, 1'b0, "six belows after OVP");
+        expect_value("S climbs again after OVP", dut.strength, 2);
+
+        // TEST masks OVP
+        run_cycles(2, 1'b0, 1'b1, 1'b1, "OVP in TEST");
+        expect_value("no bleed in TEST", bleed_en, 0);
 
         // TEST holds pump and bleed off
         run_cycles(6, 1'b1, 1'b0, 1'b1, "TEST with DEC high");

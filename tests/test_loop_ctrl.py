@@ -41,8 +41,11 @@ def expected_outputs(sequence):
     outputs = []
     for dec, ovp, test in sequence:
         below = dec and not ovp and not test
-        outputs.append((strength if below else 0, int(not below and not test and strength == 1)))
-        if below:
+        outputs.append((strength if below else 0,
+                        int(not test and (ovp or (not below and strength == 1)))))
+        if ovp and not test:
+            strength, below_run, above_run = 1, 0, 0
+        elif below:
             above_run, below_run = 0, below_run + 1
             if below_run == 6:
                 below_run, strength = 0, min(strength + 1, 7)
