@@ -59,7 +59,7 @@ xdut vdd3 vdd 0 clk en gain0 gain1 gain2 trim0 trim1 trim2 trim3 trim4 trim5
 .save v(bias) i(vsupply) i(vsupply3) i(vma1) i(vma2)
 .include ../build/hv/davgate_probes.spice
 
-.tran 50p 4.08u
+.tran 0.5n 4.08u
 .control
 set num_threads=1
 set filetype=binary

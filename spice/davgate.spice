@@ -21,9 +21,10 @@ xcmp VDD VSS CLK V1 V2 TP TN TEST VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 xctrl VDD VSS CLK EN TEST DEC OVP PUMP_EN0 PUMP_EN1 PUMP_EN2 BLEED_EN loop_ctrl
 
 * high-voltage path
-xdrv VDD VDD3 VSS CLK PUMP_EN0 PUMP_EN1 PUMP_EN2 PH1_0 PH2_0 PH1_1 PH2_1
-+ PH1_2 PH2_2 pump_drv
-xpump VDD3 VSS BIAS PH1_0 PH2_0 PH1_1 PH2_1 PH1_2 PH2_2 pump
+xdrv VDD VDD3 VSS CLK PUMP_EN0 PUMP_EN1 PUMP_EN2 PH1_0 PH2_0 PG1_0 PG2_0
++ PH1_1 PH2_1 PG1_1 PG2_1 PH1_2 PH2_2 PG1_2 PG2_2 pump_drv
+xpump VDD3 VSS BIAS PH1_0 PH2_0 PG1_0 PG2_0 PH1_1 PH2_1 PG1_1 PG2_1
++ PH1_2 PH2_2 PG1_2 PG2_2 pump
 xbleed VDD VDD3 VSS BIAS BLEED_EN IBB bleed
 xovp VDD VSS CLK BIAS VBG IBO OVP ovp
 
