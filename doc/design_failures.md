@@ -23,3 +23,11 @@ Each note gives what failed, its cause and the fix, in the order met.
 6. The IBT follower, sinking straight from its pin, had no headroom at ss_cold. Fix: the follower drives an internal lvt PMOS mirror and an NMOS sink in weak inversion.
 7. The 2 % settling band of bias_start was tripped by clock spikes of about 1 % on the pin currents. Fix: each signal is averaged over one clock cycle before the band test.
 
+## 3 Comparator core
+
+1. pfet_01v8 latch inputs with gates at 0.6 V were near threshold at ss_cold, so a decision took the whole 10 ns high phase. Fix: lvt inputs and a cross-coupled pair.
+2. Trim steering switches in triode carried the drain capacitance of each group (about 20 fF for the 32-unit group) to the output chosen by the code, and latch kickback then gave code steps of 0.4 to 3.2 mV. Fix: the switch gates are driven to a cascode bias of about 0.65 V, so a closed switch sits in saturation.
+3. The shared clocked tail of the latch floated near 1 V during reset and kicked both preamp outputs up by about 0.3 V on firing, which pushed the cascodes out of saturation and gave non-monotonic steps at ff_hot. Fix: input sources tied to VDD, with a clock switch on each drain.
+4. An lvt dummy switch held off with gate and source at VDD leaked about 0.3 uA at ff_hot, a 20 mV preamp offset. Fix: its source is tied to its drain.
+5. At 0.1 ns transient steps the latch decisions followed numerical error for inputs within a few millivolts of the trip. Fix: the trim benches hold the step to 20 ps.
+
