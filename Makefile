@@ -18,7 +18,7 @@ all: main
 # Build
 # ----------------------------------------------------------------------------
 
-build: tables ctrl
+build: tables ctrl probes
 
 tables: build/tables/delay_inverter.csv
 
