@@ -1,6 +1,6 @@
-pump_unit pump chains, drivers and bleed at fixed bias
+pump_unit pump chains, drivers and bleed, started from the operating point
 * ----------------------------------------------------------------------------
-* pump_unit.sp    pump, driver and bleed figures at fixed bias
+* pump_unit.sp    pump start, strength, stress, drivers and bleed
 * ----------------------------------------------------------------------------
 
 .include ../spice/pump_drv.spice
@@ -14,33 +14,12 @@ pump_unit pump chains, drivers and bleed at fixed bias
 * The pump's VSS is brought out alone so the PNP collectors can be summed,
 * and the driver has a VDD3 pin of its own so its current is kept apart from
 * the chain input.
-.subckt pump_unit_dut VDD VDD3 VDD3_DRV VSS SUB CLK EN0 EN1 EN2 BIAS_SOURCE bias_start=9.0
+.subckt pump_unit_dut VDD VDD3 VDD3_DRV VSS SUB CLK EN0 EN1 EN2 BIAS_SOURCE
 vrail VDD3_DRV drv_rail 0
 xdrv  VDD drv_rail VSS CLK EN0 EN1 EN2 ph1_0 ph2_0 pg1_0 pg2_0 ph1_1 ph2_1 pg1_1 pg2_1
 + ph1_2 ph2_2 pg1_2 pg2_2 pump_drv
 xpump VDD3 SUB bias ph1_0 ph2_0 pg1_0 pg2_0 ph1_1 ph2_1 pg1_1 pg2_1
 + ph1_2 ph2_2 pg1_2 pg2_2 pump
-* The chains start with their nodes rising evenly from VDD3 to the bias,
-* because the boost of each switch gate is relative to its own nodes and a
-* chain that starts with its nodes out of order stays weak.
-.ic v(xpump.xchain0.n1)={vdd_pump + 1*(bias_start - vdd_pump)/5} v(xpump.xchain0.g1)={vdd_pump + 1*(bias_start - vdd_pump)/5}
-.ic v(xpump.xchain0.n2)={vdd_pump + 2*(bias_start - vdd_pump)/5} v(xpump.xchain0.g2)={vdd_pump + 2*(bias_start - vdd_pump)/5}
-.ic v(xpump.xchain0.n3)={vdd_pump + 3*(bias_start - vdd_pump)/5} v(xpump.xchain0.g3)={vdd_pump + 3*(bias_start - vdd_pump)/5}
-.ic v(xpump.xchain0.n4)={vdd_pump + 4*(bias_start - vdd_pump)/5} v(xpump.xchain0.g4)={vdd_pump + 4*(bias_start - vdd_pump)/5}
-.ic v(xpump.xchain0.n5)={vdd_pump + 5*(bias_start - vdd_pump)/5} v(xpump.xchain0.g5)={vdd_pump + 5*(bias_start - vdd_pump)/5}
-.ic v(xpump.xchain0.g6)={bias_start}
-.ic v(xpump.xchain1.n1)={vdd_pump + 1*(bias_start - vdd_pump)/5} v(xpump.xchain1.g1)={vdd_pump + 1*(bias_start - vdd_pump)/5}
-.ic v(xpump.xchain1.n2)={vdd_pump + 2*(bias_start - vdd_pump)/5} v(xpump.xchain1.g2)={vdd_pump + 2*(bias_start - vdd_pump)/5}
-.ic v(xpump.xchain1.n3)={vdd_pump + 3*(bias_start - vdd_pump)/5} v(xpump.xchain1.g3)={vdd_pump + 3*(bias_start - vdd_pump)/5}
-.ic v(xpump.xchain1.n4)={vdd_pump + 4*(bias_start - vdd_pump)/5} v(xpump.xchain1.g4)={vdd_pump + 4*(bias_start - vdd_pump)/5}
-.ic v(xpump.xchain1.n5)={vdd_pump + 5*(bias_start - vdd_pump)/5} v(xpump.xchain1.g5)={vdd_pump + 5*(bias_start - vdd_pump)/5}
-.ic v(xpump.xchain1.g6)={bias_start}
-.ic v(xpump.xchain2.n1)={vdd_pump + 1*(bias_start - vdd_pump)/5} v(xpump.xchain2.g1)={vdd_pump + 1*(bias_start - vdd_pump)/5}
-.ic v(xpump.xchain2.n2)={vdd_pump + 2*(bias_start - vdd_pump)/5} v(xpump.xchain2.g2)={vdd_pump + 2*(bias_start - vdd_pump)/5}
-.ic v(xpump.xchain2.n3)={vdd_pump + 3*(bias_start - vdd_pump)/5} v(xpump.xchain2.g3)={vdd_pump + 3*(bias_start - vdd_pump)/5}
-.ic v(xpump.xchain2.n4)={vdd_pump + 4*(bias_start - vdd_pump)/5} v(xpump.xchain2.g4)={vdd_pump + 4*(bias_start - vdd_pump)/5}
-.ic v(xpump.xchain2.n5)={vdd_pump + 5*(bias_start - vdd_pump)/5} v(xpump.xchain2.g5)={vdd_pump + 5*(bias_start - vdd_pump)/5}
-.ic v(xpump.xchain2.g6)={bias_start}
 * bias pin wiring and pad
 rbias bias BIAS_SOURCE 10
 cpad  bias VSS 2p
@@ -79,19 +58,34 @@ rlow      low 0 1k
 * ----------------------------------------------------------------------------
 
 * chain 0 alone at 9.0 and 8.0 V
-xunit9    vdd vdd3 vdd3 0 sub9 clk run low low bias9_source pump_unit_dut bias_start=9.0
+xunit9    vdd vdd3 vdd3 0 sub9 clk run low low bias9_source pump_unit_dut
 vsub9     sub9 0 0
 vbias9    bias9_source 0 9.0
-xunit8    vdd vdd3 vdd3 0 sub8 clk run low low bias8_source pump_unit_dut bias_start=8.0
+xunit8    vdd vdd3 vdd3 0 sub8 clk run low low bias8_source pump_unit_dut
 vsub8     sub8 0 0
 vbias8    bias8_source 0 8.0
 
+* chain 0 alone at 9.2 V on rails of its own, the regulation load
+xunit92   vdd_c0 vdd3_c0 vdd3_c0 0 0 clk run low low bias92_source pump_unit_dut
+vbias92   bias92_source 0 9.2
+vc0       vdd_c0_source 0 {vdd}
+rc0       vdd_c0_source vdd_c0 0.5
+vc03      vdd3_c0_source 0 {vdd_pump}
+rc03      vdd3_c0_source vdd3_c0 0.5
+
+* Start, all chains into the bias capacitor and a 230 kohm load. Only the
+* bias node is set, so the chains begin from the operating point.
+xstart    vdd vdd3 vdd3 0 0 clk run run run start_bias pump_unit_dut
+cstart    start_bias 0 100p
+rstart    start_bias 0 230k
+.ic v(start_bias)=8.0
+
 * all chains at 8.0 V, driver on its own rails
-xall8     vdd_drv vdd3 vdd3_drv 0 0 clk run run run all8_source pump_unit_dut bias_start=8.0
+xall8     vdd_drv vdd3 vdd3_drv 0 0 clk run run run all8_source pump_unit_dut
 vall8     all8_source 0 8.0
 
 * all chains at 10.5 V, gated off after cycle 45
-xall10    vdd vdd3 vdd3 0 0 clk stop stop stop all10_source pump_unit_dut bias_start=10.5
+xall10    vdd vdd3 vdd3 0 0 clk stop stop stop all10_source pump_unit_dut
 vall10    all10_source 0 10.5
 
 * bleed at 9.0 V, enabled at 400.5 ns
@@ -102,7 +96,7 @@ xbleed    vdd vdd3 0 bleed_bias bleed_en ibb bleed
 rbleed    bleed_bias bleed_source 10
 vbleed    bleed_source 0 9.0
 
-.tran 100p 1205n
+.tran 100p 4025n
 
 * ----------------------------------------------------------------------------
 * Figures
@@ -110,6 +104,9 @@ vbleed    bleed_source 0 9.0
 
 .control
 set num_threads=1
+* The run ends once the fixed windows are over and the start case has
+* passed 9.3 V, or after 200 pumping cycles.
+stop when time > 1205n when v(start_bias) > 9.3
 run
 
 * windows, 20 full cycles at the end, the run and rest of xall10
@@ -122,6 +119,16 @@ define bottom(a, b) (a + b - abs(a - b)) / 2
 define pgs(d, g, s) abs(g - top(d, s))
 define ngs(d, g, s) abs(g - bottom(d, s))
 define pair(top_plate, middle, bottom_plate) top(abs(top_plate - middle), abs(middle - bottom_plate))
+
+* cycles from the first pumping edge at 25 ns until BIAS passes 9.3 V
+let t_start = 0
+meas tran t_start when v(start_bias)=9.3 rise=1
+if t_start > 25n
+  let start_cycles = ceil((t_start - 25n) / 20n)
+  echo "start_cycles = $&start_cycles"
+else
+  echo "start case never reached 9.3 V"
+end
 
 * chain 0 output and substrate charge
 meas tran i9 avg i(vbias9) from=805n to=1205n
@@ -140,9 +147,19 @@ meas tran idrv3 avg i(vdrv3) from=805n to=1205n
 let drv_current = -(idrv + idrv3) * 1e6
 echo "drv_current_ua = $&drv_current"
 
+* chain 0 with its drivers at 9.2 V, both rails
+meas tran ic0 avg i(vc0) from=805n to=1205n
+meas tran ic03 avg i(vc03) from=805n to=1205n
+let chain0_vdd = -ic0 * 1e6
+let chain0_vdd3 = -ic03 * 1e6
+echo "chain0_vdd_ua = $&chain0_vdd"
+echo "chain0_vdd3_ua = $&chain0_vdd3"
+
 * peak gate-source voltage, every thick-oxide device of pump and drivers
 define inv(out, in, rail) top(pgs(out, in, rail), ngs(out, in, 0))
-foreach case xall8 xall10
+let vgs_any = 0
+let vds_any = 0
+foreach case xall8 xall10 xstart
   let vgs_peak = 0
   let vds_peak = 0
   foreach chain 0 1 2
@@ -159,6 +176,12 @@ foreach case xall8 xall10
     let g4 = v({$case}.xpump.xchain{$chain}.g4)
     let g5 = v({$case}.xpump.xchain{$chain}.g5)
     let g6 = v({$case}.xpump.xchain{$chain}.g6)
+    let a1 = v({$case}.xpump.xchain{$chain}.a1)
+    let a2 = v({$case}.xpump.xchain{$chain}.a2)
+    let a3 = v({$case}.xpump.xchain{$chain}.a3)
+    let a4 = v({$case}.xpump.xchain{$chain}.a4)
+    let a5 = v({$case}.xpump.xchain{$chain}.a5)
+    let a6 = v({$case}.xpump.xchain{$chain}.a6)
     * diode, switch and gate restore of each stage
     let worst = top(top(pgs(n0, n1, n1), pgs(n0, g1, n1)), pgs(g1, n0, n1))
     let worst = top(worst, top(top(pgs(n1, n2, n2), pgs(n1, g2, n2)), pgs(g2, n1, n2)))
@@ -166,11 +189,28 @@ foreach case xall8 xall10
     let worst = top(worst, top(top(pgs(n3, n4, n4), pgs(n3, g4, n4)), pgs(g4, n3, n4)))
     let worst = top(worst, top(top(pgs(n4, n5, n5), pgs(n4, g5, n5)), pgs(g5, n4, n5)))
     let worst = top(worst, top(top(pgs(n5, n6, n6), pgs(n5, g6, n6)), pgs(g6, n5, n6)))
+    * second restore and auxiliary restore of each stage
+    let worst = top(worst, top(top(pgs(g1, a1, n1), pgs(a1, g1, n1)), top(pgs(g2, a2, n2), pgs(a2, g2, n2))))
+    let worst = top(worst, top(top(pgs(g3, a3, n3), pgs(a3, g3, n3)), top(pgs(g4, a4, n4), pgs(a4, g4, n4))))
+    let worst = top(worst, top(top(pgs(g5, a5, n5), pgs(a5, g5, n5)), top(pgs(g6, a6, n6), pgs(a6, g6, n6))))
+    * diode stacks on the auxiliary nodes
+    let c1 = v({$case}.xpump.xchain{$chain}.c1)
+    let c2 = v({$case}.xpump.xchain{$chain}.c2)
+    let c3 = v({$case}.xpump.xchain{$chain}.c3)
+    let c4 = v({$case}.xpump.xchain{$chain}.c4)
+    let c5 = v({$case}.xpump.xchain{$chain}.c5)
+    let c6 = v({$case}.xpump.xchain{$chain}.c6)
+    let worst = top(worst, top(top(pgs(c1, c1, n1), pgs(a1, a1, c1)), top(pgs(c2, c2, n2), pgs(a2, a2, c2))))
+    let worst = top(worst, top(top(pgs(c3, c3, n3), pgs(a3, a3, c3)), top(pgs(c4, c4, n4), pgs(a4, a4, c4))))
+    let worst = top(worst, top(top(pgs(c5, c5, n5), pgs(a5, a5, c5)), top(pgs(c6, c6, n6), pgs(a6, a6, c6))))
     let vgs_peak = top(vgs_peak, vecmax(worst * settled))
+    let vgs_any = top(vgs_any, vecmax(worst))
     * drain-source, also drain-bulk since every well sits on the output node
     let span = top(top(top(abs(n1 - n0), abs(n2 - n1)), top(abs(n3 - n2), abs(n4 - n3))), top(abs(n5 - n4), abs(n6 - n5)))
     let span = top(span, top(top(top(abs(g1 - n1), abs(g2 - n2)), top(abs(g3 - n3), abs(g4 - n4))), top(abs(g5 - n5), abs(g6 - n6))))
+    let span = top(span, top(top(top(abs(a1 - n1), abs(a2 - n2)), top(abs(a3 - n3), abs(a4 - n4))), top(abs(a5 - n5), abs(a6 - n6))))
     let vds_peak = top(vds_peak, vecmax(span * settled))
+    let vds_any = top(vds_any, vecmax(span))
     * shifter, non-overlap and gate-phase logic, buffers
     let rail = v({$case}.drv_rail)
     let p1 = v({$case}.ph1_{$chain})
@@ -201,6 +241,7 @@ foreach case xall8 xall10
     let worst = top(worst, top(top(inv(mid1, in1, rail), inv(p1, mid1, rail)), top(inv(mid2, in2, rail), inv(p2, mid2, rail))))
     let worst = top(worst, top(top(inv(mid3, pre1, rail), inv(q1, mid3, rail)), top(inv(mid4, pre2, rail), inv(q2, mid4, rail))))
     let vgs_peak = top(vgs_peak, vecmax(worst * settled))
+    let vgs_any = top(vgs_any, vecmax(worst))
   end
   let vgs_{$case} = vgs_peak
   let vds_{$case} = vds_peak
@@ -209,41 +250,58 @@ echo "vgs_peak_8v0_v = $&vgs_xall8"
 echo "vgs_peak_10v5_v = $&vgs_xall10"
 echo "vds_peak_8v0_v = $&vds_xall8"
 echo "vds_peak_10v5_v = $&vds_xall10"
+echo "vgs_peak_start_v = $&vgs_any"
+echo "vds_peak_start_v = $&vds_any"
 
-* largest voltage on one MIM capacitor at 10.5 V, running and at rest
+* largest voltage on one MIM capacitor, 10.5 V running and at rest, and the
+* whole start case
 let mim_run = 0
 let mim_rest = 0
-foreach chain 0 1 2
-  let n1 = v(xall10.xpump.xchain{$chain}.n1)
-  let n2 = v(xall10.xpump.xchain{$chain}.n2)
-  let n3 = v(xall10.xpump.xchain{$chain}.n3)
-  let n4 = v(xall10.xpump.xchain{$chain}.n4)
-  let n5 = v(xall10.xpump.xchain{$chain}.n5)
-  let n6 = v(xall10.bias)
-  let p1 = v(xall10.ph1_{$chain})
-  let p2 = v(xall10.ph2_{$chain})
-  let q1 = v(xall10.pg1_{$chain})
-  let q2 = v(xall10.pg2_{$chain})
-  * stage capacitors and their pairs
-  let across = abs(n1 - p1)
-  let across = top(across, pair(n2, v(xall10.xpump.xchain{$chain}.m2), p2))
-  let across = top(across, pair(n3, v(xall10.xpump.xchain{$chain}.m3), p1))
-  let across = top(across, pair(n4, v(xall10.xpump.xchain{$chain}.m4), p2))
-  let across = top(across, pair(n5, v(xall10.xpump.xchain{$chain}.m5), v(xall10.xpump.xchain{$chain}.m5b)))
-  let across = top(across, abs(v(xall10.xpump.xchain{$chain}.m5b) - p1))
-  * gate boost capacitors
-  let across = top(across, abs(v(xall10.xpump.xchain{$chain}.g1) - q2))
-  let across = top(across, pair(v(xall10.xpump.xchain{$chain}.g2), v(xall10.xpump.xchain{$chain}.mb2), q1))
-  let across = top(across, pair(v(xall10.xpump.xchain{$chain}.g3), v(xall10.xpump.xchain{$chain}.mb3), q2))
-  let across = top(across, pair(v(xall10.xpump.xchain{$chain}.g4), v(xall10.xpump.xchain{$chain}.mb4), q1))
-  let across = top(across, pair(v(xall10.xpump.xchain{$chain}.g5), v(xall10.xpump.xchain{$chain}.mb5), q2))
-  let across = top(across, pair(v(xall10.xpump.xchain{$chain}.g6), v(xall10.xpump.xchain{$chain}.mb6), q1))
-  let mim_run = top(mim_run, vecmax(across * running))
-  let mim_rest = top(mim_rest, vecmax(across * resting))
+let mim_start = 0
+foreach case xall10 xstart
+  foreach chain 0 1 2
+    let n1 = v({$case}.xpump.xchain{$chain}.n1)
+    let n2 = v({$case}.xpump.xchain{$chain}.n2)
+    let n3 = v({$case}.xpump.xchain{$chain}.n3)
+    let n4 = v({$case}.xpump.xchain{$chain}.n4)
+    let n5 = v({$case}.xpump.xchain{$chain}.n5)
+    let p1 = v({$case}.ph1_{$chain})
+    let p2 = v({$case}.ph2_{$chain})
+    let q1 = v({$case}.pg1_{$chain})
+    let q2 = v({$case}.pg2_{$chain})
+    * stage capacitors and their stacks
+    let across = abs(n1 - p1)
+    let across = top(across, pair(n2, v({$case}.xpump.xchain{$chain}.m2), p2))
+    let across = top(across, pair(n3, v({$case}.xpump.xchain{$chain}.m3), p1))
+    let across = top(across, pair(n4, v({$case}.xpump.xchain{$chain}.m4), p2))
+    let across = top(across, pair(n5, v({$case}.xpump.xchain{$chain}.m5), v({$case}.xpump.xchain{$chain}.m5b)))
+    let across = top(across, abs(v({$case}.xpump.xchain{$chain}.m5b) - p1))
+    * gate boost capacitors
+    let across = top(across, abs(v({$case}.xpump.xchain{$chain}.g1) - q2))
+    let across = top(across, pair(v({$case}.xpump.xchain{$chain}.g2), v({$case}.xpump.xchain{$chain}.mb2), q1))
+    let across = top(across, pair(v({$case}.xpump.xchain{$chain}.g3), v({$case}.xpump.xchain{$chain}.mb3), q2))
+    let across = top(across, pair(v({$case}.xpump.xchain{$chain}.g4), v({$case}.xpump.xchain{$chain}.mb4), q1))
+    let across = top(across, pair(v({$case}.xpump.xchain{$chain}.g5), v({$case}.xpump.xchain{$chain}.mb5), q2))
+    let across = top(across, pair(v({$case}.xpump.xchain{$chain}.g6), v({$case}.xpump.xchain{$chain}.mb6), q1))
+    * auxiliary boost capacitors
+    let across = top(across, pair(v({$case}.xpump.xchain{$chain}.a1), v({$case}.xpump.xchain{$chain}.mba1), q1))
+    let across = top(across, pair(v({$case}.xpump.xchain{$chain}.a2), v({$case}.xpump.xchain{$chain}.mba2), q2))
+    let across = top(across, pair(v({$case}.xpump.xchain{$chain}.a3), v({$case}.xpump.xchain{$chain}.mba3), q1))
+    let across = top(across, pair(v({$case}.xpump.xchain{$chain}.a4), v({$case}.xpump.xchain{$chain}.mba4), q2))
+    let across = top(across, pair(v({$case}.xpump.xchain{$chain}.a5), v({$case}.xpump.xchain{$chain}.mba5), q1))
+    let across = top(across, pair(v({$case}.xpump.xchain{$chain}.a6), v({$case}.xpump.xchain{$chain}.mba6), q2))
+    strcmp other $case xall10
+    if $other = 0
+      let mim_run = top(mim_run, vecmax(across * running))
+      let mim_rest = top(mim_rest, vecmax(across * resting))
+    end
+    let mim_start = top(mim_start, vecmax(across))
+  end
 end
 let mim_peak = top(mim_run, mim_rest)
 echo "mim_peak_v = $&mim_peak"
 echo "mim_rest_v = $&mim_rest"
+echo "mim_peak_start_v = $&mim_start"
 
 * bleed, off then on
 meas tran bleed_off avg i(vbleed) from=200n to=395n

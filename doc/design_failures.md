@@ -31,3 +31,10 @@ Each note gives what failed, its cause and the fix, in the order met.
 4. An lvt dummy switch held off with gate and source at VDD leaked about 0.3 uA at ff_hot, a 20 mV preamp offset. Fix: its source is tied to its drain.
 5. At 0.1 ns transient steps the latch decisions followed numerical error for inputs within a few millivolts of the trip. Fix: the trim benches hold the step to 20 ps.
 
+## 4 Pump start
+
+1. In the whole circuit, which starts from the DC operating point with BIAS at 8.0 V, every chain locked into a weak mode. BIAS fell to 7.9 V and crept to only 8.57 V in 4 us while VDD3 supplied about 5 mA (loop_m40 at tt, before this fix, gain error -82 %). The restore device of each switch resets its gate only while the node before it sits a threshold below the node after it, and a switch left on at the operating point holds both nodes level, so the restore never fired and the stage stayed shorted. The pump_unit bench had hidden this by starting every chain node on an even ramp with .ic. Fix: a second restore for each switch, from an auxiliary node that the other gate phase boosts below the switch's output node while the switch must be off, and a pump_unit bench that starts from the operating point and prints start_cycles.
+2. A second restore gated from the next switch's gate reached only 9.0 V in 1.5 us, because a shorted stage also weakens the next switch. Fix: each switch has an auxiliary node of its own.
+3. From a forced 10.5 V start the auxiliary pair latched 8 V below its node, putting 8.2 V on the restore device and holding the switch off. Fix: two diodes in series keep the auxiliary node within about 2.5 V of its node.
+4. Open: in the first two or three cycles after a start from the operating point, the restore devices see 7.7 to 8.4 V gate-source, and one capacitor 5.21 V at ss_cold (pump_unit, vgs_peak_start_v and mim_peak_start_v). The operating point leaves up to 5.5 V between neighbouring chain nodes, and a diode stack between nodes cannot clamp it without eating the normal spacing at ff_hot.
+
