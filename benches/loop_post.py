@@ -91,12 +91,13 @@ def gate_stress(model, drain, gate, source):
     the higher of a PMOS.
     """
     if model.startswith("nfet"):
-        low, high = np.minimum(drain, source), np.maximum(drain, source)
+        physical_source, physical_drain = np.minimum(drain, source), np.maximum(drain, source)
     elif model.startswith("pfet"):
-        low, high = np.maximum(drain, source), np.minimum(drain, source)
+        physical_source, physical_drain = np.maximum(drain, source), np.minimum(drain, source)
     else:
         raise MeasureError(f"no polarity for model {model}")
-    return float(np.max(np.abs(gate - low))), float(np.max(np.abs(gate - high)))
+    return (float(np.max(np.abs(gate - physical_source))),
+            float(np.max(np.abs(gate - physical_drain))))
 
 
 def stress_figures(vectors, probes):
