@@ -12,8 +12,9 @@ xbias VDD VSS IBP IBT IBB IBO VBG bias_gen
 xladder VDD VSS A1 A2 V1 V2 GAIN0 GAIN1 GAIN2 gain_ladder
 
 * comparator
-* SEARCH stays low until the on-chip trim search is placed, so the half-weight
-* unit is off in every whole-circuit run.
+* SEARCH is tied low until the on-chip trim search drives it. The half-weight
+* unit then always sits on outn, where it stays in normal operation, and a
+* search through TP, TN and DOUT alone rounds down by up to one LSB.
 xcmp VDD VSS CLK V1 V2 TP TN TEST VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + IBP IBT DEC DOUT cmp_core
 

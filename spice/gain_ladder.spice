@@ -177,7 +177,10 @@ XRL1_120 rl1_119 VSS VSS sky130_fd_pr__res_high_po_1p41 l=6.03
 
 * RL2 string, 12 units, tap k is k units above VSS
 * same unit as RL1, so M = 120/k
-XRL2_12   tap12 tap11 VSS sky130_fd_pr__res_high_po_1p41 l=6.03
+* A2 is the top of the string, so it keeps a return while VDD is absent and
+* every force switch is off. All of APD2's current still flows through the k
+* units below the selected tap, so the sensed ratio does not change.
+XRL2_12   A2 tap11 VSS sky130_fd_pr__res_high_po_1p41 l=6.03
 XRL2_11   tap11 tap10 VSS sky130_fd_pr__res_high_po_1p41 l=6.03
 XRL2_10   tap10 tap9 VSS sky130_fd_pr__res_high_po_1p41 l=6.03
 XRL2_09   tap9 tap8 VSS sky130_fd_pr__res_high_po_1p41 l=6.03
@@ -191,8 +194,8 @@ XRL2_02   tap2 tap1 VSS sky130_fd_pr__res_high_po_1p41 l=6.03
 XRL2_01   tap1 VSS VSS sky130_fd_pr__res_high_po_1p41 l=6.03
 
 * Force switches, A2 to the selected tap
+* Code 0 needs none, because tap 12 is A2 itself.
 * W/L 33 keeps the drop near 10 mV at 60 uA, ss_cold, VDD 1.62 V
-Xforce0    A2 select0 tap12 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xforce1    A2 select1 tap10 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xforce2    A2 select2 tap8 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xforce3    A2 select3 tap6 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -203,7 +206,7 @@ Xforce7    A2 select7 tap2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.4
 
 * Sense switches, no DC current, so their resistance is outside the ratio
 * 1 um keeps the tap RC below 1 ns into the comparator gates
-Xsense0    V2 select0 tap12 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsense0    V2 select0 A2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsense1    V2 select1 tap10 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsense2    V2 select2 tap8 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsense3    V2 select3 tap6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

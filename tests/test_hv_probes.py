@@ -55,10 +55,14 @@ def test_flattened_names(tmp_path):
     assert "v(0)" not in saved
 
 
-def test_thin_devices_are_not_listed(tmp_path):
-    result, _, listing = run(tmp_path)
+def test_thin_devices_are_listed_apart(tmp_path):
+    result, save, listing = run(tmp_path)
     found = json.loads(listing.read_text())
     assert all("01v8" not in d["model"] for d in found["mosfets"])
+    thin = found["thin_mosfets"]
+    assert [d["name"] for d in thin] == ["xdut.x1.xn", "xdut.x2.xn"]
+    assert (thin[1]["d"], thin[1]["g"], thin[1]["s"], thin[1]["b"]) == ("clk", "xdut.n1", "0", "0")
+    assert thin[0]["model"] == "nfet_01v8"
 
 
 def test_missing_subcircuit_fails(tmp_path):
@@ -90,3 +94,22 @@ def test_series_pair_halves_are_listed_apart(tmp_path):
                       ("xdut.x2.xc2", "xdut.x2.mid", "clk")]
     saved = save.read_text()
     assert ".save v(xdut.x1.mid)" in saved and ".save v(xdut.x2.mid)" in saved
+
+
+def test_standard_cells_are_judged_at_their_pins(tmp_path):
+    text = NETLIST + """\
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+.subckt logic A B CK VSS
+x1 A B CK VSS stage
+xinv CK VSS VSS B B A sky130_fd_sc_hd__inv_1
+.ends
+"""
+    result, _, listing = run(tmp_path, text, cell="logic")
+    assert result.returncode == 0, result.stderr
+    found = json.loads(listing.read_text())
+    assert found["thin_cells"] == [{"name": "xdut.xinv", "cell": "sky130_fd_sc_hd__inv_1",
+                                    "pins": ["clk", "0", "0", "b", "b", "a"]}]
+    assert all(".xinv." not in d["name"] for d in found["thin_mosfets"])

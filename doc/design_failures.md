@@ -38,3 +38,8 @@ Each note gives what failed, its cause and the fix, in the order met.
 3. From a forced 10.5 V start the auxiliary pair latched 8 V below its node, putting 8.2 V on the restore device and holding the switch off. Fix: two diodes in series keep the auxiliary node within about 2.5 V of its node.
 4. Open: in the first two or three cycles after a start from the operating point, the restore devices see 7.7 to 8.4 V gate-source, and one capacitor 5.21 V at ss_cold (pump_unit, vgs_peak_start_v and mim_peak_start_v). The operating point leaves up to 5.5 V between neighbouring chain nodes, and a diode stack between nodes cannot clamp it without eating the normal spacing at ff_hot.
 
+
+## 5 Ladder and power-down
+
+1. With both supplies removed while BIAS held its charge, every force switch of the ladder turned off and A2 had no return, so APD2's current would charge it past 5 V within about 5 us and overstress the thin-oxide switches. This was found by reading the netlist (DR21), not in a run. Fix: A2 is the top of the RL2 string, and the force switch of code 0 is gone because tap 12 is A2 itself. The power_down bench then gives an A2 peak of 0.28 to 0.37 V and at most 1.98 V across any thin-oxide device (ff_hot, which is VDD itself) over the three corners.
+2. Open: in regulation the ovp preamplifier output pre_n is kicked above VDD every cycle, to 2.30 V at tt and 2.63 V at ff_hot (power_down, thin_v_max_run_v, before the supply ramp). When the latch resets, the channel charge of its input device (4/0.5) couples into a node that has only its 300 kohm load and about 30 fF, so the node rises about 0.65 V above the rail before the load restores it. The trip itself is unaffected (ovp_trip is met), but the latch input sees up to 2.63 V from gate to bulk.
