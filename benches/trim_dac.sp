@@ -19,9 +19,10 @@ vclk       clk_source    0 pulse(0 {vdd} 2n 150p 150p 9.85n 20n)
 rclk       clk_source    clk 50
 
 * reference, its other outputs loaded as their own blocks' diodes
+* IBO is sourced into ovp's NMOS diode (Xbias, 5/4), so the same diode is here
 xbias      vdd 0 ibp ibt ibb ibo vbg bias_gen
 xload_ibb  ibb ibb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_ibo  ibo ibo vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_ibo  ibo ibo 0   0   sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * test inputs, TP is moved by the search
 vtp        tp_source     0 0.2
