@@ -74,13 +74,22 @@ xdut vdd 0 clk v1 v2 tp tn test search trim0 trim1 trim2 trim3 trim4 trim5
 
 .control
 set num_threads=1
-save v(dout) v(vdd_source)
+save v(dout) v(vdd_source) v(xdut.outp) v(xdut.outn)
 
 op
 let supply = v(vdd_source)
 set vdd_level = "$&supply"
 let half = supply / 2
 set vdd_half = "$&half"
+destroy all
+
+* preamplifier gain at code 0
+* CLK is low at the operating point, so the latch is in reset and the
+* preamplifier outputs are static.
+dc vtp 0.195 0.205 0.001
+let preamp_out = v(xdut.outp) - v(xdut.outn)
+let preamp_gain = (preamp_out[10] - preamp_out[0]) / 0.01
+echo "preamp_gain = $&preamp_gain"
 destroy all
 
 set codes = ( -32 -31 -17 -16 -1 0 1 15 16 30 31 )

@@ -290,8 +290,12 @@ Xfire_n      drain_n     clk_n     top_n       VDD   sky130_fd_pr__pfet_01v8 w=4
 * device, because a minimum lvt pair alone puts 3 mV sigma at the input
 Xlatch_pp    latch_p     latch_n   drain_p     VDD   sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xlatch_pn    latch_n     latch_p   drain_n     VDD   sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xlatch_np    latch_p     latch_n   VSS         VSS   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlatch_nn    latch_n     latch_p   VSS         VSS   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The NMOS pair is 4/1. At ff_hot the charge shared from top_p and top_n at
+* firing lifts both latch nodes near the NMOS threshold, so this pair decides
+* before the input currents have integrated. At 2/0.5 its mismatch put 7 mV
+* sigma at the input there.
+Xlatch_np    latch_p     latch_n   VSS         VSS   sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xlatch_nn    latch_n     latch_p   VSS         VSS   sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * reset switches, 0.5 um clears each node well inside the low phase
 Xreset_dp    drain_p     clk_n     VSS         VSS   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xreset_dn    drain_n     clk_n     VSS         VSS   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
