@@ -9,7 +9,7 @@ davgate design review
 1 Findings
 ==========
 
-The plan was read by three passes that had only the specification and the plan, and then by two more passes after it was revised. Each finding below comes with a worked failing case. The table gives the case, its severity, the fix taken into the plan, and the row or run that covers it. A cover marked "not built yet" stands in signoff/pending.
+The plan was read by three passes that had only the specification and the plan, and then by two more passes after it was revised. DR21 to DR26 come from a later reading of the first whole circuit as built, worked by hand from its netlists and bench logs. Each finding below comes with a worked failing case. The table gives the case, its severity, the fix taken into the plan, and the row or run that covers it. A cover marked "not built yet" stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -120,6 +120,36 @@ The plan was read by three passes that had only the specification and the plan, 
      - margin on offset_trimmed
      - The half unit is steered from one output to the other while the search runs.
      - trim_search with offsets placed at 0.3 and 0.7 LSB; offset_trimmed
+   * - DR21
+     - Supplies removed while regulating at M = 40: BIAS holds on 100 pF, every force switch turns off, and A2 charges past 5 V within about 5 us across thin-oxide switches.
+     - reliability, destructive
+     - A2 is the top of the RL2 string, so it returns through the ladder with no supply; the ratio is unchanged because all of APD2's current still passes the units below the selected tap.
+     - power_down_thin (power_down bench, every corner); a2_max_v printed
+   * - DR22
+     - The bleed's sink gate shares its charge with the mirror when BLEED_EN rises and recovers only after 45 to 70 ns, so a one-cycle bleed command removes almost nothing.
+     - loop authority, open_overshoot margin
+     - The sink gate stays on its mirror and BLEED_EN switches the cascode gate.
+     - pump_unit, charge removed by BLEED_EN pulses of one, two and three cycles; open_overshoot
+   * - DR23
+     - davgate ties SEARCH low, so a tester searching through TP, TN and DOUT keeps the half unit on one side and lands up to one LSB low.
+     - misses offset_trimmed on parts that need end codes
+     - The on-chip search is to drive SEARCH and the trial code; the comment at SEARCH in the top level says what the tie does until then.
+     - offset_trimmed through the macro's own search, and ctrl_bench (the trim SAR is not built yet)
+   * - DR24
+     - Start from the operating point with BIAS at 8.0 V: the pump's restore devices see 6.29 V gate-source at tt in the first cycles, and a chain resting while BIAS is held higher starts from a wider spacing still.
+     - misses vgs_m10, vgs_m40, vgs_m60
+     - Bound every pump device's gate-source voltage for any rest state of the chain.
+     - vgs_m10, vgs_m40, vgs_m60; pump_unit started from rest at BIAS 8.0 and 10.5 V and from every node at VDD3
+   * - DR25
+     - The raw offset spreads with a sigma of 7.0 mV at ff_hot against 2.0 mV at tt over the same 20 samples, which uses up the fused-code budget of DR12.
+     - likely misses trim_fused
+     - Cause found and mended in the comparator core (see the design failures), with the preamplifier gain printed at each corner.
+     - offset_untrimmed (printed) and trim_fused over 20 samples at every corner; preamp_gain of trim_dac
+   * - DR26
+     - trim_dac and trim_search load IBO with a PMOS diode to VDD, while on chip bias_gen sources IBO into ovp's NMOS diode.
+     - bench fidelity
+     - Both benches load IBO with ovp's NMOS diode.
+     - trim_dac and trim_search as rerun
 
 2 Cases found sound
 ===================
