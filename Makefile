@@ -10,7 +10,7 @@ BLOCKS  := $(wildcard spice/*.spice)
 export TMPDIR  := /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build tables ctrl probes main test pytest signoff-all clean
+.PHONY: all build tables ctrl probes layout main test pytest signoff-all clean
 
 all: main
 
@@ -18,7 +18,7 @@ all: main
 # Build
 # ----------------------------------------------------------------------------
 
-build: tables ctrl probes
+build: tables ctrl probes layout
 
 tables: build/tables/delay_inverter.csv
 
@@ -33,6 +33,12 @@ build/ctrl/loop_ctrl.json: rtl/loop_ctrl.sv scripts/synth_ctrl.tcl
 
 build/spice/loop_ctrl.spice: build/ctrl/loop_ctrl.json scripts/yosys_to_spice.py
 	$(PYTHON) scripts/yosys_to_spice.py --json build/ctrl/loop_ctrl.json --output $@
+
+layout: build/gds/cmp_core.gds
+
+build/gds/cmp_core.gds: layout/cmp_core.py spice/cmp_core.spice
+	mkdir -p build/gds
+	$(PYTHON) layout/cmp_core.py --schematic spice/cmp_core.spice --output $@
 
 probes: build/hv/davgate_probes.json
 

@@ -39,7 +39,7 @@ Xpa          OUT         A         VDD         VDD   sky130_fd_pr__pfet_01v8 w=0
 Xpb          OUT         B         VDD         VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends cmp_core_nand2
 
-.subckt cmp_core_inv_cas VDD CAS IN OUT
+.subckt cmp_core_inv_cas VDD VSS CAS IN OUT
 * minimum gate whose low level is the cascode bias, not VSS
 Xp           OUT         IN        VDD         VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xn           OUT         IN        CAS         VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -227,21 +227,21 @@ Xcas_diode   cas         cas       VSS         VSS   sky130_fd_pr__nfet_01v8 w=0
 Xcas_cap     cas         VSS       sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * Switch drivers, low at the cascode bias
-Xdrive_n0    VDD cas trim_b0   gate_n0   cmp_core_inv_cas
-Xdrive_p0    VDD cas trim_n0   gate_p0   cmp_core_inv_cas
-Xdrive_n1    VDD cas trim_b1   gate_n1   cmp_core_inv_cas
-Xdrive_p1    VDD cas trim_n1   gate_p1   cmp_core_inv_cas
-Xdrive_n2    VDD cas trim_b2   gate_n2   cmp_core_inv_cas
-Xdrive_p2    VDD cas trim_n2   gate_p2   cmp_core_inv_cas
-Xdrive_n3    VDD cas trim_b3   gate_n3   cmp_core_inv_cas
-Xdrive_p3    VDD cas trim_n3   gate_p3   cmp_core_inv_cas
-Xdrive_n4    VDD cas trim_b4   gate_n4   cmp_core_inv_cas
-Xdrive_p4    VDD cas trim_n4   gate_p4   cmp_core_inv_cas
+Xdrive_n0    VDD VSS cas trim_b0   gate_n0   cmp_core_inv_cas
+Xdrive_p0    VDD VSS cas trim_n0   gate_p0   cmp_core_inv_cas
+Xdrive_n1    VDD VSS cas trim_b1   gate_n1   cmp_core_inv_cas
+Xdrive_p1    VDD VSS cas trim_n1   gate_p1   cmp_core_inv_cas
+Xdrive_n2    VDD VSS cas trim_b2   gate_n2   cmp_core_inv_cas
+Xdrive_p2    VDD VSS cas trim_n2   gate_p2   cmp_core_inv_cas
+Xdrive_n3    VDD VSS cas trim_b3   gate_n3   cmp_core_inv_cas
+Xdrive_p3    VDD VSS cas trim_n3   gate_p3   cmp_core_inv_cas
+Xdrive_n4    VDD VSS cas trim_b4   gate_n4   cmp_core_inv_cas
+Xdrive_p4    VDD VSS cas trim_n4   gate_p4   cmp_core_inv_cas
 * sign bit inverted, its group is on outn while TRIM5 is low
-Xdrive_n5    VDD cas trim_n5   gate_n5   cmp_core_inv_cas
-Xdrive_p5    VDD cas trim_b5   gate_p5   cmp_core_inv_cas
-Xdrive_nh    VDD cas search_n  gate_nh   cmp_core_inv_cas
-Xdrive_ph    VDD cas search_b  gate_ph   cmp_core_inv_cas
+Xdrive_n5    VDD VSS cas trim_n5   gate_n5   cmp_core_inv_cas
+Xdrive_p5    VDD VSS cas trim_b5   gate_p5   cmp_core_inv_cas
+Xdrive_nh    VDD VSS cas search_n  gate_nh   cmp_core_inv_cas
+Xdrive_ph    VDD VSS cas search_b  gate_ph   cmp_core_inv_cas
 
 * Steering switches
 * lvt at 1/0.35 stays in saturation from 53 nA to 1.7 uA with its gate at
@@ -319,13 +319,5 @@ Xdout_gate VDD VSS q         test_b    dout_n1   cmp_core_nand2
 Xdout_1    VDD VSS dout_n1   dout_2    cmp_core_inv_x3
 Xdout_2    VDD VSS dout_2    dout_n3   cmp_core_inv_x10
 Xdout_3    VDD VSS dout_n3   DOUT      cmp_core_inv_x33
-
-* Wire loads
-Cwire_inp  inp       VSS 3f
-Cwire_inn  inn       VSS 3f
-Cwire_outp outp      VSS 3f
-Cwire_outn outn      VSS 3f
-Cwire_clk  clk_n     VSS 5f
-Cwire_tail tail      VSS 2f
 
 .ends cmp_core

@@ -30,6 +30,7 @@ Each note gives what failed, its cause and the fix, in the order met.
 3. The shared clocked tail of the latch floated near 1 V during reset and kicked both preamp outputs up by about 0.3 V on firing, which pushed the cascodes out of saturation and gave non-monotonic steps at ff_hot. Fix: input sources tied to VDD, with a clock switch on each drain.
 4. An lvt dummy switch held off with gate and source at VDD leaked about 0.3 uA at ff_hot, a 20 mV preamp offset. Fix: its source is tied to its drain.
 5. At 0.1 ns transient steps the latch decisions followed numerical error for inputs within a few millivolts of the trip. Fix: the trim benches hold the step to 20 ps.
+6. The switch drivers (cmp_core_inv_cas) tied their NMOS bodies to VSS inside the subcircuit, but VSS was not among its ports, so each body was a floating node of its own. The first LVS of the drawn core found it. Fix: VSS is a port of cmp_core_inv_cas and every driver connects it.
 
 ## 4 Pump start
 
