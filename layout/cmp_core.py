@@ -89,9 +89,22 @@ STRIP     = 0.32    # metal2 riser
 TRACK     = 0.4     # metal3 track
 RAIL      = 1.0     # metal3 track of VDD and VSS
 TRACK_GAP = 0.4
+QUIET_GAP = 2.0     # around columns of the nets below
+SHIELD_GAP = 0.8    # quiet track to its shields
 SPINE     = 0.4     # metal4 column
 SPINE_GAP = 0.4
 ROW_GAP   = 1.0     # row edge to first track
+SEGMENT   = 3.0     # between device groups of one row
+
+# Preamp, latch and clock nets run between VSS shields in the channels and
+# with wide spacing in the spine, so coupling between them stays under a few
+# fF. The two halves of every pair sit side by side and their tracks start
+# and end together. The latch nodes carry about 15 fF of their own, so 5 fF more
+# clock coupling on one side put the latch 50 mV off. The preamp outputs settle with
+# about 8 ns, so a switching net beside them would carry one decision into
+# the next.
+QUIET = """VSS latch_p latch_n drain_p drain_n top_p top_n outn outp inp inn VDD
+           tail V1 V2 TP TN clk_n CLK set_n reset_n q q_n""".split()
 
 POWER = ("VDD", "VSS")
 PORTS = ("VDD VSS CLK V1 V2 TP TN TEST SEARCH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 "
@@ -106,7 +119,12 @@ def snap(value):
     return round(value * 200) / 200
 
 
+mirror_axis = None
+
+
 def box(layer, x0, y0, x1, y1):
+    if mirror_axis is not None:
+        x0, x1 = 2 * mirror_axis - x1, 2 * mirror_axis - x0
     cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
                              layer=layer[0], datatype=layer[1]))
 
@@ -211,6 +229,8 @@ class Row:
 
 
 def pin(row, x, y, side, net):
+    if mirror_axis is not None:
+        x = 2 * mirror_axis - x
     row.pins[side].append((x, y, net))
 
 
@@ -223,6 +243,20 @@ def via_stack_met1(x, y):
 
 def track_width(net):
     return RAIL if net in POWER else TRACK
+
+
+def gap_between(first, second):
+    quiet = [net for net in (first, second) if net in QUIET and net not in POWER]
+    return QUIET_GAP if quiet else TRACK_GAP
+
+
+PAIRS = [("latch_p", "latch_n"), ("drain_p", "drain_n"), ("top_p", "top_n"),
+         ("outn", "outp"), ("inp", "inn"), ("set_n", "reset_n"), ("q", "q_n"),
+         ("V1", "V2"), ("TP", "TN")]
+
+
+def quiet_order(net):
+    return (QUIET.index(net) if net in QUIET else len(QUIET), net)
 
 
 # ----------------------------------------------------------------------------
@@ -292,7 +326,8 @@ def mosfet(row, x0, y0, device, row_height):
     box(tap_implant, x0, y0 - 0.13, x0 + 1.0, y0 + row_height + 0.13)
     box(diff_implant, x0 + 1.0, y0 - 0.13, diff_x0 + width + 0.3, y0 + row_height + 0.13)
     if "lvt" in device.model:
-        box(LVTN, diff_x0 - 0.18, y0 - 0.18, diff_x0 + width + 0.18, y0 + finger_w + 0.18)
+        # out to the cell edge, so that it merges with a mirrored neighbour's
+        box(LVTN, diff_x0 - 0.18, y0 - 0.18, diff_x0 + width + 0.3, y0 + finger_w + 0.18)
     row.top = max(row.top, head_y + 0.16)
     return diff_x0 + width + 0.3
 
@@ -304,25 +339,29 @@ def dummy(name, model):
     return device
 
 
-def mosfet_row(name, devices, y0, well=None):
-    row = Row(name)
+def mosfet_segment(row, x0, devices, well=None, mirrored=()):
+    """Devices side by side, those named in MIRRORED drawn flipped."""
+    global mirror_axis
+    y0 = 0.0
     row_height = max(device.w / device.fingers for device in devices)
-    x = 0.0
+    x = x0
     for device in devices:
+        width = (device.fingers + 1) * SD + device.fingers * device.l + 1.5
+        mirror_axis = x + width / 2 if device.name in mirrored else None
         x = mosfet(row, x, y0, device, row_height)
+        mirror_axis = None
     if well:
-        box(NWELL, -0.3, y0 - 0.4, x + 0.3, y0 + row_height + 0.4)
-    row.bottom = y0 - PIN_DOWN - 0.16
-    row.right = x
-    return row
+        box(NWELL, x0 - 0.3, y0 - 0.4, x + 0.3, y0 + row_height + 0.4)
+    row.bottom = min(row.bottom, y0 - PIN_DOWN - 0.16)
+    return x
 
 
-def resistor_row(name, devices, y0):
+def resistor_segment(row, x0, devices):
     """High-resistance poly, one body a device, heads at both ends."""
-    row = Row(name)
+    y0 = 0.0
     head = 2.1
     gap = 0.8
-    x = 0.0
+    x = x0
     for device in devices:
         top_net, bottom_net = device.nets[0], device.nets[1]
         width, length = device.w, device.l
@@ -348,26 +387,25 @@ def resistor_row(name, devices, y0):
             pin(row, centre, pin_y, side, net)
         x += width + gap
     right = x - gap
-    box(RPM, -0.2, y0 - 0.2, right + 0.2, y0 + 2 * head + devices[0].l + 0.2)
-    box(PSDM, -0.2, y0 - 0.2, right + 0.2, y0 + 2 * head + devices[0].l + 0.2)
-    box(NPC, -0.1, y0 - 0.1, right + 0.1, y0 + 2 * head + devices[0].l + 0.1)
+    box(RPM, x0 - 0.2, y0 - 0.2, right + 0.2, y0 + 2 * head + devices[0].l + 0.2)
+    box(PSDM, x0 - 0.2, y0 - 0.2, right + 0.2, y0 + 2 * head + devices[0].l + 0.2)
+    box(NPC, x0 - 0.1, y0 - 0.1, right + 0.1, y0 + 2 * head + devices[0].l + 0.1)
 
     # substrate tap of the resistor bodies
     tap_x = right + 2.5
     box(TAP, tap_x - 0.25, y0, tap_x + 0.25, y0 + 1.0)
     box(PSDM, tap_x - 0.5, y0 - 0.13, tap_x + 0.5, y0 + 1.13)
     diff_column(row, tap_x, y0, 1.0, "VSS")
-    row.top = y0 + 2 * head + devices[0].l + 0.66
-    row.bottom = y0 - 0.66
-    row.right = tap_x + 0.5
-    return row
+    row.top = max(row.top, y0 + 2 * head + devices[0].l + 0.66)
+    row.bottom = min(row.bottom, y0 - 0.66)
+    return tap_x + 0.5
 
 
-def mim_row(name, device, y0):
+def mim_segment(row, x_start, device):
     """MIM with its top plate brought out on metal4 to a metal3 pad."""
-    row = Row(name)
+    y0 = 0.0
     top_net, bottom_net = device.nets[0], device.nets[1]
-    margin, x0 = 2.0, 2.0
+    margin, x0 = 2.0, x_start + 2.0
     plate = (x0, y0, x0 + device.w + margin + 0.5, y0 + device.l + margin + 0.5)
     box(MET3, *plate)
     cap = (x0 + margin, y0 + margin, x0 + margin + device.w, y0 + margin + device.l)
@@ -383,7 +421,7 @@ def mim_row(name, device, y0):
     box(MET4, xs[0] - 0.4, ys[0] - 0.4, xs[-1] + 0.4, ys[-1] + 0.4)
 
     # top plate out to the left
-    pad_x, pad_y = 0.5, cap[3] - 1.0
+    pad_x, pad_y = x_start + 0.5, cap[3] - 1.0
     box(MET4, pad_x - 0.3, pad_y - 0.3, cap[0] + 0.6, pad_y + 0.3)
     square(VIA3, pad_x, pad_y, 0.2)
     square(MET3, pad_x, pad_y, 0.5)
@@ -396,10 +434,8 @@ def mim_row(name, device, y0):
     square(VIA2, foot_x, foot_y, 0.2)
     box(MET2, foot_x - 0.16, foot_y - 0.2, foot_x + 0.16, foot_y + 0.2)
     pin(row, foot_x, foot_y, "up", bottom_net)
-    row.top = plate[3]
-    row.bottom = y0
-    row.right = plate[2]
-    return row
+    row.top = max(row.top, plate[3])
+    return plate[2]
 
 
 def riser(x, y_from, y_to):
@@ -430,7 +466,6 @@ def trim_array(units, rows, columns):
 
 
 def floorplan(devices):
-    by_name = {device.name: device for device in devices}
     taken = set()
 
     def pick(*patterns):
@@ -442,28 +477,42 @@ def floorplan(devices):
                     chosen.append(device)
         return chosen
 
+    def names(*patterns):
+        return {device.name for device in devices
+                if any(fnmatch.fnmatch(device.name, pattern) for pattern in patterns)}
+
     plan = []
 
-    # logic gates, pull-ups over pull-downs in the same order
-    gates = [device for device in devices if "/" in device.key]
-    plan.append(("logic_p", "mos", pick(*[d.name for d in gates if "pfet" in d.model]), "VDD"))
-    plan.append(("logic_n", "mos", pick(*[d.name for d in gates if "nfet" in d.model]), None))
+    # test mux, latch pull-downs, halves mirrored about the row's centre
+    right_half = names("xlatch_nn", "xreset_ln", "xreset_dn", "xreset_n_xn", "xsr_qn_*")
+    plan.append(("latch_n", [
+        ("mos", pick("xmux_v1", "xmux_tp", "xmux_tn", "xmux_v2", "xcas_diode"), None, ()),
+        ("mos", pick("xclk_n_xn", "xsr_q_xn?", "xset_n_xn", "xreset_dp", "xreset_lp",
+                     "xlatch_np", "xlatch_nn", "xreset_ln", "xreset_dn", "xreset_n_xn",
+                     "xsr_qn_xn?"), None, right_half),
+    ]))
 
-    # latch halves mirrored about the row centre
-    plan.append(("latch_n", "mos", pick("xmux_v1", "xmux_tp", "xmux_tn", "xmux_v2",
-                                        "xcas_diode", "xreset_dp", "xreset_lp", "xlatch_np",
-                                        "xlatch_nn", "xreset_ln", "xreset_dn"), None))
-    plan.append(("latch_p", "mos", pick("xlatch_inp", "xfire_p", "xlatch_pp", "xlatch_pn",
-                                        "xfire_n", "xlatch_inn", "xtail1", "xtail2",
-                                        "xtail_ref", "xtail3", "xsteer_*"), "VDD"))
+    # latch pull-ups, tail mirror beside its reference, steering switches
+    right_half = names("xlatch_pn", "xfire_n", "xlatch_inn", "xreset_n_xp", "xsr_qn_*")
+    plan.append(("latch_p", [
+        ("mos", pick("xclk_n_xp", "xsr_q_xp?", "xset_n_xp", "xlatch_inp", "xfire_p",
+                     "xlatch_pp", "xlatch_pn", "xfire_n", "xlatch_inn", "xreset_n_xp", "xsr_qn_xp?"),
+         "VDD", right_half),
+        ("mos", pick("xtail1", "xtail2", "xtail_ref", "xtail3"), "VDD", ()),
+        ("mos", pick("xsteer_p5", "xsteer_p4", "xsteer_p3", "xsteer_p2", "xsteer_p1",
+                     "xsteer_p0", "xsteer_fixed", "xsteer_ph", "xsteer_nh", "xsteer_dummy",
+                     "xsteer_n0", "xsteer_n1", "xsteer_n2", "xsteer_n3", "xsteer_n4",
+                     "xsteer_n5"), "VDD", ()),
+    ]))
 
-    # input pair in common centroid, its well on the tail
-    plan.append(("pair", "mos", pick("xin_p1", "xin_n1", "xin_n2", "xin_p2",
-                                     "xin_p3", "xin_n3", "xin_n4", "xin_p4"), "tail"))
-
-    # load resistors interleaved, ABBA
-    plan.append(("loads", "res", pick("xrload_n1", "xrload_p1", "xrload_p2", "xrload_n2",
-                                      "xrload_n3", "xrload_p3", "xrload_p4", "xrload_n4"), None))
+    # input pair in common centroid on its own well, loads interleaved ABBA
+    plan.append(("preamp", [
+        ("mos", pick("xin_p1", "xin_n1", "xin_n2", "xin_p2", "xin_p3", "xin_n3",
+                     "xin_n4", "xin_p4"), "tail", names("xin_p3", "xin_n3", "xin_n4", "xin_p4")),
+        ("res", pick("xrload_n1", "xrload_p1", "xrload_p2", "xrload_n2",
+                     "xrload_n3", "xrload_p3", "xrload_p4", "xrload_n4")),
+        ("mim", pick("xcas_cap")),
+    ]))
 
     # trim units, each bit paired about the array centre, dummies at the ends
     groups = [["xunit0_01", "xunit_fixed"], ["xunit_half?"], ["xunit1_*"], ["xunit2_*"],
@@ -476,9 +525,14 @@ def floorplan(devices):
         line = [dummy(f"dummy_{r}_0", model)]
         line += [unit or dummy(f"dummy_{r}_{c + 1}", model) for c, unit in enumerate(grid[r])]
         line.append(dummy(f"dummy_{r}_{columns + 1}", model))
-        plan.append((f"trim_{r}", "mos", line, "VDD"))
+        plan.append((f"trim_{r}", [("mos", line, "VDD", ())]))
 
-    plan.append(("mim", "mim", pick("xcas_cap"), None))
+    # remaining gates, pull-ups over pull-downs in the same order
+    gates = [device for device in devices if "/" in device.key and device.name not in taken]
+    plan.append(("logic_p", [("mos", pick(*[d.name for d in gates if "pfet" in d.model]),
+                               "VDD", ())]))
+    plan.append(("logic_n", [("mos", pick(*[d.name for d in gates if "nfet" in d.model]),
+                               None, ())]))
 
     missing = [device.name for device in devices if device.name not in taken]
     if missing:
@@ -490,15 +544,35 @@ def floorplan(devices):
 # Assembly
 # ----------------------------------------------------------------------------
 
+def signal_quiet(net):
+    return net in QUIET and net not in POWER
+
+
 def channel_tracks(nets, edge, direction):
-    """Track centres for NETS from EDGE outwards (direction +1 up, -1 down)."""
-    centres = {}
+    """Tracks for NETS from EDGE outwards (direction +1 up, -1 down).
+
+    Every quiet signal gets a VSS shield track on each side."""
+    order = []
+    for net in sorted(nets, key=quiet_order):
+        if signal_quiet(net):
+            if not order or not order[-1][1]:
+                order.append(("VSS", True))
+            order.append((net, False))
+            order.append(("VSS", True))
+        else:
+            order.append((net, False))
+
+    entries = []
     position = edge
-    for net in sorted(nets):
-        width = track_width(net)
-        centres[net] = position + direction * width / 2
-        position += direction * (width + TRACK_GAP)
-    return centres, position
+    for index, (net, shield) in enumerate(order):
+        if index:
+            before = order[index - 1][0]
+            quiet = signal_quiet(net) or signal_quiet(before)
+            position += direction * (SHIELD_GAP if quiet else TRACK_GAP)
+        width = TRACK if shield else track_width(net)
+        entries.append([net, position + direction * width / 2, width, shield])
+        position += direction * width
+    return entries, position
 
 
 def build(devices):
@@ -508,61 +582,100 @@ def build(devices):
     # rows drawn apart, then stacked with their channels
     placed = []
     cursor = 0.0
-    for name, kind, members, well in plan:
+    for name, segments in plan:
         cell = library.new_cell("row_" + name)
-        if kind == "mos":
-            row = mosfet_row(name, members, 0.0, well)
-        elif kind == "res":
-            row = resistor_row(name, members, 0.0)
-        else:
-            row = mim_row(name, members[0], 0.0)
+        row = Row(name)
+        x = 0.0
+        for segment in segments:
+            if segment[0] == "mos":
+                x = mosfet_segment(row, x, segment[1], segment[2], segment[3])
+            elif segment[0] == "res":
+                x = resistor_segment(row, x, segment[1])
+            else:
+                x = mim_segment(row, x, segment[1][0])
+            x += SEGMENT
         up_nets = {net for _, _, net in row.pins["up"]}
         down_nets = {net for _, _, net in row.pins["down"]}
         top_tracks, channel_top = channel_tracks(up_nets, 0.0, 1)
         offset = cursor - channel_top - ROW_GAP - row.top
-        top_tracks = {net: y - channel_top + cursor for net, y in top_tracks.items()}
+        for entry in top_tracks:
+            entry[1] += cursor - channel_top
         bottom_tracks, cursor = channel_tracks(down_nets, offset + row.bottom - ROW_GAP, -1)
-        cursor -= 1.0
+        cursor -= QUIET_GAP
         placed.append((row, cell, offset, top_tracks, bottom_tracks))
 
     cell = top_cell
-    spine_x = max(row.right for row, *_ in placed) + 3.0
 
     # tracks of every channel, by net
     tracks = defaultdict(list)
     for row, row_cell, offset, top_tracks, bottom_tracks in placed:
         top_cell.add(gdstk.Reference(row_cell, (0, snap(offset))))
-        for side, centres in (("up", top_tracks), ("down", bottom_tracks)):
-            for net, y in centres.items():
-                xs = [x for x, _, pin_net in row.pins[side] if pin_net == net]
+        for side, entries in (("up", top_tracks), ("down", bottom_tracks)):
+            spans = {}
+            for net, y, width, shield in entries:
+                if shield:
+                    continue
+                xs = []
                 for x, pin_y, pin_net in row.pins[side]:
                     if pin_net == net:
                         riser(x, pin_y + offset, y)
                         square(VIA2, x, y, 0.2)
-                tracks[net].append((y, min(xs), max(xs)))
+                        xs.append(x)
+                spans[net] = [min(xs), max(xs)]
 
-    # metal4 spine joins the channels of one net
-    column = spine_x
+            # both halves of a differential pair run equally long
+            for first, second in PAIRS:
+                if first in spans and second in spans:
+                    common = [min(spans[first][0], spans[second][0]),
+                              max(spans[first][1], spans[second][1])]
+                    spans[first] = spans[second] = common
+
+            for index, (net, y, width, shield) in enumerate(entries):
+                if shield:
+                    near = [spans[entries[k][0]] for k in (index - 1, index + 1)
+                            if 0 <= k < len(entries) and not entries[k][3]]
+                    span = [min(s[0] for s in near), max(s[1] for s in near)]
+                else:
+                    span = spans[net]
+                tracks[net].append((y, span[0], span[1], width))
+
+    # metal4 spine on the left joins the channels of one net, quiet nets nearest
+    spined = sorted((net for net in tracks if len(tracks[net]) > 1),
+                    key=lambda net: (net not in QUIET, quiet_order(net)))
+    columns = {}
+    column = -1.0
+    previous = None
+    for net in spined:
+        column -= SPINE / 2 + (gap_between(previous, net) if previous else 0)
+        columns[net] = column
+        column -= SPINE / 2
+        previous = net
+
+    partners = {}
+    for first, second in PAIRS:
+        if first in columns and second in columns:
+            partners[first] = partners[second] = (first, second)
+
     for net in sorted(tracks):
         spans = tracks[net]
-        multiple = len(spans) > 1
-        for y, left, right in spans:
-            half = track_width(net) / 2
-            end = column + 0.3 if multiple else right + 0.2
-            box(MET3, min(left - 0.2, end - 0.7), y - half, end, y + half)
-            if multiple:
-                square(VIA3, column, y, 0.2)
-        ys = [y for y, _, _ in spans]
-        if multiple:
-            box(MET4, column - SPINE / 2, min(ys) - 0.3, column + SPINE / 2, max(ys) + 0.3)
-        if net in PORTS:
-            y, left, _ = spans[0]
-            if multiple:
-                label(MET4TXT, net, column, y)
+        for y, left, right, width in spans:
+            half = width / 2
+            if net in columns:
+                start = min(columns[other] for other in partners.get(net, [net]))
+                box(MET3, start - 0.3, y - half, right + 0.2, y + half)
+                square(VIA3, columns[net], y, 0.2)
             else:
-                label(MET3TXT, net, left, y)
-        if multiple:
-            column += SPINE + SPINE_GAP
+                box(MET3, min(left - 0.2, right - 0.5), y - half, right + 0.2, y + half)
+        ys = [y for y, _, _, _ in spans]
+        if net in columns:
+            box(MET4, columns[net] - SPINE / 2, min(ys) - 0.3,
+                columns[net] + SPINE / 2, max(ys) + 0.3)
+        if net in PORTS:
+            y, left, right, _ = spans[0]
+            if net in columns:
+                label(MET4TXT, net, columns[net], y)
+            else:
+                label(MET3TXT, net, right, y)
     missing = [port for port in PORTS if port not in tracks]
     if missing:
         sys.exit("cmp_core.py: ports with no pin: " + " ".join(missing))
