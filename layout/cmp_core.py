@@ -37,7 +37,7 @@ SIZES = {
     "xunit*":                 (1,      4,     1),
     "xcas_src?":              (1,      4,     1),
     "xcas_diode":             (0.42,   4,     1),
-    "xin_??":                 (10,     0.5,   1),
+    "xin_??":                 (10,     0.5,   2),
     "xsteer_*":               (1,      0.35,  1),
     "xlatch_in?":             (8,      0.5,   1),
     "xfire_?":                (4,      0.15,  1),
@@ -97,13 +97,13 @@ ROW_GAP   = 1.0     # row edge to first track
 SEGMENT   = 3.0     # between device groups of one row
 
 # Preamp, latch and clock nets run between VSS shields in the channels and
-# with wide spacing in the spine, so coupling between them stays under a few
-# fF. The two halves of every pair sit side by side and their tracks start
-# and end together. The latch nodes carry about 15 fF of their own, so 5 fF more
-# clock coupling on one side put the latch 50 mV off. The preamp outputs settle with
-# about 8 ns, so a switching net beside them would carry one decision into
-# the next.
-QUIET = """VSS latch_p latch_n drain_p drain_n top_p top_n outn outp inp inn VDD
+# with wide spacing in the spine. Each half of the comparator is ordered as a
+# mirror of the other about latch_p and latch_n, so every net has its twin's
+# neighbours, and the tracks of twins start and end together. A few fF of
+# coupling from drain_p into latch_n alone put the trip point 13 mV off, and
+# a switching net beside a preamp output, which settles in about 8 ns, would
+# carry one decision into the next.
+QUIET = """VSS inp outn top_p drain_p latch_p latch_n drain_n top_n outp inn VDD
            tail V1 V2 TP TN clk_n CLK set_n reset_n q q_n""".split()
 
 POWER = ("VDD", "VSS")
@@ -505,12 +505,14 @@ def floorplan(devices):
                      "xsteer_n5"), "VDD", ()),
     ]))
 
-    # input pair in common centroid on its own well, loads interleaved ABBA
+    # input pair in common centroid on its own well, two fingers a device so
+    # that both drains see the same neighbours; loads in common centroid with
+    # the output ends side by side at the centre
     plan.append(("preamp", [
         ("mos", pick("xin_p1", "xin_n1", "xin_n2", "xin_p2", "xin_p3", "xin_n3",
                      "xin_n4", "xin_p4"), "tail", names("xin_p3", "xin_n3", "xin_n4", "xin_p4")),
-        ("res", pick("xrload_n1", "xrload_p1", "xrload_p2", "xrload_n2",
-                     "xrload_n3", "xrload_p3", "xrload_p4", "xrload_n4")),
+        ("res", pick("xrload_n3", "xrload_p4", "xrload_p1", "xrload_n1",
+                     "xrload_n2", "xrload_p2", "xrload_p3", "xrload_n4")),
         ("mim", pick("xcas_cap")),
     ]))
 
@@ -548,41 +550,56 @@ def signal_quiet(net):
     return net in QUIET and net not in POWER
 
 
-def channel_tracks(nets, edge, direction):
-    """Tracks for NETS from EDGE outwards (direction +1 up, -1 down).
-
-    Every quiet signal gets a VSS shield track on each side."""
-    order = []
-    for net in sorted(nets, key=quiet_order):
-        if signal_quiet(net):
-            if not order or not order[-1][1]:
-                order.append(("VSS", True))
-            order.append((net, False))
-            order.append(("VSS", True))
+def pack(intervals):
+    """Left-edge packing: nets whose spans keep TRACK_GAP apart share a track."""
+    lanes = []
+    for left, right, net in sorted(intervals):
+        for lane in lanes:
+            if lane[-1][1] + TRACK_GAP + 0.1 <= left:
+                lane.append((left, right, net))
+                break
         else:
-            order.append((net, False))
+            lanes.append([(left, right, net)])
+    return lanes
 
-    entries = []
-    position = edge
-    for index, (net, shield) in enumerate(order):
-        if index:
-            before = order[index - 1][0]
-            quiet = signal_quiet(net) or signal_quiet(before)
-            position += direction * (SHIELD_GAP if quiet else TRACK_GAP)
-        width = TRACK if shield else track_width(net)
-        entries.append([net, position + direction * width / 2, width, shield])
-        position += direction * width
-    return entries, position
+
+def jumper_columns(channels_of, pins_of, forbidden):
+    """A metal4 column for each net that joins tracks of several channels.
+
+    Columns stand near the net's pins, apart from every other column that
+    shares a channel range with them."""
+    taken = []
+    columns = {}
+    for net in sorted(channels_of, key=lambda n: -len(channels_of[n])):
+        positions = sorted(channels_of[net])
+        low, high = positions[0], positions[-1]
+        xs = sorted(pins_of[net])
+        target = round(xs[len(xs) // 2] / 0.8) * 0.8
+        for step in range(400):
+            x = target + (step + 1) // 2 * 0.8 * (1 if step % 2 else -1)
+            if x < 0.8:
+                continue
+            clash = any(abs(x - other) < SPINE + SPINE_GAP and low <= other_high
+                        and other_low <= high for other, other_low, other_high in taken)
+            blocked = any(x0 - 1.0 <= x <= x1 + 1.0 and low <= position <= high
+                          for x0, x1, position in forbidden)
+            if not clash and not blocked:
+                break
+        else:
+            sys.exit(f"cmp_core.py: no column for {net}")
+        taken.append((x, low, high))
+        columns[net] = x
+    return columns
 
 
 def build(devices):
     global cell
     plan = floorplan(devices)
 
-    # rows drawn apart, then stacked with their channels
-    placed = []
-    cursor = 0.0
-    for name, segments in plan:
+    # rows drawn apart
+    rows = []
+    forbidden = []
+    for index, (name, segments) in enumerate(plan):
         cell = library.new_cell("row_" + name)
         row = Row(name)
         x = 0.0
@@ -592,36 +609,89 @@ def build(devices):
             elif segment[0] == "res":
                 x = resistor_segment(row, x, segment[1])
             else:
+                start = x
                 x = mim_segment(row, x, segment[1][0])
+                forbidden.append((start, x, 2 * index + 0.5))
             x += SEGMENT
-        up_nets = {net for _, _, net in row.pins["up"]}
-        down_nets = {net for _, _, net in row.pins["down"]}
-        top_tracks, channel_top = channel_tracks(up_nets, 0.0, 1)
-        offset = cursor - channel_top - ROW_GAP - row.top
-        for entry in top_tracks:
-            entry[1] += cursor - channel_top
-        bottom_tracks, cursor = channel_tracks(down_nets, offset + row.bottom - ROW_GAP, -1)
+        rows.append((row, cell))
+
+    # channel 2i is above row i, 2i + 1 below it
+    channels_of = defaultdict(set)
+    pins_of = defaultdict(list)
+    for index, (row, _) in enumerate(rows):
+        for side, position in (("up", 2 * index), ("down", 2 * index + 1)):
+            for x, _, net in row.pins[side]:
+                channels_of[net].add(position)
+                pins_of[net].append(x)
+    several = {net for net in channels_of if len(channels_of[net]) > 1}
+    spined = {net for net in several if net in QUIET}
+    jumpers = jumper_columns({net: channels_of[net] for net in several - spined},
+                             pins_of, forbidden)
+
+    # stack rows and channels: quiet tracks and shields nearest the row, then
+    # rails, then shared tracks
+    placed = []
+    cursor = 0.0
+    for index, (row, row_cell) in enumerate(rows):
+        channels = {}
+        for side in ("up", "down"):
+            nets = {net for _, _, net in row.pins[side]}
+            order = []
+            for net in sorted(nets & set(QUIET), key=quiet_order):
+                if signal_quiet(net):
+                    if not order or order[-1][0] != "shield":
+                        order.append(("shield", "VSS"))
+                    order.append(("quiet", net))
+                    order.append(("shield", "VSS"))
+                else:
+                    order.append(("quiet", net))
+            intervals = []
+            for net in sorted(nets - set(QUIET)):
+                xs = [x for x, _, pin_net in row.pins[side] if pin_net == net]
+                if net in jumpers:
+                    xs.append(jumpers[net])
+                intervals.append((min(xs) - 0.3, max(xs) + 0.3, net))
+            order += [("lane", lane) for lane in pack(intervals)]
+            channels[side] = order
+
+        def stack(order, edge, direction):
+            entries = []
+            position = edge
+            for number, (kind, item) in enumerate(order):
+                if number:
+                    before = order[number - 1]
+                    quiet = kind != "lane" or before[0] != "lane"
+                    position += direction * (SHIELD_GAP if quiet else TRACK_GAP)
+                width = TRACK if kind != "quiet" else track_width(item)
+                entries.append((kind, item, position + direction * width / 2, width))
+                position += direction * width
+            return entries, position
+
+        top, height = stack(channels["up"], 0.0, 1)
+        offset = cursor - height - ROW_GAP - row.top
+        top = [(kind, item, y + cursor - height, width) for kind, item, y, width in top]
+        bottom, cursor = stack(channels["down"], offset + row.bottom - ROW_GAP, -1)
         cursor -= QUIET_GAP
-        placed.append((row, cell, offset, top_tracks, bottom_tracks))
+        placed.append((row, row_cell, offset, top, bottom))
 
     cell = top_cell
 
-    # tracks of every channel, by net
+    # risers and tracks
     tracks = defaultdict(list)
-    for row, row_cell, offset, top_tracks, bottom_tracks in placed:
+    for row, row_cell, offset, top, bottom in placed:
         top_cell.add(gdstk.Reference(row_cell, (0, snap(offset))))
-        for side, entries in (("up", top_tracks), ("down", bottom_tracks)):
+        for side, entries in (("up", top), ("down", bottom)):
             spans = {}
-            for net, y, width, shield in entries:
-                if shield:
-                    continue
-                xs = []
-                for x, pin_y, pin_net in row.pins[side]:
-                    if pin_net == net:
-                        riser(x, pin_y + offset, y)
-                        square(VIA2, x, y, 0.2)
-                        xs.append(x)
-                spans[net] = [min(xs), max(xs)]
+            for kind, item, y, width in entries:
+                nets = [item] if kind == "quiet" else [net for _, _, net in item] if kind == "lane" else []
+                for net in nets:
+                    xs = []
+                    for x, pin_y, pin_net in row.pins[side]:
+                        if pin_net == net:
+                            riser(x, pin_y + offset, y)
+                            square(VIA2, x, y, 0.2)
+                            xs.append(x)
+                    spans[net] = [min(xs), max(xs)]
 
             # both halves of a differential pair run equally long
             for first, second in PAIRS:
@@ -630,40 +700,42 @@ def build(devices):
                               max(spans[first][1], spans[second][1])]
                     spans[first] = spans[second] = common
 
-            for index, (net, y, width, shield) in enumerate(entries):
-                if shield:
-                    near = [spans[entries[k][0]] for k in (index - 1, index + 1)
-                            if 0 <= k < len(entries) and not entries[k][3]]
-                    span = [min(s[0] for s in near), max(s[1] for s in near)]
+            for number, (kind, item, y, width) in enumerate(entries):
+                if kind == "shield":
+                    near = [spans[entries[k][1]] for k in (number - 1, number + 1)
+                            if 0 <= k < len(entries) and entries[k][0] == "quiet"]
+                    tracks["VSS"].append((y, min(s[0] for s in near),
+                                          max(s[1] for s in near), width))
+                elif kind == "quiet":
+                    tracks[item].append((y, *spans[item], width))
                 else:
-                    span = spans[net]
-                tracks[net].append((y, span[0], span[1], width))
+                    for _, _, net in item:
+                        tracks[net].append((y, *spans[net], width))
 
-    # metal4 spine on the left joins the channels of one net, quiet nets nearest
-    spined = sorted((net for net in tracks if len(tracks[net]) > 1),
-                    key=lambda net: (net not in QUIET, quiet_order(net)))
+    # metal4 spine on the left for quiet nets and rails, pairs side by side
     columns = {}
     column = -1.0
     previous = None
-    for net in spined:
+    for net in sorted(spined, key=quiet_order):
         column -= SPINE / 2 + (gap_between(previous, net) if previous else 0)
         columns[net] = column
         column -= SPINE / 2
         previous = net
-
     partners = {}
     for first, second in PAIRS:
         if first in columns and second in columns:
             partners[first] = partners[second] = (first, second)
+    columns.update(jumpers)
 
     for net in sorted(tracks):
         spans = tracks[net]
         for y, left, right, width in spans:
             half = width / 2
             if net in columns:
-                start = min(columns[other] for other in partners.get(net, [net]))
-                box(MET3, start - 0.3, y - half, right + 0.2, y + half)
-                square(VIA3, columns[net], y, 0.2)
+                x = columns[net]
+                start = min([columns[other] for other in partners.get(net, [net])] + [left])
+                box(MET3, start - 0.3, y - half, max(right, x) + 0.3, y + half)
+                square(VIA3, x, y, 0.2)
             else:
                 box(MET3, min(left - 0.2, right - 0.5), y - half, right + 0.2, y + half)
         ys = [y for y, _, _, _ in spans]
