@@ -6,7 +6,6 @@
 import argparse
 import fnmatch
 import math
-import re
 import sys
 from collections import defaultdict
 
@@ -90,7 +89,7 @@ TRACK     = 0.4     # metal3 track
 RAIL      = 1.0     # metal3 track of VDD and VSS
 TRACK_GAP = 0.4
 QUIET_GAP = 2.0     # around columns of the nets below
-SHIELD_GAP = 0.8    # quiet track to its shields
+SHIELD_GAP = 0.8   # quiet track to its shields
 SPINE     = 0.4     # metal4 column
 SPINE_GAP = 0.4
 ROW_GAP   = 1.0     # row edge to first track
@@ -570,7 +569,7 @@ def jumper_columns(channels_of, pins_of, forbidden):
     shares a channel range with them."""
     taken = []
     columns = {}
-    for net in sorted(channels_of, key=lambda n: -len(channels_of[n])):
+    for net in sorted(channels_of, key=lambda n: (-len(channels_of[n]), n)):
         positions = sorted(channels_of[net])
         low, high = positions[0], positions[-1]
         xs = sorted(pins_of[net])

@@ -31,6 +31,8 @@ Each note gives what failed, its cause and the fix, in the order met.
 4. An lvt dummy switch held off with gate and source at VDD leaked about 0.3 uA at ff_hot, a 20 mV preamp offset. Fix: its source is tied to its drain.
 5. At 0.1 ns transient steps the latch decisions followed numerical error for inputs within a few millivolts of the trip. Fix: the trim benches hold the step to 20 ps.
 6. The switch drivers (cmp_core_inv_cas) tied their NMOS bodies to VSS inside the subcircuit, but VSS was not among its ports, so each body was a floating node of its own. The first LVS of the drawn core found it. Fix: VSS is a port of cmp_core_inv_cas and every driver connects it.
+7. The first drawn core ran every differential net on adjacent metal3 tracks in name order and on one metal4 spine beside the array. latch_n picked up 7 fF from clk_n against 1 fF on latch_p, and outn 33 fF from latch_p, so the latch decided latch_p high after its first cycle whatever the input, and every trip point of trim_dac sat at the -60 mV end of the search (extracted core, tt). Fix: the comparator's nets run between VSS shield tracks and on widely spaced spine columns, the latch halves are mirrored, twin tracks start and end together, and the SR latch and clock inverter sit in the latch rows.
+8. With the twins side by side in the spine (latch_p, latch_n, drain_p, drain_n), latch_n sat next to drain_p and took 4 fF from it, which put the code-0 trip point at +12.7 mV, where the schematic puts code -1 at -0.8 mV (trim_dac at tt). Fix: the spine and channel order is a mirror image about latch_p and latch_n (inp, outn, top_p, drain_p, latch_p, latch_n, drain_n, top_n, outp, inn), so each net has its twin's neighbours.
 
 ## 4 Pump start
 
