@@ -96,14 +96,17 @@ ROW_GAP   = 1.0     # row edge to first track
 SEGMENT   = 3.0     # between device groups of one row
 
 # Preamp, latch and clock nets run between VSS shields in the channels and
-# with wide spacing in the spine. Each half of the comparator is ordered as a
-# mirror of the other about latch_p and latch_n, so every net has its twin's
-# neighbours, and the tracks of twins start and end together. A few fF of
-# coupling from drain_p into latch_n alone put the trip point 13 mV off, and
-# a switching net beside a preamp output, which settles in about 8 ns, would
-# carry one decision into the next.
+# with wide spacing in the spine. In the spine each half of the comparator is
+# ordered as a mirror of the other about latch_p and latch_n, so every column
+# has its twin's neighbours. In the channels twins sit next to each other, so
+# their risers are equally long, and the tracks of twins start and end
+# together. A few fF of coupling from drain_p into latch_n alone put the trip
+# point 13 mV off, and a switching net beside a preamp output, which settles
+# in about 8 ns, would carry one decision into the next.
 QUIET = """VSS inp outn top_p drain_p latch_p latch_n drain_n top_n outp inn VDD
            tail V1 V2 TP TN clk_n CLK set_n reset_n q q_n""".split()
+CHANNEL = """VSS latch_p latch_n drain_p drain_n top_p top_n outn outp inp inn VDD
+             tail V1 V2 TP TN clk_n CLK set_n reset_n q q_n""".split()
 
 POWER = ("VDD", "VSS")
 PORTS = ("VDD VSS CLK V1 V2 TP TN TEST SEARCH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 "
@@ -256,6 +259,10 @@ PAIRS = [("latch_p", "latch_n"), ("drain_p", "drain_n"), ("top_p", "top_n"),
 
 def quiet_order(net):
     return (QUIET.index(net) if net in QUIET else len(QUIET), net)
+
+
+def channel_order(net):
+    return (CHANNEL.index(net) if net in CHANNEL else len(CHANNEL), net)
 
 
 # ----------------------------------------------------------------------------
@@ -636,7 +643,7 @@ def build(devices):
         for side in ("up", "down"):
             nets = {net for _, _, net in row.pins[side]}
             order = []
-            for net in sorted(nets & set(QUIET), key=quiet_order):
+            for net in sorted(nets & set(QUIET), key=channel_order):
                 if signal_quiet(net):
                     if not order or order[-1][0] != "shield":
                         order.append(("shield", "VSS"))
