@@ -286,10 +286,11 @@ Xlatch_inn   top_n       outp      VDD         VDD   sky130_fd_pr__pfet_01v8_lvt
 * clock switches, full gate drive, 4/0.15 drops under 0.1 V
 Xfire_p      drain_p     clk_n     top_p       VDD   sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xfire_n      drain_n     clk_n     top_n       VDD   sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* cross-coupled pair, lvt for regeneration at 1.62 V, -20 C, and 2 um2 a
-* device, because a minimum lvt pair alone puts 3 mV sigma at the input
-Xlatch_pp    latch_p     latch_n   drain_p     VDD   sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xlatch_pn    latch_n     latch_p   drain_n     VDD   sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cross-coupled pair, lvt for regeneration at 1.62 V, -20 C
+* The PMOS pair is 16/0.5. Its share of the offset moves with temperature,
+* so a code fused at 25 C drifted by up to 2.4 mV at 85 C with 4/0.5.
+Xlatch_pp    latch_p     latch_n   drain_p     VDD   sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xlatch_pn    latch_n     latch_p   drain_n     VDD   sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * The NMOS pair is 4/1. At ff_hot the charge shared from top_p and top_n at
 * firing lifts both latch nodes near the NMOS threshold, so this pair decides
 * before the input currents have integrated. At 2/0.5 its mismatch put 7 mV
