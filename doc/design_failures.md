@@ -34,6 +34,7 @@ Each note gives what failed, its cause and the fix, in the order met.
 7. The switch drivers (cmp_core_inv_cas) tied their NMOS bodies to VSS inside the subcircuit, but VSS was not among its ports, so each body was a floating node of its own. The first LVS of the drawn core found it. Fix: VSS is a port of cmp_core_inv_cas and every driver connects it.
 8. The first drawn core ran every differential net on adjacent metal3 tracks in name order and on one metal4 spine beside the array. latch_n picked up 7 fF from clk_n against 1 fF on latch_p, and outn 33 fF from latch_p, so the latch decided latch_p high after its first cycle whatever the input, and every trip point of trim_dac sat at the -60 mV end of the search (extracted core, tt). Fix: the comparator's nets run between VSS shield tracks and on widely spaced spine columns, the latch halves are mirrored, twin tracks start and end together, and the SR latch and clock inverter sit in the latch rows.
 9. With the twins side by side in the spine (latch_p, latch_n, drain_p, drain_n), latch_n sat next to drain_p and took 4 fF from it, which put the code-0 trip point at +12.7 mV, where the schematic puts code -1 at -0.8 mV (trim_dac at tt). Fix: the spine and channel order is a mirror image about latch_p and latch_n (inp, outn, top_p, drain_p, latch_p, latch_n, drain_n, top_n, outp, inn), so each net has its twin's neighbours.
+10. With the NMOS pair at 4/1, a code searched at 25 C left -1.54 to 1.92 mV at ff_hot (trim_fused, 20 samples), because the PMOS cross-coupled pair's share of the offset changes with temperature. A 10 mV source in series with one PMOS gate moved the trip by 3.4 mV at ff, 25 C and 2.8 mV at ff_hot. Fix: the PMOS pair goes from 4/0.5 to 16/0.5, which moves the trip by 2.0 and 1.6 mV for the same source and halves the pair's mismatch. trim_fused at ff_hot is then -1.16 to 1.51 mV. Open: sample 10 still drifts by 0.91 mV from 25 to 85 C at a fixed code, while its static preamplifier offset moves by only 0.08 mV. Neither a wider input pair (16 um fingers, 0.97 mV) nor 12 % more load (0.76 mV) removed the drift on that sample, so the drifting term is not behind the preamplifier gain.
 
 ## 4 Pump start
 
