@@ -2,62 +2,11 @@
 * loop_common.spice    whole-circuit regulation bench, less the gain code
 * ----------------------------------------------------------------------------
 
-.include ../spice/davgate.spice
-.include ../spice/bias_gen.spice
-.include ../spice/gain_ladder.spice
-.include ../spice/cmp_core.spice
-.include ../spice/pump_drv.spice
-.include ../spice/pump.spice
-.include ../spice/bleed.spice
-.include ../spice/ovp.spice
-.include ../build/spice/loop_ctrl.spice
-.include apd_pair.spice
+.include loop_circuit.spice
 
-* supplies
-vsupply  vdd_source  0 {vdd}
-rsupply  vdd_source  vdd 0.5
-vsupply3 vdd3_source 0 {vdd_pump}
-rsupply3 vdd3_source vdd3 0.5
-
-* clock and enable
-* EN is held low for the first four cycles, then 200 cycles run.
-vclk  clk_source 0 pulse(0 {vdd} 5n 150p 150p 9.85n 20n)
-rclk  clk_source clk 50
-ven   en_source 0 pwl(0 0 82n 0 82.15n {vdd})
-ren   en_source en 1k
-
-* static pins
-vgain0 gain0_source 0 {gain0 * vdd}
-rgain0 gain0_source gain0 1k
-vgain1 gain1_source 0 {gain1 * vdd}
-rgain1 gain1_source gain1 1k
-vgain2 gain2_source 0 {gain2 * vdd}
-rgain2 gain2_source gain2 1k
-rtrim0 trim0 0 1k
-rtrim1 trim1 0 1k
-rtrim2 trim2 0 1k
-rtrim3 trim3 0 1k
-rtrim4 trim4 0 1k
-rtrim5 trim5 0 1k
-rtest  test 0 1k
-vtest_input test_input 0 0.2
-rtp    test_input tp 1k
-rtn    test_input tn 1k
-cdout  dout 0 5p
-
-* APD pair and bias pin
+* APD pair, bias pin from 8.0 V
 xapd  vdd3 bias a1_apd a2_apd apd_pair
-vma1  a1_apd a1 0
-vma2  a2_apd a2 0
-cbias bias 0 100p
 .ic v(bias)=8.0
-
-xdut vdd3 vdd 0 clk en gain0 gain1 gain2 trim0 trim1 trim2 trim3 trim4 trim5
-+ test tp tn dout bias a1 a2 davgate
-
-* probes
-.save v(bias) i(vsupply) i(vsupply3) i(vma1) i(vma2)
-.include ../build/hv/davgate_probes.spice
 
 .tran 0.5n 4.08u
 .control

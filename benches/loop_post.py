@@ -6,7 +6,8 @@
 
 Means are time-weighted over the last cycles of the run. Stress figures
 cover the whole transient and every g5v0d10v5 device and MIM capacitor
-that scripts/hv_probes.py found in the netlist.
+that scripts/hv_probes.py found in the netlist. With --open the run is
+loop_open, and the overvoltage figures replace the regulation figures.
 """
 
 import argparse
@@ -83,6 +84,31 @@ def loop_figures(vectors, ladder_units, period, cycles):
     }
 
 
+def open_figures(vectors, ovp_node="xdut.ovp"):
+    """Peak bias, trip and overshoot of a run in which APD2 opens.
+
+    The trip is BIAS where OVP first rises through half of VDD, as in
+    ovp_trip, and the overshoot is the peak after it.
+    """
+    time = vector(vectors, "time")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    bias = vector(vectors, "bias")
+    level = vector(vectors, ovp_node) / vector(vectors, "vdd")
+    rising = np.nonzero((level[:-1] < 0.5) & (level[1:] >= 0.5))[0]
+    if len(rising) == 0:
+        raise MeasureError("OVP never rises in the run")
+    first = rising[0]
+    share = (0.5 - level[first]) / (level[first + 1] - level[first])
+    trip = float(bias[first] + share * (bias[first + 1] - bias[first]))
+    after = float(bias[first + 1:].max())
+    return {
+        "bias_max_v": float(bias.max()),
+        "trip_v": trip,
+        "overshoot_mv": 1e3 * max(after - trip, 0.0),
+    }
+
+
 def gate_stress(model, drain, gate, source):
     """Gate-source and gate-drain stress at each time point.
 
@@ -129,13 +155,17 @@ def stress_figures(vectors, probes):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--ladder-units", type=int, required=True)
+    parser.add_argument("--ladder-units", type=int)
+    parser.add_argument("--open", action="store_true",
+                        help="loop_open run: overvoltage figures in place of regulation")
     parser.add_argument("--period-ns", type=float, default=20.0)
     parser.add_argument("--cycles", type=int, default=100)
     parser.add_argument("--raw", default=None)
     parser.add_argument("--probes", default="build/hv/davgate_probes.json")
     args = parser.parse_args(argv)
-    if args.ladder_units not in (2, 3, 4, 5, 6, 8, 10, 12):
+    if args.open == (args.ladder_units is not None):
+        parser.error("give either --ladder-units or --open")
+    if not args.open and args.ladder_units not in (2, 3, 4, 5, 6, 8, 10, 12):
         parser.error("the ladder has no tap at that count")
 
     raw = args.raw
@@ -148,18 +178,25 @@ def main(argv=None):
         vectors = read_raw(raw)
         with open(args.probes) as handle:
             probes = json.load(handle)
-        figures = loop_figures(vectors, args.ladder_units, args.period_ns * 1e-9, args.cycles)
+        if args.open:
+            figures = open_figures(vectors)
+            names = ("bias_max_v", "trip_v", "overshoot_mv")
+        else:
+            figures = loop_figures(vectors, args.ladder_units, args.period_ns * 1e-9,
+                                   args.cycles)
+            names = ("gain_err_pct", "ripple_mv", "supply_current_ua")
         stress, where = stress_figures(vectors, probes)
     except (OSError, RawFileError, MeasureError, json.JSONDecodeError, KeyError) as error:
         sys.exit(f"loop_post: {error}")
 
     figures.update(stress)
-    for name in ("gain_err_pct", "ripple_mv", "supply_current_ua", "hv_vds_max_v",
-                 "hv_vdb_max_v", "hv_vgs_max_v", "hv_vgd_max_v", "mim_v_max_v"):
+    for name in names + ("hv_vds_max_v", "hv_vdb_max_v", "hv_vgs_max_v", "hv_vgd_max_v",
+                         "mim_v_max_v"):
         print(f"{name} = {figures[name]:.6g}")
     for figure, name in sorted(where.items()):
         print(f"# {figure} at {name}")
-    print(f"# gain {figures['gain']:.5g}, mean BIAS {figures['bias_mean_v']:.4f} V")
+    if not args.open:
+        print(f"# gain {figures['gain']:.5g}, mean BIAS {figures['bias_mean_v']:.4f} V")
 
 
 if __name__ == "__main__":

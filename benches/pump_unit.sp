@@ -88,8 +88,25 @@ vall8     all8_source 0 8.0
 xall10    vdd vdd3 vdd3 0 0 clk stop stop stop all10_source pump_unit_dut
 vall10    all10_source 0 10.5
 
-* bleed at 9.0 V, enabled at 400.5 ns
-vbleed_en bleed_en_source 0 pwl(0 0 395.5n 0 395.65n {vdd})
+* Widest rest state, every chain node at VDD3 while BIAS is held at 10.5 V.
+* Gate, auxiliary and clamp nodes take their own operating point.
+xwide     vdd vdd3 vdd3 0 0 clk run run run wide_source pump_unit_dut
+vwide     wide_source 0 10.5
+.ic v(xwide.xpump.xchain0.n1)={vdd_pump} v(xwide.xpump.xchain0.n2)={vdd_pump}
++ v(xwide.xpump.xchain0.n3)={vdd_pump} v(xwide.xpump.xchain0.n4)={vdd_pump}
++ v(xwide.xpump.xchain0.n5)={vdd_pump}
+.ic v(xwide.xpump.xchain1.n1)={vdd_pump} v(xwide.xpump.xchain1.n2)={vdd_pump}
++ v(xwide.xpump.xchain1.n3)={vdd_pump} v(xwide.xpump.xchain1.n4)={vdd_pump}
++ v(xwide.xpump.xchain1.n5)={vdd_pump}
+.ic v(xwide.xpump.xchain2.n1)={vdd_pump} v(xwide.xpump.xchain2.n2)={vdd_pump}
++ v(xwide.xpump.xchain2.n3)={vdd_pump} v(xwide.xpump.xchain2.n4)={vdd_pump}
++ v(xwide.xpump.xchain2.n5)={vdd_pump}
+
+* Bleed at 9.0 V. BLEED_EN pulses of one, two and three cycles start at
+* 95.5, 195.5 and 295.5 ns, and it stays on from 395.5 ns.
+vbleed_en bleed_en_source 0 pwl(0 0 95.5n 0 95.65n {vdd} 115.5n {vdd} 115.65n 0
++ 195.5n 0 195.65n {vdd} 235.5n {vdd} 235.65n 0 295.5n 0 295.65n {vdd} 355.5n {vdd}
++ 355.65n 0 395.5n 0 395.65n {vdd})
 rbleed_en bleed_en_source bleed_en 1k
 ibb       ibb 0 2u
 xbleed    vdd vdd3 0 bleed_bias bleed_en ibb bleed
@@ -155,62 +172,50 @@ let chain0_vdd3 = -ic03 * 1e6
 echo "chain0_vdd_ua = $&chain0_vdd"
 echo "chain0_vdd3_ua = $&chain0_vdd3"
 
-* peak gate-source voltage, every thick-oxide device of pump and drivers
+* Peak gate-source voltage of every thick-oxide device of pump and drivers.
+* The settled figures cover the last 20 cycles, the start figures the whole
+* run from the operating point.
 define inv(out, in, rail) top(pgs(out, in, rail), ngs(out, in, 0))
-let vgs_any = 0
-let vds_any = 0
-foreach case xall8 xall10 xstart
+let vgs_start = 0
+let vds_start = 0
+foreach case xall8 xall10 xwide xstart
   let vgs_peak = 0
   let vds_peak = 0
+  let vgs_whole = 0
   foreach chain 0 1 2
-    let n0 = v(vdd3)
-    let n1 = v({$case}.xpump.xchain{$chain}.n1)
-    let n2 = v({$case}.xpump.xchain{$chain}.n2)
-    let n3 = v({$case}.xpump.xchain{$chain}.n3)
-    let n4 = v({$case}.xpump.xchain{$chain}.n4)
-    let n5 = v({$case}.xpump.xchain{$chain}.n5)
-    let n6 = v({$case}.bias)
-    let g1 = v({$case}.xpump.xchain{$chain}.g1)
-    let g2 = v({$case}.xpump.xchain{$chain}.g2)
-    let g3 = v({$case}.xpump.xchain{$chain}.g3)
-    let g4 = v({$case}.xpump.xchain{$chain}.g4)
-    let g5 = v({$case}.xpump.xchain{$chain}.g5)
-    let g6 = v({$case}.xpump.xchain{$chain}.g6)
-    let a1 = v({$case}.xpump.xchain{$chain}.a1)
-    let a2 = v({$case}.xpump.xchain{$chain}.a2)
-    let a3 = v({$case}.xpump.xchain{$chain}.a3)
-    let a4 = v({$case}.xpump.xchain{$chain}.a4)
-    let a5 = v({$case}.xpump.xchain{$chain}.a5)
-    let a6 = v({$case}.xpump.xchain{$chain}.a6)
-    * diode, switch and gate restore of each stage
-    let worst = top(top(pgs(n0, n1, n1), pgs(n0, g1, n1)), pgs(g1, n0, n1))
-    let worst = top(worst, top(top(pgs(n1, n2, n2), pgs(n1, g2, n2)), pgs(g2, n1, n2)))
-    let worst = top(worst, top(top(pgs(n2, n3, n3), pgs(n2, g3, n3)), pgs(g3, n2, n3)))
-    let worst = top(worst, top(top(pgs(n3, n4, n4), pgs(n3, g4, n4)), pgs(g4, n3, n4)))
-    let worst = top(worst, top(top(pgs(n4, n5, n5), pgs(n4, g5, n5)), pgs(g5, n4, n5)))
-    let worst = top(worst, top(top(pgs(n5, n6, n6), pgs(n5, g6, n6)), pgs(g6, n5, n6)))
-    * second restore and auxiliary restore of each stage
-    let worst = top(worst, top(top(pgs(g1, a1, n1), pgs(a1, g1, n1)), top(pgs(g2, a2, n2), pgs(a2, g2, n2))))
-    let worst = top(worst, top(top(pgs(g3, a3, n3), pgs(a3, g3, n3)), top(pgs(g4, a4, n4), pgs(a4, g4, n4))))
-    let worst = top(worst, top(top(pgs(g5, a5, n5), pgs(a5, g5, n5)), top(pgs(g6, a6, n6), pgs(a6, g6, n6))))
-    * diode stacks on the auxiliary nodes
-    let c1 = v({$case}.xpump.xchain{$chain}.c1)
-    let c2 = v({$case}.xpump.xchain{$chain}.c2)
-    let c3 = v({$case}.xpump.xchain{$chain}.c3)
-    let c4 = v({$case}.xpump.xchain{$chain}.c4)
-    let c5 = v({$case}.xpump.xchain{$chain}.c5)
-    let c6 = v({$case}.xpump.xchain{$chain}.c6)
-    let worst = top(worst, top(top(pgs(c1, c1, n1), pgs(a1, a1, c1)), top(pgs(c2, c2, n2), pgs(a2, a2, c2))))
-    let worst = top(worst, top(top(pgs(c3, c3, n3), pgs(a3, a3, c3)), top(pgs(c4, c4, n4), pgs(a4, a4, c4))))
-    let worst = top(worst, top(top(pgs(c5, c5, n5), pgs(a5, a5, c5)), top(pgs(c6, c6, n6), pgs(a6, a6, c6))))
-    let vgs_peak = top(vgs_peak, vecmax(worst * settled))
-    let vgs_any = top(vgs_any, vecmax(worst))
-    * drain-source, also drain-bulk since every well sits on the output node
-    let span = top(top(top(abs(n1 - n0), abs(n2 - n1)), top(abs(n3 - n2), abs(n4 - n3))), top(abs(n5 - n4), abs(n6 - n5)))
-    let span = top(span, top(top(top(abs(g1 - n1), abs(g2 - n2)), top(abs(g3 - n3), abs(g4 - n4))), top(abs(g5 - n5), abs(g6 - n6))))
-    let span = top(span, top(top(top(abs(a1 - n1), abs(a2 - n2)), top(abs(a3 - n3), abs(a4 - n4))), top(abs(a5 - n5), abs(a6 - n6))))
-    let vds_peak = top(vds_peak, vecmax(span * settled))
-    let vds_any = top(vds_any, vecmax(span))
+    let node0 = v(vdd3)
+    foreach k 1 2 3 4 5 6
+      let previous = node0
+      if $k = 6
+        let node = v({$case}.bias)
+      else
+        let node = v({$case}.xpump.xchain{$chain}.n{$k})
+      end
+      let gate = v({$case}.xpump.xchain{$chain}.g{$k})
+      let aux = v({$case}.xpump.xchain{$chain}.a{$k})
+      let restore = v({$case}.xpump.xchain{$chain}.b{$k})
+      let cathode = v({$case}.xpump.xchain{$chain}.c{$k})
+      let clamp_a = v({$case}.xpump.xchain{$chain}.j{$k}a)
+      let clamp_b = v({$case}.xpump.xchain{$chain}.j{$k}b)
+      let hold_a = v({$case}.xpump.xchain{$chain}.h{$k}a)
+      let hold_b = v({$case}.xpump.xchain{$chain}.h{$k}b)
+      * diode, switch, both restores and the auxiliary restore
+      let worst = top(top(pgs(previous, node, node), pgs(previous, gate, node)), top(pgs(gate, restore, node), pgs(gate, aux, node)))
+      let worst = top(worst, pgs(aux, gate, node))
+      * diode stacks on the auxiliary, restore and switch gates
+      let worst = top(worst, top(pgs(cathode, cathode, node), pgs(aux, aux, cathode)))
+      let worst = top(worst, top(top(pgs(hold_a, hold_a, node), pgs(hold_b, hold_b, hold_a)), pgs(restore, restore, hold_b)))
+      let worst = top(worst, top(top(pgs(clamp_a, clamp_a, node), pgs(clamp_b, clamp_b, clamp_a)), pgs(gate, gate, clamp_b)))
+      let vgs_peak = top(vgs_peak, vecmax(worst * settled))
+      let vgs_whole = top(vgs_whole, vecmax(worst))
+      * drain-source, also drain-bulk since every well sits on the output node
+      let span = top(top(abs(node - previous), abs(gate - node)), top(abs(aux - node), abs(cathode - node)))
+      let span = top(span, top(top(abs(clamp_a - node), abs(clamp_b - node)), top(abs(hold_a - node), abs(hold_b - node))))
+      let span = top(span, abs(restore - node))
+      let vds_peak = top(vds_peak, vecmax(span * settled))
+      let vds_start = top(vds_start, vecmax(span))
+      let node0 = node
+    end
     * shifter, non-overlap and gate-phase logic, buffers
     let rail = v({$case}.drv_rail)
     let p1 = v({$case}.ph1_{$chain})
@@ -241,24 +246,30 @@ foreach case xall8 xall10 xstart
     let worst = top(worst, top(top(inv(mid1, in1, rail), inv(p1, mid1, rail)), top(inv(mid2, in2, rail), inv(p2, mid2, rail))))
     let worst = top(worst, top(top(inv(mid3, pre1, rail), inv(q1, mid3, rail)), top(inv(mid4, pre2, rail), inv(q2, mid4, rail))))
     let vgs_peak = top(vgs_peak, vecmax(worst * settled))
-    let vgs_any = top(vgs_any, vecmax(worst))
+    let vgs_whole = top(vgs_whole, vecmax(worst))
   end
   let vgs_{$case} = vgs_peak
   let vds_{$case} = vds_peak
+  let vgs_start_{$case} = vgs_whole
+  let vgs_start = top(vgs_start, vgs_whole)
 end
 echo "vgs_peak_8v0_v = $&vgs_xall8"
 echo "vgs_peak_10v5_v = $&vgs_xall10"
 echo "vds_peak_8v0_v = $&vds_xall8"
 echo "vds_peak_10v5_v = $&vds_xall10"
-echo "vgs_peak_start_v = $&vgs_any"
-echo "vds_peak_start_v = $&vds_any"
+echo "vgs_start_8v0_v = $&vgs_start_xall8"
+echo "vgs_start_10v5_v = $&vgs_start_xall10"
+echo "vgs_start_wide_v = $&vgs_start_xwide"
+echo "vgs_start_ramp_v = $&vgs_start_xstart"
+echo "vgs_start_v = $&vgs_start"
+echo "vds_start_v = $&vds_start"
 
-* largest voltage on one MIM capacitor, 10.5 V running and at rest, and the
-* whole start case
+* Largest voltage on one MIM capacitor, 10.5 V running and at rest, and
+* every start case from its operating point
 let mim_run = 0
 let mim_rest = 0
 let mim_start = 0
-foreach case xall10 xstart
+foreach case xall10 xall8 xwide xstart
   foreach chain 0 1 2
     let n1 = v({$case}.xpump.xchain{$chain}.n1)
     let n2 = v({$case}.xpump.xchain{$chain}.n2)
@@ -281,15 +292,18 @@ foreach case xall10 xstart
     let across = top(across, pair(v({$case}.xpump.xchain{$chain}.g2), v({$case}.xpump.xchain{$chain}.mb2), q1))
     let across = top(across, pair(v({$case}.xpump.xchain{$chain}.g3), v({$case}.xpump.xchain{$chain}.mb3), q2))
     let across = top(across, pair(v({$case}.xpump.xchain{$chain}.g4), v({$case}.xpump.xchain{$chain}.mb4), q1))
-    let across = top(across, pair(v({$case}.xpump.xchain{$chain}.g5), v({$case}.xpump.xchain{$chain}.mb5), q2))
-    let across = top(across, pair(v({$case}.xpump.xchain{$chain}.g6), v({$case}.xpump.xchain{$chain}.mb6), q1))
+    let across = top(across, pair(v({$case}.xpump.xchain{$chain}.g5), v({$case}.xpump.xchain{$chain}.mb5), v({$case}.xpump.xchain{$chain}.mb5b)))
+    let across = top(across, abs(v({$case}.xpump.xchain{$chain}.mb5b) - q2))
+    let across = top(across, pair(v({$case}.xpump.xchain{$chain}.g6), v({$case}.xpump.xchain{$chain}.mb6), v({$case}.xpump.xchain{$chain}.mb6b)))
+    let across = top(across, abs(v({$case}.xpump.xchain{$chain}.mb6b) - q1))
     * auxiliary boost capacitors
     let across = top(across, pair(v({$case}.xpump.xchain{$chain}.a1), v({$case}.xpump.xchain{$chain}.mba1), q1))
     let across = top(across, pair(v({$case}.xpump.xchain{$chain}.a2), v({$case}.xpump.xchain{$chain}.mba2), q2))
     let across = top(across, pair(v({$case}.xpump.xchain{$chain}.a3), v({$case}.xpump.xchain{$chain}.mba3), q1))
     let across = top(across, pair(v({$case}.xpump.xchain{$chain}.a4), v({$case}.xpump.xchain{$chain}.mba4), q2))
     let across = top(across, pair(v({$case}.xpump.xchain{$chain}.a5), v({$case}.xpump.xchain{$chain}.mba5), q1))
-    let across = top(across, pair(v({$case}.xpump.xchain{$chain}.a6), v({$case}.xpump.xchain{$chain}.mba6), q2))
+    let across = top(across, pair(v({$case}.xpump.xchain{$chain}.a6), v({$case}.xpump.xchain{$chain}.mba6), v({$case}.xpump.xchain{$chain}.mba6b)))
+    let across = top(across, abs(v({$case}.xpump.xchain{$chain}.mba6b) - q2))
     strcmp other $case xall10
     if $other = 0
       let mim_run = top(mim_run, vecmax(across * running))
@@ -301,15 +315,31 @@ end
 let mim_peak = top(mim_run, mim_rest)
 echo "mim_peak_v = $&mim_peak"
 echo "mim_rest_v = $&mim_rest"
-echo "mim_peak_start_v = $&mim_start"
+echo "mim_start_v = $&mim_start"
 
-* bleed, off then on
-meas tran bleed_off avg i(vbleed) from=200n to=395n
+* Bleed, off and on, and the charge that each BLEED_EN pulse removes over
+* 80 ns from its rising edge, less the off current
+meas tran bleed_off avg i(vbleed) from=40n to=95n
 meas tran bleed_on avg i(vbleed) from=805n to=1205n
+meas tran bleed_q1 integ i(vbleed) from=95.5n to=175.5n
+meas tran bleed_q2 integ i(vbleed) from=195.5n to=275.5n
+meas tran bleed_q3 integ i(vbleed) from=295.5n to=375.5n
 let bleed = -bleed_on * 1e6
 let bleed_off_na = -bleed_off * 1e9
+let bleed_1_pc = -(bleed_q1 - bleed_off * 80n) * 1e12
+let bleed_2_pc = -(bleed_q2 - bleed_off * 80n) * 1e12
+let bleed_3_pc = -(bleed_q3 - bleed_off * 80n) * 1e12
 echo "bleed_ua = $&bleed"
 echo "bleed_off_na = $&bleed_off_na"
+echo "bleed_1_cycle_pc = $&bleed_1_pc"
+echo "bleed_2_cycle_pc = $&bleed_2_pc"
+echo "bleed_3_cycle_pc = $&bleed_3_pc"
+
+* bleed turn-on, BLEED_EN at 0.8 V to half the on current
+let bleed_half = bleed_on / 2
+meas tran bleed_on_time trig v(bleed_en) val=0.8 td=380n rise=1 targ i(vbleed) val=$&bleed_half td=380n fall=1
+let bleed_on_ns = bleed_on_time * 1e9
+echo "bleed_on_ns = $&bleed_on_ns"
 .endc
 
 .end

@@ -214,3 +214,80 @@ def test_script_prints_figures(tmp_path):
     lines = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(lines["gain_err_pct"]) == pytest.approx(1.0, abs=0.05)
     assert float(lines["hv_vds_max_v"]) == pytest.approx(8.5)
+
+
+def open_vectors(trip_time, peak_time, start_high=False):
+    """BIAS ramps from 9.9 V, peaks at 10.3 V at peak_time and falls back.
+
+    OVP rises at trip_time, so the trip is BIAS at that instant.
+    """
+    time = np.linspace(0, 2e-6, 2001)
+    bias = np.interp(time, [0, peak_time, 2e-6], [9.9, 10.3, 10.1])
+    ovp = np.where(time >= trip_time, 1.8, 0.0)
+    if start_high:
+        ovp[time < 20e-9] = 1.8
+    return {"time": time, "v(bias)": bias, "v(vdd)": np.full_like(time, 1.8),
+            "v(xdut.ovp)": ovp}
+
+
+@pytest.mark.parametrize("start_high", [False, True])
+def test_open_trip_and_overshoot(start_high):
+    # 0.4 V over 1.5 us puts the trip at 1.0 us on 10.167 V, below the 10.3 V peak
+    figures = loop_post.open_figures(open_vectors(1.0e-6, 1.5e-6, start_high))
+    assert figures["trip_v"] == pytest.approx(9.9 + 0.4 / 1.5, abs=1e-3)
+    assert figures["bias_max_v"] == pytest.approx(10.3, abs=1e-6)
+    assert figures["overshoot_mv"] == pytest.approx(133.3, abs=1.0)
+
+
+def test_open_overshoot_counts_only_after_the_trip():
+    # the peak comes before the trip, so nothing overshoots the trip
+    figures = loop_post.open_figures(open_vectors(1.6e-6, 1.0e-6))
+    assert figures["bias_max_v"] == pytest.approx(10.3, abs=1e-6)
+    assert figures["trip_v"] == pytest.approx(10.3 - 0.2 * 0.6 / 1.0, abs=2e-3)
+    assert figures["overshoot_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_open_without_a_trip_fails():
+    vectors = open_vectors(3e-6, 1.5e-6)
+    with pytest.raises(loop_post.MeasureError):
+        loop_post.open_figures(vectors)
+
+
+def test_open_without_ovp_fails():
+    vectors = open_vectors(1.0e-6, 1.5e-6)
+    del vectors["v(xdut.ovp)"]
+    with pytest.raises(loop_post.MeasureError):
+        loop_post.open_figures(vectors)
+
+
+def test_open_script_prints_figures_and_fails_on_garbage(tmp_path):
+    vectors = open_vectors(1.0e-6, 1.5e-6)
+    flat = np.ones_like(vectors["time"])
+    for node, level in (("n1", 9.0), ("n2", 0.0), ("n3", 0.5), ("n4", 2.0), ("n5", 1.0)):
+        vectors[f"v({node})"] = level * flat
+    raw = tmp_path / "loop.raw"
+    write_raw(raw, vectors)
+    probe_file = tmp_path / "probes.json"
+    probe_file.write_text(json.dumps(probes()))
+    script = os.path.join(ROOT, "benches", "loop_post.py")
+    result = subprocess.run([sys.executable, script, "--open", "--raw", str(raw),
+                             "--probes", str(probe_file)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(lines["overshoot_mv"]) == pytest.approx(133.3, abs=1.0)
+    assert float(lines["hv_vds_max_v"]) == pytest.approx(8.5)
+    assert "gain_err_pct" not in lines
+
+    raw.write_text("Title: nothing here\n")
+    result = subprocess.run([sys.executable, script, "--open", "--raw", str(raw),
+                             "--probes", str(probe_file)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "overshoot_mv" not in result.stdout
+
+
+def test_script_needs_exactly_one_mode(tmp_path):
+    script = os.path.join(ROOT, "benches", "loop_post.py")
+    for extra in ([], ["--open", "--ladder-units", "3"]):
+        result = subprocess.run([sys.executable, script, "--raw", str(tmp_path / "none.raw")]
+                                + extra, capture_output=True, text=True)
+        assert result.returncode != 0
