@@ -84,21 +84,30 @@ def loop_figures(vectors, ladder_units, period, cycles):
     }
 
 
-def open_figures(vectors, ovp_node="xdut.ovp"):
+def open_figures(vectors, period, ovp_node="xdut.ovp"):
     """Peak bias, trip and overshoot of a run in which APD2 opens.
 
-    The trip is BIAS where OVP first rises through half of VDD, as in
-    ovp_trip, and the overshoot is the peak after it.
+    The trip is BIAS where OVP first rises through half of VDD after a whole
+    clock period low, as in ovp_trip. The latch of ovp powers up anywhere, so
+    an edge with no low period before it is not a trip. The overshoot is the
+    peak after the trip.
     """
     time = vector(vectors, "time")
     if np.any(np.diff(time) < 0):
         raise MeasureError("time is not monotonic")
     bias = vector(vectors, "bias")
     level = vector(vectors, ovp_node) / vector(vectors, "vdd")
-    rising = np.nonzero((level[:-1] < 0.5) & (level[1:] >= 0.5))[0]
-    if len(rising) == 0:
-        raise MeasureError("OVP never rises in the run")
-    first = rising[0]
+    high = level >= 0.5
+    last_high = np.maximum.accumulate(np.where(high, time, -np.inf))
+    trip_index = None
+    for index in np.nonzero(~high[:-1] & high[1:])[0]:
+        low_since = last_high[index] if np.isfinite(last_high[index]) else time[0]
+        if time[index] - low_since >= period * (1 - 1e-9):
+            trip_index = index
+            break
+    if trip_index is None:
+        raise MeasureError("OVP never rises after a clock period low")
+    first = trip_index
     share = (0.5 - level[first]) / (level[first + 1] - level[first])
     trip = float(bias[first] + share * (bias[first + 1] - bias[first]))
     after = float(bias[first + 1:].max())
@@ -179,7 +188,7 @@ def main(argv=None):
         with open(args.probes) as handle:
             probes = json.load(handle)
         if args.open:
-            figures = open_figures(vectors)
+            figures = open_figures(vectors, args.period_ns * 1e-9)
             names = ("bias_max_v", "trip_v", "overshoot_mv")
         else:
             figures = loop_figures(vectors, args.ladder_units, args.period_ns * 1e-9,

@@ -233,7 +233,7 @@ def open_vectors(trip_time, peak_time, start_high=False):
 @pytest.mark.parametrize("start_high", [False, True])
 def test_open_trip_and_overshoot(start_high):
     # 0.4 V over 1.5 us puts the trip at 1.0 us on 10.167 V, below the 10.3 V peak
-    figures = loop_post.open_figures(open_vectors(1.0e-6, 1.5e-6, start_high))
+    figures = loop_post.open_figures(open_vectors(1.0e-6, 1.5e-6, start_high), PERIOD)
     assert figures["trip_v"] == pytest.approx(9.9 + 0.4 / 1.5, abs=1e-3)
     assert figures["bias_max_v"] == pytest.approx(10.3, abs=1e-6)
     assert figures["overshoot_mv"] == pytest.approx(133.3, abs=1.0)
@@ -241,23 +241,33 @@ def test_open_trip_and_overshoot(start_high):
 
 def test_open_overshoot_counts_only_after_the_trip():
     # the peak comes before the trip, so nothing overshoots the trip
-    figures = loop_post.open_figures(open_vectors(1.6e-6, 1.0e-6))
+    figures = loop_post.open_figures(open_vectors(1.6e-6, 1.0e-6), PERIOD)
     assert figures["bias_max_v"] == pytest.approx(10.3, abs=1e-6)
     assert figures["trip_v"] == pytest.approx(10.3 - 0.2 * 0.6 / 1.0, abs=2e-3)
     assert figures["overshoot_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
+def test_open_ignores_the_latch_power_up():
+    # OVP starts near half and flips high for 10 ns before the first clock
+    vectors = open_vectors(1.0e-6, 1.5e-6)
+    time = vectors["time"]
+    vectors["v(xdut.ovp)"] = np.where(time < 2e-9, 0.8,
+                                      np.where(time < 12e-9, 1.8, vectors["v(xdut.ovp)"]))
+    figures = loop_post.open_figures(vectors, PERIOD)
+    assert figures["trip_v"] == pytest.approx(9.9 + 0.4 / 1.5, abs=1e-3)
+
+
 def test_open_without_a_trip_fails():
     vectors = open_vectors(3e-6, 1.5e-6)
     with pytest.raises(loop_post.MeasureError):
-        loop_post.open_figures(vectors)
+        loop_post.open_figures(vectors, PERIOD)
 
 
 def test_open_without_ovp_fails():
     vectors = open_vectors(1.0e-6, 1.5e-6)
     del vectors["v(xdut.ovp)"]
     with pytest.raises(loop_post.MeasureError):
-        loop_post.open_figures(vectors)
+        loop_post.open_figures(vectors, PERIOD)
 
 
 def test_open_script_prints_figures_and_fails_on_garbage(tmp_path):
