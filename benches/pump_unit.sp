@@ -113,7 +113,9 @@ xbleed    vdd vdd3 0 bleed_bias bleed_en ibb bleed
 rbleed    bleed_bias bleed_source 10
 vbleed    bleed_source 0 9.0
 
-.tran 100p 4025n
+* The step of 0.5 ns also caps the time step, as in the loop decks. At 100 ps
+* the run passed 30 minutes at ss_cold.
+.tran 0.5n 4025n
 
 * ----------------------------------------------------------------------------
 * Figures
