@@ -10,7 +10,7 @@ BLOCKS  := $(wildcard spice/*.spice)
 export TMPDIR  := /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build tables ctrl probes main test pytest signoff-all clean
+.PHONY: all build tables ctrl probes main test pytest signoff-all crossings clean
 
 all: main
 
@@ -68,6 +68,20 @@ signoff-all:
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Crossings, outside CI
+# ----------------------------------------------------------------------------
+
+# crossings/ is not under signoff/, so signoff-all never reads it.
+CROSSING_BENCHES := bias_start bias_loop trim_dac ovp_trip pump_unit
+CROSSING_CORNERS := ss_hot,ff_cold,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high
+CROSSING_JOBS    ?= 3
+
+crossings:
+	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) \
+	  --corner $(CROSSING_CORNERS) --samples 0 -j $(CROSSING_JOBS) \
+	  --out build/signoff/crossings
 
 clean:
 	rm -rf build

@@ -40,3 +40,8 @@ Each note gives what failed, its cause and the fix, in the order met.
 3. From a forced 10.5 V start the auxiliary pair latched 8 V below its node, putting 8.2 V on the restore device and holding the switch off. Fix: two diodes in series keep the auxiliary node within about 2.5 V of its node.
 4. Open: in the first two or three cycles after a start from the operating point, the restore devices see 7.7 to 8.4 V gate-source, and one capacitor 5.21 V at ss_cold (pump_unit, vgs_peak_start_v and mim_peak_start_v). The operating point leaves up to 5.5 V between neighbouring chain nodes, and a diode stack between nodes cannot clamp it without eating the normal spacing at ff_hot.
 
+
+## 5 Crossings
+
+1. Open: bias_start settles in 2.39 us at ss_hot (ss, 85 C, 1.62 V) against the 2.0 us of its row. The constant-gm reference is the slow part, and bias_gen was not changed.
+2. Open: at the crossings, pump_unit puts 5.74 V (ff_hot_low) and 5.24 V (ss_cold_rc_low) on one pump capacitor and 8.54 V gate-source on a restore device (ff_cold) in the first cycles after a start from the operating point. The cause is the spacing of the chain nodes at the operating point, as in section 4, item 4.
