@@ -51,3 +51,8 @@ Each note gives what failed, its cause and the fix, in the order met.
 
 1. With both supplies removed while BIAS held its charge, every force switch of the ladder turned off and A2 had no return, so APD2's current would charge it past 5 V within about 5 us and overstress the thin-oxide switches. This was found by reading the netlist (DR21), not in a run. Fix: A2 is the top of the RL2 string, and the force switch of code 0 is gone because tap 12 is A2 itself. The power_down bench then gives an A2 peak of 0.28 to 0.37 V and at most 1.98 V across any thin-oxide device (ff_hot, which is VDD itself) over the three corners.
 2. Open: in regulation the ovp preamplifier output pre_n is kicked above VDD every cycle, to 2.30 V at tt and 2.63 V at ff_hot (power_down, thin_v_max_run_v, before the supply ramp). When the latch resets, the channel charge of its input device (4/0.5) couples into a node that has only its 300 kohm load and about 30 fF, so the node rises about 0.65 V above the rail before the load restores it. The trip itself is unaffected (ovp_trip is met), but the latch input sees up to 2.63 V from gate to bulk.
+
+## 6 Crossings
+
+1. Open: bias_start settles in 2.39 us at ss_hot (ss, 85 C, 1.62 V) against the 2.0 us of its row. The constant-gm reference is the slow part, and bias_gen was not changed.
+2. Open: at the crossings, pump_unit (on the pump before its start repair) put 5.74 V (ff_hot_low) and 5.24 V (ss_cold_rc_low) on one pump capacitor and 8.54 V gate-source on a restore device (ff_cold) in the first cycles after a start from the operating point. The cause is the spacing of the chain nodes at the operating point, as in section 4, item 4.
