@@ -287,14 +287,14 @@ Xlatch_inn   top_n       outp      VDD         VDD   sky130_fd_pr__pfet_01v8_lvt
 Xfire_p      drain_p     clk_n     top_p       VDD   sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xfire_n      drain_n     clk_n     top_n       VDD   sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cross-coupled pair, lvt for regeneration at 1.62 V, -20 C
-* The PMOS pair is 16/0.5. Its share of the offset moves with temperature,
-* so a code fused at 25 C drifted by up to 2.4 mV at 85 C with 4/0.5.
+* PMOS pair 16/0.5. Its share of the offset moves with temperature, and at
+* 4/0.5 a code fused at 25 C left up to 1.9 mV at ff_hot.
 Xlatch_pp    latch_p     latch_n   drain_p     VDD   sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xlatch_pn    latch_n     latch_p   drain_n     VDD   sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* The NMOS pair is 4/1. At ff_hot the charge shared from top_p and top_n at
-* firing lifts both latch nodes near the NMOS threshold, so this pair decides
-* before the input currents have integrated. At 2/0.5 its mismatch put 7 mV
-* sigma at the input there.
+* NMOS pair 4/1. At ff_hot the charge shared from top_p and top_n at firing
+* lifts both latch nodes near the NMOS threshold, so this pair decides before
+* the input currents have integrated. At 2/0.5 the raw offset there spread
+* 7 mV sigma, mostly from this pair.
 Xlatch_np    latch_p     latch_n   VSS         VSS   sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xlatch_nn    latch_n     latch_p   VSS         VSS   sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * reset switches, 0.5 um clears each node well inside the low phase

@@ -27,11 +27,18 @@ The following table gives every figure that a row judges, and the figures of pum
 | ovp_trip   | trip_v            | 10.0 to 10.35 V  | 10.143 | 10.169  | 10.121     | 10.149         | 10.165         | A   |
 | ovp_trip   | trip_fast_v       | no row           | 10.190 | 10.245  | 10.190     | 10.191         | 10.245         | A   |
 | ovp_trip   | vbg_v             | no row           | 1.2345 | 1.2342  | 1.2315     | 1.2353         | 1.2354         | A   |
+| trim_dac   | lsb_mv            | 0.8 to 1.5 mV    | 1.184  | 1.211   | 1.200      | 1.226          | 1.187          | C   |
+| trim_dac   | range_pos_mv      | at least 25 mV   | 36.77  | 37.68   | 37.38      | 38.32          | 36.86          | C   |
+| trim_dac   | range_neg_mv      | at most -25 mV   | -37.82 | -38.61  | -38.23     | -38.91         | -37.94         | C   |
+| trim_dac   | step_min_mv       | no row           | 0.94   | 1.08    | 0.85       | 0.70           | 0.94           | C   |
+| trim_dac   | preamp_gain       | no row           | 7.74   | 8.31    | 7.73       | 7.49           | 8.07           | C   |
 | pump_unit  | substrate_pct     | at most 10 %     | 4.09   | 0.007   | 2.59       | 6.18           | 0.014          | B   |
 | pump_unit  | unit_current_ua   | no row           | 32.1   | 40.1    | 26.4       | 26.5           | 51.0           | B   |
 | pump_unit  | start_cycles      | no row           | 48     | 36      | 56         | 57             | 28             | B   |
 | pump_unit  | vgs_peak_start_v  | no row           | 7.80   | 8.54    | 7.78       | 7.73           | 7.69           | B   |
 | pump_unit  | mim_peak_start_v  | no row           | 4.98   | 4.63    | 5.74       | 5.24           | 4.99           | B   |
+
+Run C also gives the design corner ff_hot: lsb_mv 1.183, range_pos_mv 36.71, range_neg_mv -37.79 and preamp_gain 8.00.
 
 ## 3 Runs
 

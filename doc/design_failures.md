@@ -31,7 +31,7 @@ Each note gives what failed, its cause and the fix, in the order met.
 4. An lvt dummy switch held off with gate and source at VDD leaked about 0.3 uA at ff_hot, a 20 mV preamp offset. Fix: its source is tied to its drain.
 5. At 0.1 ns transient steps the latch decisions followed numerical error for inputs within a few millivolts of the trip. Fix: the trim benches hold the step to 20 ps.
 6. The raw offset at ff_hot had a sigma of 7.0 mV over 20 samples (-20.6 to 8.8 mV), against 2.0 mV at tt. The preamplifier was not the cause, because its static gain is about 8 at tt, ss_cold and ff_hot alike (trim_dac now prints it as preamp_gain), and sample 4 (-20.6 mV) has only -1.0 mV of static preamplifier offset (a DC sweep of TP with the latch held in reset). At firing, the charge held at VDD on top_p and top_n is shared onto the latch nodes and at ff_hot lifts them close to the threshold of the NMOS cross-coupled pair, so that pair regenerates before the input currents have integrated a difference. A 10 mV source in series with the gate of one device of the NMOS pair (nominal devices, bisection as in trim_search) moved the trip by 5.5 mV at ff_hot against 2.3 mV at tt. Fix: the NMOS pair goes from 2/0.5 to 4/1, which cuts that shift to 1.8 mV at ff_hot and halves the pair's mismatch. The raw offset at ff_hot is then -6.3 to 1.2 mV with a sigma of 2.4 mV over the same 20 samples (trim_search), and at ss_cold the latch nodes split by VDD/2 1.24 ns after the clock edge with 1 mV of overdrive, against 0.74 ns before.
-7. With the NMOS pair at 4/1, a code searched at 25 C left -1.54 to 1.92 mV at ff_hot (trim_fused, 20 samples), because the PMOS cross-coupled pair's share of the offset changes with temperature. A 10 mV source in series with one PMOS gate moved the trip by 3.4 mV at ff, 25 C and 2.8 mV at ff_hot. Fix: the PMOS pair goes from 4/0.5 to 16/0.5, which moves the trip by 2.0 and 1.6 mV for the same source and halves the pair's mismatch. trim_fused at ff_hot is then -1.16 to 1.51 mV. Open: sample 10 still drifts by 0.91 mV from 25 to 85 C at a fixed code, while its static preamplifier offset moves by only 0.08 mV. Neither a wider input pair (16 um fingers, 0.97 mV) nor 12 % more load (0.76 mV) removed the drift on that sample, so the drifting term is not behind the preamplifier gain.
+7. With the NMOS pair at 4/1, a code searched at 25 C left -1.54 to 1.92 mV at ff_hot (trim_fused, 20 samples), because the PMOS cross-coupled pair's share of the offset changes with temperature. A 10 mV source in series with one PMOS gate moved the trip by 3.4 mV at ff, 25 C and 2.8 mV at ff_hot. Fix: the PMOS pair goes from 4/0.5 to 16/0.5, which moves the trip by 2.0 and 1.6 mV for the same source and halves the pair's mismatch. trim_fused at ff_hot is then -1.16 to 1.51 mV, and the raw offset there -5.1 to 0.3 mV with a sigma of 1.4 mV (trim_search, 20 samples). Open: sample 10 still drifts by 0.91 mV from 25 to 85 C at a fixed code, while its static preamplifier offset moves by only 0.08 mV. Neither a wider input pair (16 um fingers, 0.97 mV) nor 12 % more load (0.76 mV) removed the drift on that sample, so the drifting term is not behind the preamplifier gain.
 
 ## 4 Pump start
 
