@@ -38,6 +38,6 @@ Each note gives what failed, its cause and the fix, in the order met.
 3. From a forced 10.5 V start the auxiliary pair latched 8 V below its node, putting 8.2 V on the restore device and holding the switch off. Fix: two diodes in series keep the auxiliary node within about 2.5 V of its node.
 4. In the first two or three cycles after a start from the operating point, the restore devices saw 7.7 to 8.4 V gate-source and one capacitor 5.21 V at ss_cold (pump_unit), and the whole-circuit runs 6.29 V at tt (DR24). The first restore took its gate from node k-1, so the rest spacing of the chain stood on its gate oxide, and a switch gate that the rising gate phase kicked above its node added the boost. A diode stack between neighbouring nodes cannot clamp this without eating the normal spacing at ff_hot. Fix: see 5 to 7.
 5. Attempt 2 removed the first restore and made the restore from a_k the only one (6 um a unit, 49 fF auxiliary boost), so no gate sat on a neighbouring node. From the widest rest state the output switch then turned on backwards in the first cycle, BIAS filled node 5 within about 2 ns, and a5 lagged node 5 by 8.5 V (pump_unit, scratch run at tt; 7.2 V from rest at 8.0 V). The pump current was unchanged, 171 uA at 10.5 V and ss_cold. A restore that sees node k-1 is still needed to hold the switch off while node k-1 is far below node k.
-6. Attempt 3 kept both restores and took the gate of the first from node k-1 through 200 kohm, with three diodes from node k that hold it within about 5 V below node k. Three diodes on each switch gate and two stronger diodes on a_k (1 um, l = 0.5) bound the other floating nodes. The start stress fell to 5.03 V at tt and 5.41 V at ss_cold (pump_unit, every start case), and the whole-circuit gate-source peak to 4.61 V at tt for M = 10, 40 and 60, 4.93 V at ss_cold and 4.46 V at ff_hot (loop_m40). The restore gate lags node k-1 by about 2 ns, so at high bias it still conducts at the start of a transfer, and at ss_cold the output current at 10.5 V fell from 171 uA to 43 uA (scratch runs). 100 kohm gave 76 uA and 6.0 V, 50 kohm 131 uA and 6.5 V, so 200 kohm was kept. Open: the lag costs pump headroom at ss_cold near the trip.
+6. Attempt 3 kept both restores and took the gate of the first from node k-1 through 200 kohm, with three diodes from node k that hold it within about 5 V below node k. Three diodes on each switch gate and two stronger diodes on a_k (1 um, l = 0.5) bound the other floating nodes. The start stress fell to 5.03 V at tt and 5.41 V at ss_cold (pump_unit, every start case), and the whole-circuit gate-source peak to 4.61 V at tt, 4.93 V at ss_cold and 4.46 V at ff_hot (loop_m10, loop_m40 and loop_m60, the worst of the three). The restore gate lags node k-1 by about 2 ns, so at high bias it still conducts at the start of a transfer, and at ss_cold the output current at 10.5 V fell from 171 uA to 43 uA (scratch runs). 100 kohm gave 76 uA and 6.0 V, 50 kohm 131 uA and 6.5 V, so 200 kohm was kept. Open: the lag costs pump headroom at ss_cold near the trip.
 7. The boost stacks of switches 5 and 6 and the auxiliary boost of switch 6 are pairs from a node that can rest near BIAS to a gate phase that rests low, and they carried 5.25 V a half at BIAS = 10.5 V once the restores held their gates. Fix: stacks of three.
 8. The bleed turned on two to four cycles late, because BLEED_EN switched the sink gate and 2 uA recharged it (DR22). Fix: the sink gate stays on the mirror and BLEED_EN drives the cascode gate. The rising cascode gate then kicked the resting drop node 0.5 V above BIAS through the gate-drain overlap, which took the cascode drain to 10.70 V in loop_open at tt. Fix: a 4 um cascode and a 24 fF stack on the drop node, which hold the kick near 60 mV. A one-cycle BLEED_EN now removes 0.61 to 0.63 pC from BIAS and each further cycle about 0.40 pC (pump_unit at ss_cold and ff_hot).
