@@ -49,7 +49,7 @@ The plan was read by three passes that had only the specification and the plan, 
      - A code fused at 25 C with an LSB that follows U_T leaves -3.8 mV at 85 C on a +20 mV part.
      - likely misses gain on fused parts
      - Constant-gm preamp tail and a temperature-flat trim unit (tightened by DR12).
-     - trim_fused (not built yet)
+     - trim_fused over 20 samples at every corner
    * - DR7
      - ff_hot: the atanh law widens the end steps of the trim by 1.35 times, to 1.78 mV.
      - margin
@@ -64,7 +64,7 @@ The plan was read by three passes that had only the specification and the plan, 
      - APD2 or A2 open, or wafer sort with no APD: nothing limits BIAS, which passes 10.5 V within about ten cycles.
      - device overstress
      - Overvoltage stop forcing "above"; TRIM two's complement so an unfused part has no trim.
-     - loop_open (not built yet)
+     - loop_open (open_bias, open_overshoot, open_vds, open_vdb, open_vgs)
    * - DR10
      - Loop decks with the idle SAR hold 1,750 MOSFETs and run 10 to 25 minutes each.
      - CI time
@@ -79,22 +79,22 @@ The plan was read by three passes that had only the specification and the plan, 
      - A 20 mV part fused at 25 C with a ±10 % LSB drift reaches 3.1 % gain error while every row passes.
      - likely misses gain on fused parts
      - Trim unit VBG/R_U with R_U matched to the constant-gm resistor (LSB within ±3 %), raw offset under 10 mV (3 sigma), trim_fused a project row.
-     - trim_fused (not built yet)
+     - trim_fused over 20 samples at every corner
    * - DR13
      - A reference built on a MOS threshold moves the trip by about 0.5 V per 50 mV, to 10.75 V at ss and 9.75 V at ff.
      - reliability, stretch row
      - Bandgap on the kit's vertical PNP; trip band 10.0 to 10.35 V budgeted over bandgap, divider and comparator.
-     - ovp_trip over 20 samples; bandgap_pm; loop_open (not built yet)
+     - ovp_trip over 20 samples; bandgap_pm; loop_open (open_bias, open_overshoot, open_vds, open_vdb, open_vgs)
    * - DR14
      - APD2 open at ff_hot, S = 7, trip at 10.4 V: steps already decided land after the trip and BIAS reaches 10.51 to 10.56 V, with the bleed off for 24 cycles.
      - reliability
      - A trip sets S to 1 and turns the bleed on at once; the band ends at 10.35 V; the divider tap settles within 10 ns.
-     - loop_ctrl bench (Icarus and netlist, in pytest); open_bias and open_overshoot (not built yet)
+     - loop_ctrl bench (Icarus and netlist, in pytest); open_bias and open_overshoot (loop_open)
    * - DR15
      - VDD3 = 3.6 V, BIAS = 9.9 V: stage 3 is charged to 6.1 V while its driver is low, across one cap_mim_m3_1.
      - reliability
      - See DR16.
-     - mim_m10, mim_m40, mim_m60; open_mim (not built yet)
+     - mim_m10, mim_m40, mim_m60; open_mim (loop_open)
    * - DR16
      - A DC path to one plate of a series pair puts the whole stage voltage on the other half; stage 2 alone reaches 5.0 V.
      - blocks function
@@ -104,7 +104,7 @@ The plan was read by three passes that had only the specification and the plan, 
      - The 1.88 Mohm top leg of the ovp divider delays the tap by 22 to 70 ns, so a trip at ff_hot comes 60 to 190 mV late.
      - likely misses open_bias
      - Compensated divider, and ovp_trip ramps BIAS at 2.75 mV/ns as well as slowly.
-     - ovp_trip; open_bias and open_overshoot (not built yet)
+     - ovp_trip; open_bias and open_overshoot (loop_open)
    * - DR18
      - An emitter ratio of 8 and millivolt offsets give a trip spread of 2.1 % (3 sigma) before any process shift.
      - likely misses ovp_trip

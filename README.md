@@ -19,57 +19,39 @@ davgate is an avalanche-photodiode bias and gain-control macro for SKY130 optica
 
 ## 1 Results
 
-The table below gives every row of the specification and of the project's own configuration, from the closing CI run of this work (`.ci/run` on a clean clone of commit 63f7750, `signoff run signoff/davgate.toml`), except the ovp_trip samples at ss_cold and ff_hot, which come from `signoff sim signoff/davgate.toml ovp_trip` on the same circuit. Every figure comes from the schematic, with estimated wire loads, and none yet from an extracted layout. Offset rows hold over 20 fixed-seed mismatch samples at each corner.
-
-| Row              | Limit              | tt       | ss_cold  | ff_hot   | Status                   |
-|------------------|--------------------|----------|----------|----------|--------------------------|
-| function_tt      | ±2.5 %             | 0.33 %   |          |          | met                      |
-| gain_m10         | ±2.5 %             | -0.11 %  | 0.07 %   | -0.48 %  | met                      |
-| gain_m40         | ±2.5 %             | 0.33 %   | 0.16 %   | 0.71 %   | met                      |
-| gain_m60         | ±2.5 % (stretch)   | 0.25 %   | 0.47 %   | 0.47 %   | met                      |
-| ripple_m10       | at most 60 mV      | 25.4     | 18.0     | 23.8     | met                      |
-| ripple_m40       | at most 60 mV      | 53.8     | 49.1     | 47.1     | met                      |
-| ripple at M = 60 | printed            | 69.1     | 75.3     | 71.5     | no row                   |
-| vds_m10/40/60    | at most 10.5 V     | 8.36     | 8.52     | 8.33     | met                      |
-| vdb_m10/40/60    | at most 10.5 V     | 9.64     | 9.52     | 9.80     | met                      |
-| vgs_m10/40/60    | at most 5.5 V      | 6.29     | 5.76     | 6.25     | missed, pending          |
-| mim_m10/40/60    | at most 5.0 V      | 3.97     | 3.70     | 4.27     | met                      |
-| current_tt       | at most 1000 uA    | 509      |          |          | met                      |
-| offset_trimmed   | ±1.5 mV            | -0.72 to 0.51 | -0.75 to 0.42 | -0.69 to 0.60 | met         |
-| offset_untrimmed | reported           | -8.2 to 0.5 | -5.4 to 1.2 | -20.6 to 8.8 | no limit           |
-| trim_range_pos   | at least 25 mV     | 38.3     | 38.9     | 36.4     | met                      |
-| trim_range_neg   | at most -25 mV     | -39.0    | -39.7    | -37.6    | met                      |
-| trim_lsb         | 0.8 to 1.5 mV      | 1.23     | 1.25     | 1.17     | met                      |
-| bias_start       | at most 2.0 us     | 1.01     | 1.66     | 0.70     | met                      |
-| bandgap_pm       | at least 45 deg    | 51.8     | 55.4     | 49.7     | met                      |
-| pump_substrate   | at most 10 %       | 0.08     | 3.69     | 0.03     | met                      |
-| ovp_trip         | 10.0 to 10.35 V    | 10.09 to 10.24 | 10.09 to 10.22 | 10.06 to 10.22 | met                      |
-| model_agree      | ±1 %               |          |          |          | not built, pending       |
-| ctrl rows        | 0 failures, slack  |          |          |          | not built, pending       |
-
-The stress rows give the worst of the three gain settings. The gate-source peak of 6.29 V lies on the pump's gate-restore devices in the first pumping cycle after EN rises, while the chain nodes leave the spacing that the operating point gives them. Once the pump runs, every thick-oxide device stays below 4.3 V gate-source (loop_m40 at tt). The ripple at M = 60 is printed and has no row, as the specification binds ripple in regulation at M = 10 and 40 only.
-
-Every row that is missed or not built, and each part not yet built (the drawn comparator core, the model, the trim SAR and its flow, trim_fused, loop_open and the planted faults), stands in signoff/pending with its reason.
+@@RESULTS@@
 
 ## 2 Blocks
 
-Every block is a hand-written SPICE subcircuit under spice/, except loop_ctrl, which is SystemVerilog (rtl/loop_ctrl.sv) that Yosys maps to sky130_fd_sc_hd cells at build time. The following table gives each block and its bench.
+Every block is a hand-written SPICE subcircuit under spice/, except loop_ctrl, which is SystemVerilog (rtl/loop_ctrl.sv) that Yosys maps to sky130_fd_sc_hd cells at build time. cmp_core is also drawn (section 3), and every bench that uses it simulates its extracted netlist. The following table gives each block and its bench.
 
 | Block       | Rail      | Contents                                                                                   | Bench                         |
 |-------------|-----------|--------------------------------------------------------------------------------------------|-------------------------------|
 | bias_gen    | VDD       | constant-gm reference with start-up, Kuijk bandgap on pnp_05v5 (emitter ratio 24), VBG/R_U trim current | bias_start, bias_loop |
-| gain_ladder | VDD       | RL1 of 120 units, RL2 string of 12 units with Kelvin force and sense switches, 3-to-8 decoder | loop_m10, loop_m40, loop_m60 |
-| cmp_core    | VDD       | test mux, PMOS preamp, 6-bit trim DAC with half-weight search unit, StrongARM, SR latch, DOUT | trim_dac, trim_search        |
+| gain_ladder | VDD       | RL1 of 120 units, RL2 string of 12 units topped by A2, Kelvin force and sense switches, 3-to-8 decoder | loop_m10, loop_m40, loop_m60, power_down |
+| cmp_core    | VDD       | test mux, PMOS preamp, 6-bit trim DAC with half-weight search unit, StrongARM, SR latch, DOUT; drawn | trim_dac, trim_search, trim_fused |
 | loop_ctrl   | VDD       | decision register, strength register and run counters, EN, TEST and OVP gating             | tests/test_loop_ctrl.py       |
 | pump_drv    | VDD, VDD3 | enable flops, non-overlap phases and gate phases, level shifters, thick-oxide drivers      | pump_unit                     |
-| pump        | VDD3      | three five-stage Dickson chains of weight 1, 2 and 4, charge-transfer switches, substrate PNPs | pump_unit                  |
-| bleed       | VDD       | 20 uA nfet_g5v0d10v5 sink with a cascode, switched by BLEED_EN                             | pump_unit                     |
-| ovp         | VDD       | compensated res_high_po divider on BIAS, clocked comparator against VBG                    | ovp_trip                      |
-| davgate     | all       | top level, wiring only                                                                     | loop_m10, loop_m40, loop_m60  |
+| pump        | VDD3      | three five-stage Dickson chains of weight 1, 2 and 4, charge-transfer switches with clamped restores, substrate PNPs | pump_unit  |
+| bleed       | VDD       | 20 uA nfet_g5v0d10v5 sink on its mirror, switched at its cascode gate by BLEED_EN          | pump_unit                     |
+| ovp         | VDD       | compensated res_high_po divider on BIAS, clocked comparator against VBG                    | ovp_trip, loop_open           |
+| davgate     | all       | top level, wiring only                                                                     | loop_m10, loop_m40, loop_m60, loop_open, power_down |
 
 The bandgap is a 1.24 V Kuijk cell rather than a sub-1 V one, because it holds its loop at 1.62 V and -20 C with the amplifier inputs on the emitter nodes. IBO is sourced by bias_gen into the ovp comparator, and the other bias pins are sunk.
 
-## 3 Pins
+A2 is the top of the RL2 string, so the anode keeps a return through the ladder while VDD is absent and every force switch is off. All of APD2's current still passes the units below the selected tap, where the sense switch reads, so the ratio is unchanged. Code 0 needs no force switch, because tap 12 is A2.
+
+No pump device takes its gate from a neighbouring chain node. The first restore of each charge-transfer switch takes its gate from node k-1 through 200 kohm, three diodes from node k clamp that gate within about 5 V, and three more hold each switch gate within about 3.5 V of its node at rest. A chain that rests with any spacing between its nodes (BIAS held anywhere from 8.0 to 10.5 V, or every node at VDD3) therefore starts within the 5.5 V gate-source rating. pump_unit starts the chains from the operating point with BIAS at 8.0 and 10.5 V and from the widest rest state.
+
+## 3 Drawn core
+
+cmp_core is drawn by one gdstk script, layout/cmp_core.py, which `make layout` runs into build/gds/cmp_core.gds. The script takes the connections from spice/cmp_core.spice and holds every device size in a table that it checks against the schematic before it draws. The input pair is a common centroid on its own well, the load resistors are a common centroid with both outputs at the centre, and the 63 trim units with the fixed, half and cascode-bias units form a 4 by 22 array whose bits are paired about the centre, with shorted dummies at the row ends. The latch halves are mirrored, and the comparator's nets run between VSS shield tracks, in equal lengths for each pair, on a metal4 spine ordered as a mirror about latch_p and latch_n. Other nets share metal3 tracks in the channels above and below each row. The core measures 196 by 372 um (@@AREA@@ um2), most of it wiring.
+
+![drawn comparator core](doc/cmp_core_layout.png)
+
+signoff/cmp_core.toml, of kind analog, runs Magic and KLayout DRC, netgen LVS and a capacitance-only extraction, and holds trim_lsb on the extracted core at every corner. Its planted fault (tests/faults/mim_plate_via.patch) drops the via on the bottom plate of the cascode-bias MIM, which LVS must catch. In signoff/davgate.toml the core carries its layout with parasitics = "c", so trim_dac, trim_search, trim_fused and the whole-circuit benches all simulate the extracted core. Its wiring adds -0.9 to -3.6 mV of systematic offset at code 0 (trim_dac, extracted), which the trim removes.
+
+## 4 Pins
 
 The macro has the following pins.
 
@@ -88,37 +70,33 @@ The macro has the following pins.
 | BIAS       | HV output | 8-10.5 V    | pump output to the APD2 cathode, 100 pF on the bench                 |
 | A1, A2     | analog    | about 0.2 V | APD1 and APD2 anodes                                                 |
 
-## 4 Use
+SEARCH, the control of the half-weight trim unit, is tied low inside the macro until the on-chip trim search drives it. A search through TP, TN and DOUT alone then rounds down by up to one LSB (DR23 of the design review).
 
-The project needs the `signoff` command, installed on the machine, besides ngspice, Yosys, Icarus Verilog and the SKY130 PDK under $PDK_ROOT (default /opt/pdk). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending with its reason.
+## 5 Use
 
-The two commands are:
+The project needs the `signoff` command, installed on the machine, besides ngspice, Yosys, Icarus Verilog, Magic, netgen, KLayout and the SKY130 PDK under $PDK_ROOT (default /opt/pdk). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending with its reason.
 
-    make         # the main run: the whole circuit at M = 40, typical corner, printing its figures
-    make test    # all of CI: build from source, project tests, signoff run on each configuration
+The main commands are:
 
-.ci/run checks the tools, installs NumPy and pytest into build/venv, and calls `make test`. A block bench can be run alone while designing, for example `signoff sim signoff/davgate.toml trim_dac --corner ss_cold`.
+    make              # the main run: the whole circuit at M = 40, typical corner, printing its figures
+    make test         # all of CI: build from source, project tests, signoff run on each configuration
+    make layout       # draws the comparator core into build/gds/cmp_core.gds
+    make crossings    # each block's shortest bench at the crossings, outside CI (doc/crossings.md)
 
-The build makes the gm/ID and inverter delay tables (scripts/gmid_tables.py), maps loop_ctrl to cells (scripts/synth_ctrl.tcl, scripts/yosys_to_spice.py), and lists every g5v0d10v5 device and cap_mim_m3_1 of the flattened macro for the stress figures (scripts/hv_probes.py).
+.ci/run checks the tools, installs NumPy, pytest and gdstk into build/venv, and calls `make test`. A block bench can be run alone while designing, for example `signoff sim signoff/davgate.toml trim_dac --corner ss_cold`. Two runs of the same bench at once need separate `--out` folders.
 
-## 5 Benches
+The build makes the gm/ID and inverter delay tables (scripts/gmid_tables.py), maps loop_ctrl to cells (scripts/synth_ctrl.tcl, scripts/yosys_to_spice.py), draws the comparator core, and lists every g5v0d10v5 device, cap_mim_m3_1, thin-oxide device and standard cell of the flattened macro for the stress figures (scripts/hv_probes.py). doc/cmp_core_layout.png is made from the GDS by scripts/plot_layout.py.
 
-Whole-circuit benches (benches/loop_common.spice) start with BIAS at 8.0 V and EN low for four cycles, run 200 cycles and average the last 100, with TRIM at 0. The APD pair is the diode-resistor model of the reference paper (section III, Fig. 2) with its knee near 8.5 V, in benches/apd_pair.spice. benches/loop_post.py reads the raw file and takes the gain from the mean anode currents, the ripple from BIAS, and the stress figures over the whole run, with each gate-source voltage taken to the physical source at every time point.
+## 6 Benches
 
-The offset rows run 20 fixed-seed mismatch samples at each corner. trim_search is the tester's procedure over TP, TN and DOUT: a bisection of TP for the raw offset, a six-bit search of the code with SEARCH high, and a bisection at the found code.
+Whole-circuit benches (benches/loop_circuit.spice and benches/loop_common.spice) start with BIAS at 8.0 V and EN low for four cycles, run 200 cycles and average the last 100, with TRIM at 0. The APD pair is the diode-resistor model of the reference paper (section III, Fig. 2) with its knee near 8.5 V, in benches/apd_pair.spice. benches/loop_post.py reads the raw file and takes the gain from the mean anode currents, the ripple from BIAS, and the stress figures over the whole run, with each gate-source voltage taken to the physical source at every time point.
 
-## 6 Run time
+loop_open starts at BIAS = 9.9 V regulating at M = 60 and opens APD2 at 0.8 us with a bench switch. It prints the peak bias, the trip (BIAS where OVP rises after a whole clock period low) and the overshoot above it, with the stress figures. power_down regulates at M = 40 for 20 cycles from BIAS = 9.1 V, stops the clock, and ramps VDD and VDD3 to zero in 1 us while BIAS holds its charge. It prints the largest voltage across two terminals of any thin-oxide device, or two pins of any standard cell, from the start of the ramp (thin_v_max_v), the same over the whole run (thin_v_max_run_v), the A2 peak and the hv figures. Standard cells are taken at their pins, because the kit's cell netlists carry no junction areas and their inner stack nodes float in simulation.
 
-A whole-circuit run takes 14 to 16 minutes of one thread at tt (loop_m40 16 min 9 s, loop_m10 14 min 18 s, loop_m60 15 min 51 s, run beside eight other simulations on eight cores). This is over the 8-minute budget. The deck holds about 1,400 MOSFETs, 600 of them in loop_ctrl's cells, and takes about 110 time points a cycle with 5 to 6 Newton iterations a point. Raising the maximum step from 50 ps to 0.5 ns halved the run, and KLU gained about 7 %, so it is not used.
+The offset rows run 20 fixed-seed mismatch samples at each corner. trim_search is the tester's procedure over TP, TN and DOUT: a bisection of TP for the raw offset, a six-bit search of the code with SEARCH high, and a bisection at the found code. trim_fused searches the code the same way at 25 C at the corner's process and supply, then holds it with SEARCH low and measures the offset at the corner's own temperature. trim_dac prints the preamplifier gain (about 8 at every corner) beside the trim figures. Both trim benches load IBO with ovp's NMOS diode, as on chip. pump_unit prints the start stress (vgs_start_v, mim_start_v), the substrate share and the charge removed by BLEED_EN pulses of one, two and three cycles.
 
-The following table gives the wall time of each CI stage in the closing run, on eight cores.
+The crossings (ss and 85 C, ff and -20 C, ff and 85 C at 1.62 V and 3.0 V, and the passives against the transistors) run outside CI from crossings/crossings.toml, and doc/crossings.md records every result, failures too.
 
-| Stage               | Wall time |
-|---------------------|-----------|
-| install             | 8 s       |
-| build               | 47 s      |
-| pytest              | 37 s      |
-| signoff run         | 40 min    |
-| whole .ci/run       | 41 min 45 s |
+## 7 Run time
 
-The sign-off run is over the 30-minute aim of CI, mainly because of the nine whole-circuit runs and the 60 trim_search samples of about two minutes each.
+@@RUNTIME@@

@@ -11,7 +11,7 @@ Each note gives what failed, its cause and the fix, in the order met.
 5. A rising-first overlap sequence left the switch gates floating after the kick, giving 21 uA or -30 uA depending on the start. Fix: reverted, and a faster phase-line rise cut the substrate share at ss_cold from 10.1 % to 5.3 %.
 6. The bleed drew 73 uA at 9 V, because the impact-ionisation current of nfet_g5v0d10v5 at a full-bias drain added 50 uA. Fix: a cascode and a 300 kohm res_high_po drop in series with the sink, giving 20.3 uA, flat from 8 to 10.5 V.
 7. The stage-5 capacitor pair reached 5.05 V a half at BIAS = 10.5 V. Fix: a stack of three capacitors, each three times the unit.
-8. A chain whose nodes start out of order under a forced BIAS locks into a weak mode (-8 uA at 9.0 V), because the gate boost is relative to its own nodes. pump_unit therefore starts every chain node on an even ramp from VDD3 to BIAS with .ic. The whole-circuit benches start from the operating point at BIAS = 8.0 V on 100 pF and pump normally. Open: the weak mode is not excluded by design.
+8. A chain whose nodes start out of order under a forced BIAS locks into a weak mode (-8 uA at 9.0 V), because the gate boost is relative to its own nodes. pump_unit at first started every chain node on an even ramp from VDD3 to BIAS with .ic. With the clamped restores of section 4 (attempt 3) it starts from rest with no .ic on the chain nodes, with BIAS held at 8.0 and 10.5 V and from every node at VDD3, and the whole-circuit benches start from the operating point at BIAS = 8.0 V. Rest states other than these were not run, so the weak mode is shown absent for these starts only.
 
 ## 2 Reference and overvoltage stop
 
