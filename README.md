@@ -19,7 +19,47 @@ davgate is an avalanche-photodiode bias and gain-control macro for SKY130 optica
 
 ## 1 Results
 
-@@RESULTS@@
+The table below gives every row of the specification and of the project's own configuration, from the closing CI run of this work (`.ci/run` on a clean clone of commit 6260c73, `signoff run signoff/davgate.toml` and `signoff run signoff/cmp_core.toml`). Rows that use the comparator come from its extracted layout (capacitance only), and every other block from its schematic with estimated wire loads. Offset and ovp rows hold over 20 fixed-seed mismatch samples at each corner.
+
+| Row              | Limit              | tt       | ss_cold  | ff_hot   | Netlist    | Status              |
+|------------------|--------------------|----------|----------|----------|------------|---------------------|
+| function_tt      | ±2.5 %             | 0.86 %   |          |          | extracted core | met             |
+| gain_m10         | ±2.5 %             | 0.47 %   | -0.16 %  | 1.13 %   | extracted core | met             |
+| gain_m40         | ±2.5 %             | 0.86 %   | -0.06 %  | 0.75 %   | extracted core | met             |
+| gain_m60         | ±2.5 % (stretch)   | -0.96 %  | 0.28 %   | 1.90 %   | extracted core | met             |
+| ripple_m10       | at most 60 mV      | 30.9     | 27.8     | 32.9     | extracted core | met             |
+| ripple_m40       | at most 60 mV      | 59.8     | 34.3     | 106.7    | extracted core | missed at ff_hot, pending |
+| ripple at M = 60 | printed            | 171.3    | 85.0     | 76.1     | extracted core | no row          |
+| vds_m10/40/60    | at most 10.5 V     | 9.66     | 9.53     | 9.83     | extracted core | met             |
+| vdb_m10/40/60    | at most 10.5 V     | 9.66     | 9.53     | 9.83     | extracted core | met             |
+| vgs_m10/40/60    | at most 5.5 V      | 4.62     | 4.93     | 4.46     | extracted core | met             |
+| mim_m10/40/60    | at most 5.0 V      | 3.80     | 3.58     | 4.08     | extracted core | met             |
+| current_tt       | at most 1000 uA    | 560      |          |          | extracted core | met             |
+| offset_trimmed   | ±1.5 mV            | -0.69 to 0.51 | -0.54 to 0.57 | -0.72 to 0.48 | extracted core | met |
+| offset_untrimmed | reported           | -5.4 to 0.1 | -4.1 to 1.5 | -6.4 to -1.5 | extracted core | no limit     |
+| trim_fused       | ±1.5 mV            | -0.69 to 0.51 | -1.13 to 0.57 | -0.72 to 1.19 | extracted core | met |
+| trim_range_pos   | at least 25 mV     | 37.9     | 38.6     | 36.5     | extracted core | met             |
+| trim_range_neg   | at most -25 mV     | -39.4    | -39.8    | -38.1    | extracted core | met             |
+| trim_lsb         | 0.8 to 1.5 mV      | 1.23     | 1.25     | 1.18     | extracted core | met (both configurations) |
+| preamp_gain      | printed            | 7.85     | 7.44     | 7.93     | extracted core | no row          |
+| bias_start       | at most 2.0 us     | 1.01     | 1.66     | 0.70     | schematic  | met                 |
+| bandgap_pm       | at least 45 deg    | 51.9     | 55.4     | 49.7     | schematic  | met                 |
+| pump_substrate   | at most 10 %       | 0.20     | 4.36     | 0.06     | schematic  | met                 |
+| pump_start_vgs   | at most 5.5 V      | 5.03     | 5.41     | 5.40     | schematic  | met                 |
+| pump_start_mim   | at most 5.0 V      | 4.22     | 4.06     | 4.56     | schematic  | met                 |
+| ovp_trip         | 10.0 to 10.35 V    | 10.09 to 10.24 | 10.09 to 10.22 | 10.06 to 10.22 | schematic | met       |
+| open_bias        | at most 10.5 V     | 10.27    | 10.23    | 10.22    | extracted core | met             |
+| open_overshoot   | at most 150 mV     | 40       | 23       | 43       | extracted core | met             |
+| open_vds, open_vdb | at most 10.5 V   | 10.25    | 10.25    | 10.25    | extracted core | met             |
+| open_vgs         | at most 5.5 V      | 4.71     | 5.22     | 4.50     | extracted core | met             |
+| open_mim         | at most 5.0 V      | 4.10     | 3.92     | 4.26     | extracted core | met             |
+| power_down_thin  | at most 1.98 V     | not measured | not measured | not measured | extracted core | pending |
+| model_agree      | ±1 %               |          |          |          |            | not built, pending  |
+| ctrl rows        | 0 failures, slack  |          |          |          |            | not built, pending  |
+
+The stress rows of the loop benches give the worst of the three gain settings. ripple_m40 regressed at ff_hot in this run: BIAS hunts slowly between 9.36 and 9.46 V over about 50 cycles, while the ripple within a few cycles stays near 45 mV. The row was met before with the same pump on the schematic core (54.3 mV, `signoff sim` of loop_m40 on the pump's own branch), and the cause is not found yet. The ripple at M = 60 is printed and has no row, as the specification binds ripple in regulation at M = 10 and 40 only. power_down_thin was not measured in the closing run, because the thin-oxide probe list names the comparator's inner nets as the schematic does and the extracted netlist flattens them. On the schematic core, before the pump repair, it gave 1.80, 1.62 and 1.98 V (`signoff sim` of power_down at commit 8a6934a), with A2 at most 0.37 V. In regulation the ovp preamplifier output is kicked up to 2.63 V at ff_hot (power_down, thin_v_max_run_v), which stands open in signoff/pending as ovp_kickback.
+
+Every row that is missed or not built, and each part not yet built (the model, the trim SAR and its flow, and the model and logic faults), stands in signoff/pending with its reason. The crossings are recorded in doc/crossings.md, where bias_start at ss, 85 C, 1.62 V (2.39 us) and the pump's start stress at three crossings, run on the pump before its start repair, are open.
 
 ## 2 Blocks
 
@@ -45,7 +85,7 @@ No pump device takes its gate from a neighbouring chain node. The first restore 
 
 ## 3 Drawn core
 
-cmp_core is drawn by one gdstk script, layout/cmp_core.py, which `make layout` runs into build/gds/cmp_core.gds. The script takes the connections from spice/cmp_core.spice and holds every device size in a table that it checks against the schematic before it draws. The input pair is a common centroid on its own well, the load resistors are a common centroid with both outputs at the centre, and the 63 trim units with the fixed, half and cascode-bias units form a 4 by 22 array whose bits are paired about the centre, with shorted dummies at the row ends. The latch halves are mirrored, and the comparator's nets run between VSS shield tracks, in equal lengths for each pair, on a metal4 spine ordered as a mirror about latch_p and latch_n. Other nets share metal3 tracks in the channels above and below each row. The core measures 196 by 372 um (@@AREA@@ um2), most of it wiring.
+cmp_core is drawn by one gdstk script, layout/cmp_core.py, which `make layout` runs into build/gds/cmp_core.gds. The script takes the connections from spice/cmp_core.spice and holds every device size in a table that it checks against the schematic before it draws. The input pair is a common centroid on its own well, the load resistors are a common centroid with both outputs at the centre, and the 63 trim units with the fixed, half and cascode-bias units form a 4 by 22 array whose bits are paired about the centre, with shorted dummies at the row ends. The latch halves are mirrored, and the comparator's nets run between VSS shield tracks, in equal lengths for each pair, on a metal4 spine ordered as a mirror about latch_p and latch_n. Other nets share metal3 tracks in the channels above and below each row. The core measures 196 by 372 um (73,002 um2), most of it wiring.
 
 ![drawn comparator core](doc/cmp_core_layout.png)
 
@@ -99,4 +139,6 @@ The crossings (ss and 85 C, ff and -20 C, ff and 85 C at 1.62 V and 3.0 V, and t
 
 ## 7 Run time
 
-@@RUNTIME@@
+A whole-circuit run spends its time in device evaluation. A 34-cycle cut of the whole circuit at tt (the power_down netlist with the clock left running, on the pump before its start repair, with `rusage all`) has 8,106 circuit equations and takes 3,734 accepted and 740 rejected time points (110 a cycle, 16.5 % rejected) at 4.7 Newton iterations a point. Its 81 s of transient analysis are 66 % device load, 22 % factorization and 6 % solves, after 20 s of subcircuit expansion and 9 s of parsing. The same cut with Gear integration took 123 s, with 5,264 accepted and 1,438 rejected points, so trapezoidal integration is kept. Scaled to 204 cycles, the cut gives about 8.6 minutes on one thread with the machine at a load of about five, near the 8-minute budget. Runs of 15 minutes and more come from CI, where eight or more whole-circuit runs share eight cores.
+
+@@CITIME@@
