@@ -45,7 +45,7 @@ probes: build/hv/davgate_probes.json
 build/hv/davgate_probes.json: scripts/hv_probes.py $(BLOCKS) build/spice/loop_ctrl.spice
 	$(PYTHON) scripts/hv_probes.py --cell davgate --instance xdut \
 	  --ports "vdd3 vdd 0 clk en gain0 gain1 gain2 trim0 trim1 trim2 trim3 trim4 trim5 test tp tn dout bias a1 a2" \
-	  --save build/hv/davgate_probes.spice --thin-save build/hv/davgate_thin.spice \
+	  --save build/hv/davgate_probes.spice --thin-save build/hv/davgate_thin.spice --extracted cmp_core \
 	  --json $@ $(BLOCKS) build/spice/loop_ctrl.spice
 
 # ----------------------------------------------------------------------------

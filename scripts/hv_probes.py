@@ -73,7 +73,7 @@ def read_subcircuits(paths):
     return subcircuits
 
 
-def flatten(subcircuits, cell, prefix, nodes, found, depth=0):
+def flatten(subcircuits, cell, prefix, nodes, found, depth=0, extracted=(), joiner="."):
     if depth > 30:
         raise ValueError(f"hierarchy too deep at {prefix}")
     definition = subcircuits[cell]
@@ -84,10 +84,10 @@ def flatten(subcircuits, cell, prefix, nodes, found, depth=0):
     def net(name):
         if name in GROUNDS:
             return "0"
-        return mapping.get(name, f"{prefix}.{name}")
+        return mapping.get(name, f"{prefix}{joiner}{name}")
 
     for instance in definition["instances"]:
-        path = f"{prefix}.{instance['name']}"
+        path = f"{prefix}{joiner}{instance['name']}"
         nets = [net(n) for n in instance["nodes"]]
         target = instance["cell"]
         if target in HV_MOSFETS or target in THIN_MOSFETS:
@@ -103,7 +103,10 @@ def flatten(subcircuits, cell, prefix, nodes, found, depth=0):
         elif target == MIM:
             found["capacitors"].append({"name": path, "top": nets[0], "bottom": nets[1]})
         elif target in subcircuits:
-            flatten(subcircuits, target, path, nets, found, depth + 1)
+            # An extracted cell is simulated flat, and its inner nets are
+            # named as its schematic path with underscores (x1/n is x1_n).
+            inner = "_" if joiner == "_" or cell in extracted else "."
+            flatten(subcircuits, target, path, nets, found, depth + 1, extracted, inner)
         elif not target.startswith("sky130_fd_pr__"):
             raise ValueError(f"{path}: no subcircuit {target}")
 
@@ -116,6 +119,7 @@ def main():
     parser.add_argument("--save", required=True)
     parser.add_argument("--json", required=True)
     parser.add_argument("--thin-save", help=".save file of the thin-oxide nodes")
+    parser.add_argument("--extracted", default="", help="cells simulated from a flat extracted netlist")
     parser.add_argument("files", nargs="+")
     args = parser.parse_args()
 
@@ -126,7 +130,8 @@ def main():
             raise ValueError(f"no subcircuit {args.cell} in the files given")
         found = {"mosfets": [], "capacitors": [], "thin_mosfets": [], "thin_cells": []}
         top_nets = [n.lower() for n in args.ports.split()]
-        flatten(subcircuits, cell, args.instance.lower(), top_nets, found)
+        flatten(subcircuits, cell, args.instance.lower(), top_nets, found,
+                extracted=set(args.extracted.lower().split()))
     except (OSError, ValueError) as error:
         sys.exit(f"hv_probes: {error}")
     if not found["mosfets"] or not found["capacitors"]:

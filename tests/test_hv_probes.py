@@ -113,3 +113,18 @@ xinv CK VSS VSS B B A sky130_fd_sc_hd__inv_1
     assert found["thin_cells"] == [{"name": "xdut.xinv", "cell": "sky130_fd_sc_hd__inv_1",
                                     "pins": ["clk", "0", "0", "b", "b", "a"]}]
     assert all(".xinv." not in d["name"] for d in found["thin_mosfets"])
+
+
+def test_extracted_cell_nets_are_flat(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    save = tmp_path / "probes.spice"
+    listing = tmp_path / "probes.json"
+    result = subprocess.run([sys.executable, SCRIPT, "--cell", "top", "--instance", "xdut",
+                             "--ports", "a b clk 0", "--save", str(save), "--json",
+                             str(listing), "--extracted", "top", str(netlist)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    found = json.loads(listing.read_text())
+    plates = sorted((c["top"], c["bottom"]) for c in found["capacitors"])
+    assert ("a", "xdut.x1_mid") in plates and ("xdut.n1", "xdut.x2_mid") in plates
