@@ -58,6 +58,16 @@ def time_mean(time, values, selected):
     return float(np.trapezoid(v, t) / (t[-1] - t[0]))
 
 
+def raw_path(given, name, tool):
+    """The raw file given on the command line, or name in the run folder."""
+    if given is not None:
+        return given
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit(f"{tool}: SIGNOFF_DIR is not set and no --raw given")
+    return os.path.join(folder, name)
+
+
 def loop_figures(vectors, ladder_units, period, cycles):
     time = vector(vectors, "time")
     if np.any(np.diff(time) < 0):
@@ -177,12 +187,7 @@ def main(argv=None):
     if not args.open and args.ladder_units not in (2, 3, 4, 5, 6, 8, 10, 12):
         parser.error("the ladder has no tap at that count")
 
-    raw = args.raw
-    if raw is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            sys.exit("loop_post: SIGNOFF_DIR is not set and no --raw given")
-        raw = os.path.join(folder, "loop.raw")
+    raw = raw_path(args.raw, "loop.raw", "loop_post")
     try:
         vectors = read_raw(raw)
         with open(args.probes) as handle:

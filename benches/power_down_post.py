@@ -18,7 +18,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from loop_post import MeasureError, stress_figures, vector  # noqa: E402
+from loop_post import MeasureError, raw_path, stress_figures, vector  # noqa: E402
 from rawfile import RawFileError, read_raw  # noqa: E402
 
 
@@ -49,12 +49,7 @@ def main(argv=None):
     parser.add_argument("--probes", default="build/hv/davgate_probes.json")
     args = parser.parse_args(argv)
 
-    raw = args.raw
-    if raw is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            sys.exit("power_down_post: SIGNOFF_DIR is not set and no --raw given")
-        raw = os.path.join(folder, "power_down.raw")
+    raw = raw_path(args.raw, "power_down.raw", "power_down_post")
     try:
         vectors = read_raw(raw)
         with open(args.probes) as handle:
