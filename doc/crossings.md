@@ -52,4 +52,4 @@ The following table gives the runs behind the figures. Each is `signoff sim cros
 
 ## 4 Open cases
 
-Two cases are open, and each stands in signoff/pending. bias_start takes 2.39 us at ss_hot against the 2.0 us of its row (crossing_bias_start), because the constant-gm reference starts slowly with a slow process, low supply and high temperature together. bias_gen was not changed. pump_unit puts 5.74 V on one pump capacitor at ff_hot_low and 5.24 V at ss_cold_rc_low, against the 5 V of cap_mim_m3_1, and 8.54 V gate-source on a restore device at ff_cold, all in the first cycles after a start from the operating point (crossing_pump_start). These are the start transients of pump_start_stress, wider at the crossings, and no row judges them. Every other figure above meets its row.
+Two cases are open, and each stands in signoff/pending. bias_start takes 2.39 us at ss_hot against the 2.0 us of its row (crossing_bias_start). Neither the start-up nor the constant-gm reference is the slow part: IBP is within 2 % of its final value about 0.45 us after the ramp, while VBG overshoots to 1.286 V (4 % above its final 1.234 V) and returns into the 2 % band only near 3.3 us, and IBT follows it. The bandgap loop drives the 2 pF reference filter of ovp through 100 kohm, and at ss_hot its unity-gain frequency is 298 kHz with 28 dB of loop gain (787 kHz and 36 dB at tt, bias_loop), so the filter's lag turns the climb of VBG into a slow overshoot. With that capacitor cut from 32 by 32 um to 4 by 4 um in a copy of the ss_hot deck, bias_start settles in 1.11 us, while changes to the start-up leave it between 2.40 and 2.52 us. The repair belongs to the filter in ovp.spice or to the drive of the bandgap output, and bias_gen was not changed (runs in doc/design_failures.md, section 6). pump_unit puts 5.74 V on one pump capacitor at ff_hot_low and 5.24 V at ss_cold_rc_low, against the 5 V of cap_mim_m3_1, and 8.54 V gate-source on a restore device at ff_cold, all in the first cycles after a start from the operating point (crossing_pump_start). These are the start transients of pump_start_stress, wider at the crossings, and no row judges them. Every other figure above meets its row.
