@@ -56,6 +56,6 @@ Each note gives what failed, its cause and the fix, in the order met.
 
 1. Open: bias_start settles in 2.39 us at ss_hot (ss, 85 C, 1.62 V) against the 2.0 us of its row (`signoff sim crossings/crossings.toml bias_start --corner ss_hot --samples 0` at e2ed325, 2.391 us). The first guess, a slow constant-gm reference, was wrong. Both start-up circuits fire near VDD = 1.5 V, inject for about 0.1 us (32 uA into PBIAS, 3 uA from GATE) and are off by 1.04 us, and IBP is within 2 % by about 1.45 us. VBG then overshoots to 1.286 V at 2.45 us and comes back into the 2 % band of 1.234 V only near 3.3 us, with IBT following it.
    Cause: the bandgap loop charges the 2 pF reference filter of ovp through its 100 kohm. At ss_hot the loop is slow (298 kHz unity gain, 28.1 dB, bias_loop at e2ed325), and each tail device of bias_gen_ota carries 1.2 uA against the 1.9 uA of the reference diode, with its drain at 0.04 V, because VA (0.594 V) leaves the regular-Vt pair no headroom. The amplifier pulls GATE down to 0.38 V (0.65 V in regulation) while the filter lags, and recovers it slowly.
-   Runs on copies of that ss_hot deck, one change each, give the following settling times: core release device 1/4 in place of 4/1, 2.52 us; 16/1, 2.41 us; core GATE pull-down at l = 15, 2.40 us; PTAT injection device 0.42/4, 2.44 us; PTAT pull-up at l = 2, which fires at 0.6 us, still overshoots to 1.30 V and never turns off (IBP 8.97 uA); Miller capacitor 8 by 8 um, 2.43 us; input pair 40/4, 2.11 us; input pair 80/2, 1.94 us; ovp filter capacitor 4 by 4 um, 1.11 us.
+   Runs on copies of that ss_hot deck, one change each, give the following settling times: core release device 1/4 in place of 4/1, 2.52 us; 16/1, 2.41 us; core GATE pull-down at l = 15, 2.40 us; PTAT injection device 0.42/4, 2.44 us; PTAT pull-up at l = 2, which fires at 0.6 us, still overshoots to 1.30 V and never turns off (IBP 8.97 uA); Miller capacitor 8 by 8 um, 2.43 us; input pair 40/4, 2.11 us; input pair 80/2, 1.94 us; ovp filter capacitor 4 by 4 um, 1.11 us. The same cut takes ff_hot_low from 1.652 to 0.777 us.
    Fix: none yet. The start-up cannot reach the row, and the repair belongs to the filter in ovp.spice or to the drive of the bandgap output, either of which moves bandgap_pm and the trip filter and must be rerun at every corner.
 2. Open: at the crossings, pump_unit (on the pump before its start repair) put 5.74 V (ff_hot_low) and 5.24 V (ss_cold_rc_low) on one pump capacitor and 8.54 V gate-source on a restore device (ff_cold) in the first cycles after a start from the operating point. The cause is the spacing of the chain nodes at the operating point, as in section 4, item 4.
