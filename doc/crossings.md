@@ -2,7 +2,7 @@
 
 ## 1 Crossings
 
-The three design corners pair a slow process with cold and low supply and a fast process with hot and high supply, and the resistors and capacitors follow the transistors. The crossings below take the pairings apart. Each block's shortest bench runs once at each crossing without mismatch, on the schematic. The crossings are not part of CI, because CI runs `signoff run` on every configuration under signoff/, and they live in crossings/crossings.toml, which includes signoff/davgate.toml and adds only its corners, so every row keeps its one limit.
+The three design corners pair a slow process with cold and low supply and a fast process with hot and high supply, and the resistors and capacitors follow the transistors. The crossings below take the pairings apart. Each block's shortest bench runs once at each crossing without mismatch. The comparator core is simulated as extracted from its layout (build/extracted/cmp_core.spice), as in signoff/davgate.toml, and every other block from its schematic. The crossings are not part of CI, because CI runs `signoff run` on every configuration under signoff/, and they live in crossings/crossings.toml, which includes signoff/davgate.toml and adds only its corners, so every row keeps its one limit.
 
 The following table gives the crossings.
 
@@ -18,38 +18,45 @@ The following table gives the crossings.
 
 ## 2 Results
 
-The following table gives every figure that a row judges, and the figures of pump_unit that bear on open items. Each figure comes from one run on the schematic without mismatch, named in the last column (section 3).
+The following table gives every figure that a row judges, and the figures of pump_unit that bear on the start stress. Each figure comes from one run without mismatch, named in the last column (section 3). A figure that misses its row is marked with an asterisk.
 
 | Bench      | Figure            | Limit            | ss_hot | ff_cold | ff_hot_low | ss_cold_rc_low | ff_hot_rc_high | Run |
 |------------|-------------------|------------------|--------|---------|------------|----------------|----------------|-----|
-| bias_start | settle_us         | at most 2.0 us   | 2.39   | 0.92    | 1.65       | 1.17           | 1.01           | A   |
+| bias_start | settle_us         | at most 2.0 us   | 2.39 * | 0.92    | 1.65       | 1.17           | 1.01           | A   |
 | bias_loop  | phase_margin_deg  | at least 45 deg  | 65.9   | 50.0    | 69.1       | 52.6           | 53.2           | A   |
-| ovp_trip   | trip_v            | 10.0 to 10.35 V  | 10.143 | 10.169  | 10.121     | 10.149         | 10.165         | A   |
-| ovp_trip   | trip_fast_v       | no row           | 10.190 | 10.245  | 10.190     | 10.191         | 10.245         | A   |
-| ovp_trip   | vbg_v             | no row           | 1.2345 | 1.2342  | 1.2315     | 1.2353         | 1.2354         | A   |
-| trim_dac   | lsb_mv            | 0.8 to 1.5 mV    | 1.184  | 1.211   | 1.200      | 1.226          | 1.187          | C   |
-| trim_dac   | range_pos_mv      | at least 25 mV   | 36.77  | 37.68   | 37.38      | 38.32          | 36.86          | C   |
-| trim_dac   | range_neg_mv      | at most -25 mV   | -37.82 | -38.61  | -38.23     | -38.91         | -37.94         | C   |
-| trim_dac   | step_min_mv       | no row           | 0.94   | 1.08    | 0.85       | 0.70           | 0.94           | C   |
-| trim_dac   | preamp_gain       | no row           | 7.74   | 8.31    | 7.73       | 7.49           | 8.07           | C   |
-| pump_unit  | substrate_pct     | at most 10 %     | 4.09   | 0.007   | 2.59       | 6.18           | 0.014          | B   |
-| pump_unit  | unit_current_ua   | no row           | 32.1   | 40.1    | 26.4       | 26.5           | 51.0           | B   |
-| pump_unit  | start_cycles      | no row           | 48     | 36      | 56         | 57             | 28             | B   |
-| pump_unit  | vgs_peak_start_v  | no row           | 7.80   | 8.54    | 7.78       | 7.73           | 7.69           | B   |
-| pump_unit  | mim_peak_start_v  | no row           | 4.98   | 4.63    | 5.74       | 5.24           | 4.99           | B   |
+| ovp_trip   | trip_v            | 10.0 to 10.35 V  | 10.143 | 10.169  | 10.121     | 10.149         | 10.165         | B   |
+| ovp_trip   | trip_fast_v       | no row           | 10.190 | 10.245  | 10.190     | 10.191         | 10.245         | B   |
+| ovp_trip   | vbg_v             | no row           | 1.2345 | 1.2342  | 1.2315     | 1.2353         | 1.2354         | B   |
+| trim_dac   | lsb_mv            | 0.8 to 1.5 mV    | 1.183  | 1.209   | 1.196      | 1.222          | 1.187          | B   |
+| trim_dac   | range_pos_mv      | at least 25 mV   | 36.77  | 36.91   | 37.15      | 37.91          | 36.65          | B   |
+| trim_dac   | range_neg_mv      | at most -25 mV   | -37.73 | -39.23  | -38.20     | -39.08         | -38.14         | B   |
+| trim_dac   | step_min_mv       | no row           | 0.94   | 1.03    | 0.85       | 0.82           | 0.97           | B   |
+| trim_dac   | step_max_mv       | no row           | 1.38   | 1.38    | 1.26       | 1.38           | 1.29           | B   |
+| trim_dac   | preamp_gain       | no row           | 7.68   | 8.29    | 7.67       | 7.48           | 7.99           | B   |
+| pump_unit  | substrate_pct     | at most 10 %     | 6.46   | 0.010   | 5.14       | 6.72           | 0.020          | B   |
+| pump_unit  | vgs_start_v       | at most 5.5 V    | 5.07   | 5.03    | 4.79       | 5.62 *         | 5.84 *         | B   |
+| pump_unit  | mim_start_v       | at most 5.0 V    | 4.22   | 4.24    | 4.42       | 4.09           | 4.59           | B   |
+| pump_unit  | vgs_start_10v5_v  | no row           | 4.34   | 5.03    | 3.92       | 5.62           | 4.77           | B   |
+| pump_unit  | vgs_start_wide_v  | no row           | 5.07   | 5.03    | 4.79       | 5.54           | 5.84           | B   |
+| pump_unit  | vds_start_v       | no row           | 7.50   | 7.08    | 7.50       | 8.26           | 6.90           | B   |
+| pump_unit  | unit_current_ua   | no row           | 30.6   | 39.4    | 25.4       | 25.9           | 49.8           | B   |
+| pump_unit  | start_cycles      | no row           | 44     | 34      | 52         | 56             | 25             | B   |
 
-Run C also gives the design corner ff_hot: lsb_mv 1.183, range_pos_mv 36.71, range_neg_mv -37.79 and preamp_gain 8.00.
+The ovp_trip figures of run B equal those of the earlier run on the same ovp.spice to the last digit shown. In run B, trim_dac at ff_cold needed true gmin stepping for 14 of its operating points (the dynamic stepping failed first), and every one of them converged. No measure of run B failed.
 
 ## 3 Runs
 
-The following table gives the runs behind the figures. Each is `signoff sim crossings/crossings.toml BENCH --corner ss_hot,ff_cold,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high --samples 0` on branch offset, which is what `make crossings` runs for all benches at once.
+The following table gives the runs behind the figures. Each is `signoff sim crossings/crossings.toml BENCHES --corner ss_hot,ff_cold,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high --samples 0`, which is what `make crossings` runs for all benches at once.
 
-| Run | Benches                        | Netlists                                                                                      |
-|-----|--------------------------------|-----------------------------------------------------------------------------------------------|
-| A   | bias_start, bias_loop, ovp_trip | bias_gen.spice and ovp.spice as at d2db42c                                                    |
-| B   | pump_unit                      | pump.spice, pump_drv.spice, bleed.spice and pump_unit.sp as at d2db42c (this branch's copy; the pump is being changed on another branch, so these figures hold for that copy only) |
-| C   | trim_dac, also at ff_hot       | cmp_core.spice as at 078bd3a (latch pairs 4/1 and 16/0.5), trim_dac.sp as at c190dc1           |
+| Run | Command and commit | Benches | Netlists |
+|-----|--------------------|---------|----------|
+| A   | BENCHES = bias_start bias_loop ovp_trip, on branch offset | bias_start, bias_loop | bias_gen.spice as at d2db42c, on the schematic. bias_gen.spice has not changed since, and run B did not repeat these benches |
+| B   | BENCHES = trim_dac ovp_trip pump_unit, with `-j 3 --out build/signoff/cross_all`, at e2ed325 | trim_dac, ovp_trip, pump_unit | cmp_core as extracted by `signoff extract signoff/cmp_core.toml cmp_core` from the layout of e2ed325 (the run's cells.spice holds the Magic netlist); ovp.spice, bias_gen.spice, pump.spice (restores through 200 kohm with diode clamps), pump_drv.spice, bleed.spice, trim_dac.sp and pump_unit.sp as at e2ed325 |
 
 ## 4 Open cases
 
-Two cases are open, and each stands in signoff/pending. bias_start takes 2.39 us at ss_hot against the 2.0 us of its row (crossing_bias_start), because the constant-gm reference starts slowly with a slow process, low supply and high temperature together. bias_gen was not changed. pump_unit puts 5.74 V on one pump capacitor at ff_hot_low and 5.24 V at ss_cold_rc_low, against the 5 V of cap_mim_m3_1, and 8.54 V gate-source on a restore device at ff_cold, all in the first cycles after a start from the operating point (crossing_pump_start). These are the start transients of pump_start_stress, wider at the crossings, and no row judges them. Every other figure above meets its row.
+Two cases are open, and each stands in signoff/pending.
+
+bias_start takes 2.39 us at ss_hot against the 2.0 us of its row (crossing_bias_start), because the constant-gm reference starts slowly with a slow process, low supply and high temperature together. bias_gen was not changed.
+
+pump_unit puts more than the 5.5 V of pump_start_vgs across one gate oxide at two crossings (crossing_pump_start): 5.62 V at ss_cold_rc_low, from the start with BIAS held at 10.5 V (5.54 V from the widest rest state), and 5.84 V at ff_hot_rc_high, from the widest rest state. ss_cold_rc_low differs from the design corner ss_cold only in its resistors and capacitors. mim_start_v meets its 5.0 V at every crossing. The cause is analysed in doc/design_failures.md, section 6.
