@@ -56,4 +56,5 @@ Each note gives what failed, its cause and the fix, in the order met.
 
 1. Open: bias_start settles in 2.39 us at ss_hot (ss, 85 C, 1.62 V) against the 2.0 us of its row. The constant-gm reference is the slow part, and bias_gen was not changed.
 2. At the crossings, pump_unit on the pump before its start repair put 5.74 V (ff_hot_low) and 5.24 V (ss_cold_rc_low) on one pump capacitor and 8.54 V gate-source on a restore device (ff_cold) in the first cycles after a start from the operating point. The cause was the spacing of the chain nodes at the operating point, as in section 4, item 4, and the clamped restores of section 4, items 6 and 7, were not yet in that copy. Rerun on the repaired pump (doc/crossings.md, run B at e2ed325), mim_start_v is 4.09 to 4.59 V at every crossing, but vgs_start_v misses 5.5 V at two crossings (item 3).
-3. Open: in run B, vgs_start_v is 5.62 V at ss_cold_rc_low and 5.84 V at ff_hot_rc_high. A scratch copy of pump_unit with only the starts at BIAS = 10.5 V and from the widest rest state, printing each device's peak and its time, places both in the first transfer after the start (28 to 31 ns). At ss_cold_rc_low it is the first restore of switch 5 (gate b5, 5.50 to 5.62 V from the chain of weight 1 to 4, BIAS held at 10.5 V) and of the output switch (gate b6, 5.42 V already at the operating point and 5.54 V at 29 ns, widest rest state). With the low resistors the 200 kohm feed is about 26 % lower than at ss_cold (sheet resistance 277 against 373 ohm), so the three diodes that hold b_k carry more current, and at -20 C on a slow process they hold b_k about 5.4 V below node k where about 5 V was meant. The switch gate, kicked above its node by the rising gate phase, adds to it. At ff_hot_rc_high it is the second restore of switch 5 (gate a5 against drain g5, 5.36 V in the chain of weight 2 and 5.83 V in that of weight 4, widest rest state), while the two diodes on a5 carry at most 3.17 V, so g5 rises above node 5 as a5 is boosted below it. Which of the two moves more was not separated. Attempts are listed below.
+3. Open: in run B, vgs_start_v is 5.62 V at ss_cold_rc_low and 5.84 V at ff_hot_rc_high. A scratch copy of pump_unit with only the starts at BIAS = 10.5 V and from the widest rest state, printing each device's peak and its time, places both in the first transfer after the start (28 to 31 ns). At ss_cold_rc_low it is the first restore of switch 5 (gate b5, 5.50 to 5.62 V from the chain of weight 1 to 4, BIAS held at 10.5 V) and of the output switch (gate b6, 5.42 V already at the operating point and 5.54 V at 29 ns, widest rest state). With the low resistors the 200 kohm feed is about 26 % lower than at ss_cold (sheet resistance 277 against 373 ohm), so the three diodes that hold b_k carry more current, and at -20 C on a slow process they hold b_k about 5.4 V below node k where about 5 V was meant. The switch gate, kicked above its node by the rising gate phase, adds to it. At ff_hot_rc_high it is the second restore of switch 5 (gate a5 against drain g5, 5.36 V in the chain of weight 2 and 5.83 V in that of weight 4, widest rest state), while the two diodes on a5 carry at most 3.17 V, so g5 rises above node 5 as a5 is boosted below it. Which of the two moves more was not separated. The scratch runs are `signoff sim build/scratch/scratch.toml pump_start --corner ss_cold_rc_low,ff_hot_rc_high --samples 0 -j 2` on pump.spice as at e2ed325, with a scratch deck under build/ that is not kept (it runs the two starts to 1000 ns).
+4. Attempt 1 for item 3 widened the three diodes that hold each b_k from 1 um to 4 um in a scratch copy of pump.spice, to cut their overdrive at the clamp current. In the same scratch runs the peak fell from 5.62 to 4.88 V at ss_cold_rc_low, but rose from 5.83 to 6.09 V at ff_hot_rc_high (second restore of switch 5, and 5.36 V on the auxiliary restore of switch 4), and the largest capacitor voltage there rose from 4.72 to 5.16 V. spice/pump.spice was therefore not changed, and the design corners were not rerun. Open: a bound for a5 against g5 at ff_hot_rc_high that does not move the b_k clamp.
