@@ -128,6 +128,65 @@ def open_figures(vectors, period, ovp_node="xdut.ovp"):
     }
 
 
+def crossings(time, values, level, rising):
+    """Times at which values cross level, linearly interpolated."""
+    above = values >= level
+    edges = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    share = (level - values[edges]) / (values[edges + 1] - values[edges])
+    return time[edges] + share * (time[edges + 1] - time[edges])
+
+
+def ctrl_figures(vectors, period):
+    """Cycles in which loop_ctrl's outputs leave its cycle model.
+
+    DEC, OVP and TEST are read just before each falling clock edge after EN
+    rises, and PUMP_EN and BLEED_EN just before the next rising edge. A DEC
+    between a tenth and nine tenths of VDD at its sampling point is counted
+    as undecided, and the model takes it as the level the register saw.
+    """
+    time = vector(vectors, "time")
+    supply = vector(vectors, "vdd")
+    level = lambda name, at: float(np.interp(at, time, vector(vectors, name) / supply))
+    enable = crossings(time, vector(vectors, "en") / supply, 0.5, rising=True)
+    if len(enable) == 0:
+        raise MeasureError("EN never rises")
+    edges = crossings(time, vector(vectors, "clk") / supply, 0.5, rising=False)
+    edges = edges[(edges > enable[0]) & (edges < time[-1] - period / 2)]
+    if len(edges) < 10:
+        raise MeasureError("too few clock edges after EN")
+    outputs = ["xdut.pump_en0", "xdut.pump_en1", "xdut.pump_en2"]
+
+    strength, below_run, above_run = 7, 0, 0
+    mismatches, undecided = 0, 0
+    for edge in edges:
+        decision = level("xdut.dec", edge - 0.2e-9)
+        if 0.1 < decision < 0.9:
+            undecided += 1
+        below = decision >= 0.5 and level("xdut.ovp", edge - 0.2e-9) < 0.5 \
+            and level("test", edge - 0.2e-9) < 0.5
+        overvoltage = level("xdut.ovp", edge - 0.2e-9) >= 0.5
+        test = level("test", edge - 0.2e-9) >= 0.5
+        expect_pump = strength if below else 0
+        expect_bleed = int(not test and (overvoltage or (not below and strength == 1)))
+        sample = edge + period / 2 - 0.3e-9
+        pump = sum((level(name, sample) >= 0.5) << bit for bit, name in enumerate(outputs))
+        bleed = int(level("xdut.bleed_en", sample) >= 0.5)
+        if (pump, bleed) != (expect_pump, expect_bleed):
+            mismatches += 1
+
+        if overvoltage and not test:
+            strength, below_run, above_run = 1, 0, 0
+        elif below:
+            above_run, below_run = 0, below_run + 1
+            if below_run == 6:
+                below_run, strength = 0, min(strength + 1, 7)
+        else:
+            below_run, above_run = 0, above_run + 1
+            if above_run == 4:
+                above_run, strength = 0, max(strength - 1, 1)
+    return {"ctrl_mismatch_cycles": mismatches, "ctrl_undecided_cycles": undecided}
+
+
 def gate_stress(model, drain, gate, source):
     """Gate-source and gate-drain stress at each time point.
 
@@ -200,12 +259,13 @@ def main(argv=None):
                                    args.cycles)
             names = ("gain_err_pct", "ripple_mv", "supply_current_ua")
         stress, where = stress_figures(vectors, probes)
+        figures.update(ctrl_figures(vectors, args.period_ns * 1e-9))
     except (OSError, RawFileError, MeasureError, json.JSONDecodeError, KeyError) as error:
         sys.exit(f"loop_post: {error}")
 
     figures.update(stress)
     for name in names + ("hv_vds_max_v", "hv_vdb_max_v", "hv_vgs_max_v", "hv_vgd_max_v",
-                         "mim_v_max_v"):
+                         "mim_v_max_v", "ctrl_mismatch_cycles", "ctrl_undecided_cycles"):
         print(f"{name} = {figures[name]:.6g}")
     for figure, name in sorted(where.items()):
         print(f"# {figure} at {name}")

@@ -18,9 +18,14 @@ module loop_ctrl (
     localparam logic [1:0] ABOVE_RUN    = 2'd3;
 
     logic [2:0] strength;
+    logic [2:0] weakness;
     logic [2:0] below_count;
     logic [1:0] above_count;
     logic       below;
+
+    // Strength is held as its complement, so every register resets to zero and
+    // all of them take the falling clock edge without an inverter between.
+    assign strength = ~weakness;
 
     // OVP forces "above" and TEST holds the pump and bleed off
     assign below = DEC & ~OVP & ~TEST;
@@ -28,7 +33,7 @@ module loop_ctrl (
     // Decision register, falling edge
     always_ff @(negedge CLK or negedge EN) begin
         if (!EN) begin
-            strength    <= STRENGTH_MAX;
+            weakness    <= '0;
             below_count <= '0;
             above_count <= '0;
             PUMP_EN     <= '0;
@@ -40,7 +45,7 @@ module loop_ctrl (
             // An overvoltage trip drops to the weakest chain at once, because
             // the steps already decided still land after it.
             if (OVP & ~TEST) begin
-                strength    <= STRENGTH_MIN;
+                weakness    <= ~STRENGTH_MIN;
                 below_count <= '0;
                 above_count <= '0;
             end else if (below) begin
@@ -48,7 +53,7 @@ module loop_ctrl (
                 if (below_count == BELOW_RUN - 3'd1) begin
                     below_count <= '0;
                     if (strength != STRENGTH_MAX)
-                        strength <= strength + 3'd1;
+                        weakness <= weakness - 3'd1;
                 end else begin
                     below_count <= below_count + 3'd1;
                 end
@@ -57,7 +62,7 @@ module loop_ctrl (
                 if (above_count == ABOVE_RUN) begin
                     above_count <= '0;
                     if (strength != STRENGTH_MIN)
-                        strength <= strength - 3'd1;
+                        weakness <= weakness + 3'd1;
                 end else begin
                     above_count <= above_count + 2'd1;
                 end

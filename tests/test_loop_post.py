@@ -17,6 +17,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loop_post  # noqa: E402
 from rawfile import RawFileError, read_raw  # noqa: E402
 from rawwriter import write_raw  # noqa: E402
+from test_loop_ctrl import expected_outputs  # noqa: E402
 
 PERIOD = 20e-9
 POINTS_PER_CYCLE = 40
@@ -188,6 +189,75 @@ def test_garbled_raw_file_fails(tmp_path):
         read_raw(path)
 
 
+def ctrl_vectors(time, decisions, flip_at=None, undecided_at=None):
+    """Clock, EN and loop_ctrl nets for one decision a cycle after EN.
+
+    The clock falls at 15 ns + k periods and EN rises at 82 ns, so the first
+    decision is taken at the edge of cycle 4. flip_at swaps bit 1 of the
+    pump code from that decision on, as a register upset would.
+    """
+    vdd = 1.8
+    vectors = {"v(vdd)": np.full_like(time, vdd), "v(test)": np.zeros_like(time),
+               "v(xdut.ovp)": np.zeros_like(time)}
+    phase = np.mod(time - 5e-9, PERIOD)
+    vectors["v(clk)"] = np.where(phase < PERIOD / 2, vdd, 0.0)
+    vectors["v(en)"] = np.where(time > 82e-9, vdd, 0.0)
+    outputs = expected_outputs([(dec, 0, 0) for dec in decisions])
+    dec = np.zeros_like(time)
+    pump = [np.zeros_like(time) for _ in range(3)]
+    bleed = np.zeros_like(time)
+    for index, (decision, (code, bleeding)) in enumerate(zip(decisions, outputs)):
+        edge = 15e-9 + (index + 4) * PERIOD
+        held = (time >= edge - 5e-9) & (time < edge + 5e-9)
+        level = 0.5 if index == undecided_at else decision
+        dec[held] = level * vdd
+        if flip_at is not None and index >= flip_at:
+            code ^= 2
+        after = (time >= edge + 0.2e-9) & (time < edge + PERIOD + 0.2e-9)
+        for bit in range(3):
+            pump[bit][after] = vdd * ((code >> bit) & 1)
+        bleed[after] = vdd * bleeding
+    vectors["v(xdut.dec)"] = dec
+    vectors["v(xdut.bleed_en)"] = bleed
+    for bit in range(3):
+        vectors[f"v(xdut.pump_en{bit})"] = pump[bit]
+    return vectors
+
+
+DECISIONS = [1] * 40 + ([0] * 2 + [1] * 3) * 30
+
+
+def dense_time(cycles=200):
+    return np.linspace(0, cycles * PERIOD, cycles * 200 + 1)
+
+
+def test_ctrl_follows_its_model():
+    time = dense_time()
+    vectors = {"time": time, **ctrl_vectors(time, DECISIONS[:190])}
+    figures = loop_post.ctrl_figures(vectors, PERIOD)
+    assert figures == {"ctrl_mismatch_cycles": 0, "ctrl_undecided_cycles": 0}
+
+
+def test_ctrl_upset_is_counted():
+    time = dense_time()
+    vectors = {"time": time, **ctrl_vectors(time, DECISIONS[:190], flip_at=100)}
+    assert loop_post.ctrl_figures(vectors, PERIOD)["ctrl_mismatch_cycles"] == 90
+
+
+def test_ctrl_undecided_decision_is_counted():
+    time = dense_time()
+    vectors = {"time": time, **ctrl_vectors(time, DECISIONS[:190], undecided_at=50)}
+    assert loop_post.ctrl_figures(vectors, PERIOD)["ctrl_undecided_cycles"] == 1
+
+
+def test_ctrl_without_enable_fails():
+    time = dense_time()
+    vectors = {"time": time, **ctrl_vectors(time, DECISIONS[:190])}
+    vectors["v(en)"] = np.zeros_like(time)
+    with pytest.raises(loop_post.MeasureError):
+        loop_post.ctrl_figures(vectors, PERIOD)
+
+
 def test_script_fails_without_its_raw_file(tmp_path):
     probe_file = tmp_path / "probes.json"
     probe_file.write_text(json.dumps(probes()))
@@ -201,6 +271,7 @@ def test_script_fails_without_its_raw_file(tmp_path):
 def test_script_prints_figures(tmp_path):
     vectors = run_vectors(gain_ratio=1.01)
     time = vectors["time"]
+    vectors.update(ctrl_vectors(time, DECISIONS[:190]))
     for node, level in (("n1", 9.0), ("n2", 0.0), ("n3", 0.5), ("n4", 2.0), ("n5", 1.0)):
         vectors[f"v({node})"] = np.full_like(time, level)
     raw = tmp_path / "loop.raw"
@@ -214,6 +285,7 @@ def test_script_prints_figures(tmp_path):
     lines = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(lines["gain_err_pct"]) == pytest.approx(1.0, abs=0.05)
     assert float(lines["hv_vds_max_v"]) == pytest.approx(8.5)
+    assert lines["ctrl_mismatch_cycles"] == "0"
 
 
 def open_vectors(trip_time, peak_time, start_high=False):
@@ -272,6 +344,9 @@ def test_open_without_ovp_fails():
 
 def test_open_script_prints_figures_and_fails_on_garbage(tmp_path):
     vectors = open_vectors(1.0e-6, 1.5e-6)
+    ovp = vectors["v(xdut.ovp)"]
+    vectors.update(ctrl_vectors(vectors["time"], DECISIONS[:90]))
+    vectors["v(xdut.ovp)"] = ovp
     flat = np.ones_like(vectors["time"])
     for node, level in (("n1", 9.0), ("n2", 0.0), ("n3", 0.5), ("n4", 2.0), ("n5", 1.0)):
         vectors[f"v({node})"] = level * flat

@@ -61,3 +61,9 @@ Each note gives what failed, its cause and the fix, in the order met.
 2. At the crossings, pump_unit on the pump before its start repair put 5.74 V (ff_hot_low) and 5.24 V (ss_cold_rc_low) on one pump capacitor and 8.54 V gate-source on a restore device (ff_cold) in the first cycles after a start from the operating point. The cause was the spacing of the chain nodes at the operating point, as in section 4, item 4, and the clamped restores of section 4, items 6 and 7, were not yet in that copy. Rerun on the repaired pump (doc/crossings.md, run B at e2ed325), mim_start_v is 4.09 to 4.59 V at every crossing, but vgs_start_v misses 5.5 V at two crossings (item 3).
 3. Open: in run B, vgs_start_v is 5.62 V at ss_cold_rc_low and 5.84 V at ff_hot_rc_high. A scratch copy of pump_unit with only the starts at BIAS = 10.5 V and from the widest rest state, printing each device's peak and its time, places both in the first transfer after the start (28 to 31 ns). At ss_cold_rc_low it is the first restore of switch 5 (gate b5, 5.50 to 5.62 V from the chain of weight 1 to 4, BIAS held at 10.5 V) and of the output switch (gate b6, 5.42 V already at the operating point and 5.54 V at 29 ns, widest rest state). With the low resistors the 200 kohm feed is about 26 % lower than at ss_cold (sheet resistance 277 against 373 ohm), so the three diodes that hold b_k carry more current, and at -20 C on a slow process they hold b_k about 5.4 V below node k where about 5 V was meant. The switch gate, kicked above its node by the rising gate phase, adds to it. At ff_hot_rc_high it is the second restore of switch 5 (gate a5 against drain g5, 5.36 V in the chain of weight 2 and 5.83 V in that of weight 4, widest rest state), while the two diodes on a5 carry at most 3.17 V, so g5 rises above node 5 as a5 is boosted below it. Which of the two moves more was not separated. The scratch runs are `signoff sim build/scratch/scratch.toml pump_start --corner ss_cold_rc_low,ff_hot_rc_high --samples 0 -j 2` on pump.spice as at e2ed325, with a scratch deck under build/ that is not kept (it runs the two starts to 1000 ns).
 4. Attempt 1 for item 3 widened the three diodes that hold each b_k from 1 um to 4 um in a scratch copy of pump.spice, to cut their overdrive at the clamp current. In the same scratch runs the peak fell from 5.62 to 4.88 V at ss_cold_rc_low, but rose from 5.83 to 6.09 V at ff_hot_rc_high (second restore of switch 5, and 5.36 V on the auxiliary restore of switch 4), and the largest capacitor voltage there rose from 4.72 to 5.16 V. spice/pump.spice was therefore not changed, and the design corners were not rerun. Open: a bound for a5 against g5 at ff_hot_rc_high that does not move the b_k clamp.
+
+## 7 Loop logic
+
+1. ripple_m40 rose to 106.7 mV at ff_hot once the extracted core and the repaired pump ran together (closing CI run of issue 9, and `signoff sim signoff/davgate.toml loop_m40 --corner ff_hot` at e2ed325, 106.7 mV, against 54.4 mV with `--schematic`). A copy of the bench that saved the loop_ctrl registers showed the cause. At cycle 105 the register strength_1 fell from 1 to 0 13.3 ns after a falling clock edge, in the clock-high half, while its own clock was steady, in the same 254 ps time step in which DEC rose. The register then held strength 0, which the logic can never reach, so the pump stayed off for six "below" decisions and came back one step every six cycles, while BIAS fell 75 mV. The same DEC sequence fed to loop_ctrl alone at ff_hot, and to the RTL in Icarus, gives no such step.
+   Cause: yosys mapped the three strength registers, which reset to 7, onto dfstp_1, each clocked through its own clkinv_1, while the other nine were dfrtn_1 on CLK. A flop whose clock is steady can not take its D input, so the flip is taken as a numerical upset of that cell's held state in a long time step, and the mixed clocking left those three cells outside the clock net of the rest.
+   Fix: the strength is held as its complement, so every register resets to zero and all twelve are dfrtn_1 on CLK, with no inverter in the clock path. On that netlist loop_m40 at ff_hot gives 38.4 mV and a gain error of 1.64 %, and its pump codes match the RTL fed the same DEC sequence in every cycle. The loop benches now print ctrl_mismatch_cycles, the cycles in which PUMP_EN or BLEED_EN leaves the cycle model of loop_ctrl fed the DEC, OVP and TEST of the run, and ctrl_undecided_cycles, the decisions sampled between a tenth and nine tenths of VDD.
