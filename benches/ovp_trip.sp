@@ -17,7 +17,8 @@ rclk     clk_source clk 50
 * ----------------------------------------------------------------------------
 
 * Slow ramp at 2 mV per cycle, a drop to reset OVP, then 2.75 mV/ns (one full-strength step a cycle).
-vbias    bias_source 0 pwl(0 9.9 1u 9.9 6.5u 10.45 6.6u 9.9 7.0u 9.9 7.218u 10.5 7.4u 10.5)
+* The last 0.5 us holds BIAS at 9.0 V, where the preamplifier is fully steered and pre_n idles.
+vbias    bias_source 0 pwl(0 9.9 1u 9.9 6.5u 10.45 6.6u 9.9 7.0u 9.9 7.218u 10.5 7.4u 10.5 7.5u 9.0 8.0u 9.0)
 rbias    bias_source bias 10
 
 * ----------------------------------------------------------------------------
@@ -39,8 +40,8 @@ cwire_ovp ovp 0 15f
 cwire_vbg vbg 0 10f
 cwire_bias bias 0 60f
 
-.save v(bias) v(ovp) v(vdd) v(xovp.tap) v(vbg)
-.tran 0.2n 7.4u
+.save v(bias) v(ovp) v(vdd) v(xovp.tap) v(vbg) v(xovp.pre_n) v(xovp.pre_p)
+.tran 0.2n 8.0u
 
 .control
 set num_threads=1
@@ -51,11 +52,27 @@ meas tran ovp_before_fast find ovp_level at=6.99u
 meas tran trip_v find v(bias) when ovp_level=0.5 rise=1 from=1u
 meas tran trip_fast_v find v(bias) when ovp_level=0.5 rise=1 from=7.0u
 meas tran vbg_v find v(vbg) at=0.99u
+
+* latch input swing
+* Both start below any real value, because a failed meas leaves its vector as it was.
+let pre_n_max = -1
+let pre_p_max = -1
+meas tran pre_n_max max v(xovp.pre_n)
+meas tran pre_p_max max v(xovp.pre_p)
 if ovp_before_slow < 0.1
   if ovp_before_fast < 0.1
     echo "trip_v = $&trip_v"
     echo "trip_fast_v = $&trip_fast_v"
     echo "vbg_v = $&vbg_v"
+  end
+end
+if pre_n_max > 0
+  if pre_p_max > 0
+    if pre_n_max > pre_p_max
+      echo "pre_max_v = $&pre_n_max"
+    else
+      echo "pre_max_v = $&pre_p_max"
+    end
   end
 end
 .endc

@@ -132,13 +132,34 @@ Xcfilter reference VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * 40 um2 per side keeps the offset near 0.7 mV sigma, 0.06 % of VBG
 Xpre_tap     pre_n tap source VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xpre_ref     pre_p reference source VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* loads of 3 units, gain near 6 and about 10 ns into the latch
+* Each output load is a divider of 3 units from VDD and 9 to VSS.
+* The idle output then rests at 3/4 VDD rather than at VDD, so the latch reset kick
+* stays under the 1.98 V thin-oxide rating.
+* 225 kohm Thevenin load, gain near 4.5 and about 10 ns into the latch
 XRload_n1 VDD load_n1 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRload_n2 load_n1 load_n2 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRload_n3 load_n2 pre_n VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_n1 pre_n lower_n1 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_n2 lower_n1 lower_n2 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_n3 lower_n2 lower_n3 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_n4 lower_n3 lower_n4 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_n5 lower_n4 lower_n5 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_n6 lower_n5 lower_n6 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_n7 lower_n6 lower_n7 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_n8 lower_n7 lower_n8 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_n9 lower_n8 VSS VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRload_p1 VDD load_p1 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRload_p2 load_p1 load_p2 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRload_p3 load_p2 pre_p VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_p1 pre_p lower_p1 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_p2 lower_p1 lower_p2 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_p3 lower_p2 lower_p3 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_p4 lower_p3 lower_p4 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_p5 lower_p4 lower_p5 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_p6 lower_p5 lower_p6 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_p7 lower_p6 lower_p7 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_p8 lower_p7 lower_p8 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_p9 lower_p8 VSS VSS sky130_fd_pr__res_high_po_0p35 l=100
 
 * Decision, tap above VBG pulls decide_n low
 Xlatch VDD VSS CLK pre_p pre_n decide_n decide_p ovp_latch
