@@ -9,7 +9,7 @@
 .subckt ovp_latch VDD VSS CLK INP INN OUTP OUTN
 * outputs reset high while CLK is low, OUTP falls when INP is higher
 Xtail        common CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* l=0.5 keeps the latch offset near 5 mV, a tenth of that at the input
+* l=0.5 keeps the latch offset near 5 mV, about a quarter of that at the input
 Xin_p        drain_p INP common VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xin_n        drain_n INN common VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xcross_np    OUTP OUTN drain_p VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -132,10 +132,11 @@ Xcfilter reference VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * 40 um2 per side keeps the offset near 0.7 mV sigma, 0.06 % of VBG
 Xpre_tap     pre_n tap source VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xpre_ref     pre_p reference source VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* Each output load is a divider of 3 units from VDD and 9 to VSS.
-* The idle output then rests at 3/4 VDD rather than at VDD, so the latch reset kick
-* stays under the 1.98 V thin-oxide rating.
-* 225 kohm Thevenin load, gain near 4.5 and about 10 ns into the latch
+* Each load is a divider, 3 units from VDD and 9 to VSS, so a steered-off output idles
+* at 3/4 VDD. The latch reset lifts its input by up to 0.4 V, which must stay under
+* the 1.98 V thin-oxide rating at ff_hot.
+* 225 kohm Thevenin load, gain near 4.5, and fewer units than a 300 kohm divider,
+* whose poly capacitance cost the fast trip a clock cycle at ss_cold
 XRload_n1 VDD load_n1 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRload_n2 load_n1 load_n2 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRload_n3 load_n2 pre_n VSS sky130_fd_pr__res_high_po_0p35 l=100
