@@ -50,7 +50,15 @@ Each note gives what failed, its cause and the fix, in the order met.
 ## 5 Ladder and power-down
 
 1. With both supplies removed while BIAS held its charge, every force switch of the ladder turned off and A2 had no return, so APD2's current would charge it past 5 V within about 5 us and overstress the thin-oxide switches. This was found by reading the netlist (DR21), not in a run. Fix: A2 is the top of the RL2 string, and the force switch of code 0 is gone because tap 12 is A2 itself. The power_down bench then gives an A2 peak of 0.28 to 0.37 V and at most 1.98 V across any thin-oxide device (ff_hot, which is VDD itself) over the three corners.
-2. Open: in regulation the ovp preamplifier output pre_n is kicked above VDD every cycle, to 2.30 V at tt and 2.63 V at ff_hot (power_down, thin_v_max_run_v, before the supply ramp). When the latch resets, the channel charge of its input device (4/0.5) couples into a node that has only its 300 kohm load and about 30 fF, so the node rises about 0.65 V above the rail before the load restores it. The trip itself is unaffected (ovp_trip is met), but the latch input sees up to 2.63 V from gate to bulk.
+2. In regulation the ovp preamplifier output pre_n was kicked above VDD every cycle, to 2.30 V at tt and 2.63 V at ff_hot (power_down, thin_v_max_run_v, before the supply ramp). When the latch resets, the channel charge of its input device (4/0.5) couples into a node that had only its 300 kohm load to VDD and about 30 fF. A steered-off output idles at VDD, so any kick put the latch input above the 1.98 V thin-oxide rating from gate to bulk at ff_hot. A larger capacitor or a smaller latch input only shrinks the kick, and a source follower leaves too little input headroom at ss_cold. Fix: each load is a divider of 3 res_high_po units from VDD and 9 to VSS, so an idle output rests at 3/4 VDD and the Thevenin load is 225 kohm. Dividers of 5 and 10 units (333 kohm) or 4 and 12 units (300 kohm) kept the gain, but their poly capacitance delayed the fast trip at ss_cold by one clock cycle (trip_fast_v 10.246 to 10.248 V against 10.191 V, scratch runs of uncommitted netlists). The lower gain raises the latch's share of the input offset by about a third. The table below compares ovp_trip before and after the fix at the nominal device (`signoff sim signoff/davgate.toml ovp_trip --corner NAME --samples 0`, on e2ed325 with the pre_max_v measure added and on 1e6cf84). The tt and ff_hot runs before the fix did not yet hold BIAS at 9.0 V, so their pre_max_v reads lower than the power_down figure.
+
+| Corner  | trip_v before | trip_v after | trip_fast_v before | trip_fast_v after | pre_max_v before | pre_max_v after |
+|---------|---------------|--------------|--------------------|-------------------|------------------|-----------------|
+| tt      | 10.176 V      | 10.172 V     | 10.245 V           | 10.245 V          | 2.06 V           | 1.64 V          |
+| ss_cold | 10.156 V      | 10.150 V     | 10.191 V           | 10.191 V          | 1.98 V           | 1.42 V          |
+| ff_hot  | 10.146 V      | 10.136 V     | 10.190 V           | 10.190 V          | 2.35 V           | 1.88 V          |
+
+After the fix, power_down at ff_hot (`signoff sim signoff/davgate.toml power_down --corner ff_hot`, commit 1e6cf84) gives pre_n at most 1.87 V. Open: thin_v_max_run_v is still 2.27 V there. It is set by the loop_ctrl cell x28 (nor2_1) and the pump_drv flops, whose nodes reach 2.26 to 2.27 V on clock edges, and inside ovp by the latch node drain_p, which reaches 2.20 V for about 0.1 ns as the latch fires while its reset device turns off. power_down was not rerun at tt or ss_cold.
 
 ## 6 Crossings
 
