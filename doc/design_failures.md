@@ -58,7 +58,7 @@ Each note gives what failed, its cause and the fix, in the order met.
 | ss_cold | 10.156 V      | 10.150 V     | 10.191 V           | 10.191 V          | 1.98 V           | 1.42 V          |
 | ff_hot  | 10.146 V      | 10.136 V     | 10.190 V           | 10.190 V          | 2.35 V           | 1.88 V          |
 
-After the fix, power_down at ff_hot (`signoff sim signoff/davgate.toml power_down --corner ff_hot`, commit 1e6cf84) gives pre_n at most 1.87 V. Open: thin_v_max_run_v is still 2.27 V there. It is set by the loop_ctrl cell x28 (nor2_1) and the pump_drv flops, whose nodes reach 2.26 to 2.27 V on clock edges, and inside ovp by the latch node drain_p, which reaches 2.20 V for about 0.1 ns as the latch fires while its reset device turns off. power_down was not rerun at tt or ss_cold.
+After the fix, power_down at ff_hot (`signoff sim signoff/davgate.toml power_down --corner ff_hot`, commit 1e6cf84) gives pre_n at most 1.87 V. Open: thin_v_max_run_v is still 2.27 V there. It is set by the loop_ctrl cell x28 (nor2_1) and the pump_drv flops, whose nodes reach 2.26 to 2.27 V on clock edges, and inside ovp by the latch node drain_p, which reaches 2.20 V for about 0.1 ns as the latch fires while its reset device turns off. power_down was not rerun at tt or ss_cold. Open: the mismatch run of ovp_trip at ff_hot (`signoff sim signoff/davgate.toml ovp_trip --corner ff_hot --samples 20 -j 1`, commit 1e6cf84) was stopped after 7 of its 20 samples for time. They give trip_v 10.027 to 10.207 V, trip_fast_v 10.080 to 10.245 V and pre_max_v 1.870 to 1.892 V. Sample 6 sits 27 mV above the 10.0 V limit, against 10.06 V at the low end of the 20 samples before the fix, so the lower gain may cost the trip row its margin.
 
 ## 6 Crossings
 
