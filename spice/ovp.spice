@@ -117,9 +117,10 @@ Xcbot tap VSS sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
 * Bias, 1 uA sourced by bias_gen into this diode
 Xbias        IBO IBO VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* two repeats of the diode, 2 uA
+* three repeats of the diode, 3 uA, for a gain near 7.5 into the divider loads
 Xtail1       source IBO VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xtail2       source IBO VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail3       source IBO VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Reference filter
 * The latch kicks the preamplifier gates every cycle. The filter keeps that off
