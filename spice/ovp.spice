@@ -125,9 +125,20 @@ Xtail3       source IBO VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 
 * Reference filter
 * The latch kicks the preamplifier gates every cycle. The filter keeps that off
 * the bandgap, whose loop otherwise rectifies it into a shift of several mV.
-* one divider unit and 2 pF, 200 ns
-XRfilter VBG reference VSS sky130_fd_pr__res_high_po_0p35 l=100
-Xcfilter reference VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* Ten units hide the capacitor from the bandgap loop. Behind one unit, 2 pF made
+* VBG overshoot at start-up and settle late at ss_hot.
+XRfilter_01 VBG filter_1 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRfilter_02 filter_1 filter_2 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRfilter_03 filter_2 filter_3 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRfilter_04 filter_3 filter_4 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRfilter_05 filter_4 filter_5 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRfilter_06 filter_5 filter_6 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRfilter_07 filter_6 filter_7 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRfilter_08 filter_7 filter_8 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRfilter_09 filter_8 filter_9 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRfilter_10 filter_9 reference VSS sky130_fd_pr__res_high_po_0p35 l=100
+* 1 pF, 1.2 us with the gate, holds the latch ripple on reference near 1 mV
+Xcfilter reference VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Preamplifier
 * 40 um2 per side keeps the offset near 0.7 mV sigma, 0.06 % of VBG
