@@ -117,7 +117,7 @@ Xcbot tap VSS sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
 * Bias, 1 uA sourced by bias_gen into this diode
 Xbias        IBO IBO VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* three repeats of the diode, 3 uA, for a gain near 7.5 into the divider loads
+* three repeats of the diode, 3 uA, for a gain near 8 into the divider loads
 Xtail1       source IBO VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xtail2       source IBO VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xtail3       source IBO VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -147,8 +147,8 @@ Xpre_ref     pre_p reference source VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 
 * Each load is a divider, 3 units from VDD and 9 to VSS, so a steered-off output idles
 * at 3/4 VDD. The latch reset lifts its input by up to 0.4 V, which must stay under
 * the 1.98 V thin-oxide rating at ff_hot.
-* 225 kohm Thevenin load, gain near 4.5, and fewer units than a 300 kohm divider,
-* whose poly capacitance cost the fast trip a clock cycle at ss_cold
+* 225 kohm Thevenin load, with fewer units than a 300 kohm divider, whose poly
+* capacitance cost the fast trip a clock cycle at ss_cold
 XRload_n1 VDD load_n1 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRload_n2 load_n1 load_n2 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRload_n3 load_n2 pre_n VSS sky130_fd_pr__res_high_po_0p35 l=100
