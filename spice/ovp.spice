@@ -9,7 +9,7 @@
 .subckt ovp_latch VDD VSS CLK INP INN OUTP OUTN
 * outputs reset high while CLK is low, OUTP falls when INP is higher
 Xtail        common CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* l=0.5 keeps the latch offset near 5 mV, about a quarter of that at the input
+* l=0.5 keeps the latch offset near 5 mV, about an eighth of that at the input
 Xin_p        drain_p INP common VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xin_n        drain_n INN common VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xcross_np    OUTP OUTN drain_p VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
