@@ -125,8 +125,8 @@ Xtail3       source IBO VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 
 * Reference filter
 * The latch kicks the preamplifier gates every cycle. The filter keeps that off
 * the bandgap, whose loop otherwise rectifies it into a shift of several mV.
-* Ten units hide the capacitor from the bandgap loop. Behind one unit, 2 pF made
-* VBG overshoot at start-up and settle late at ss_hot.
+* Ten units hide the capacitor from the bandgap loop. Behind one unit, 2 pF
+* slowed the start-up of VBG past 2 us at ss_hot.
 XRfilter_01 VBG filter_1 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRfilter_02 filter_1 filter_2 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRfilter_03 filter_2 filter_3 VSS sky130_fd_pr__res_high_po_0p35 l=100

@@ -88,7 +88,7 @@ Each note gives what failed, its cause and the fix, in the order met.
 
 ## 6 Crossings
 
-1. bias_start settled in 2.39 us at ss_hot (ss, 85 C, 1.62 V) against the 2.0 us of its row (doc/crossings.md, run A). The bandgap drove the ovp reference filter, 100 kohm and 2 pF, so in the start-up VBG charged 2 pF behind a light resistance and recovered slowly from its overshoot. The filter still has to keep the latch kick off the bandgap (section 2, item 2), so it was reshaped rather than removed, and bias_gen was not changed. The table below gives the candidates at the nominal device, with bias_start from `signoff sim crossings/crossings.toml bias_start --corner ss_hot --samples 0` and ovp_trip from `signoff sim signoff/davgate.toml ovp_trip --corner tt --samples 0`, on the commits named and, for the middle two rows, on scratch netlists of 84f37bb with the filter changed.
+1. bias_start settled in 2.39 us at ss_hot (ss, 85 C, 1.62 V) against the 2.0 us of its row (doc/crossings.md, run A). The bandgap drove the ovp reference filter, 100 kohm and 2 pF, so in the start-up VBG had to charge 2 pF through only 100 kohm and settled slowly. The filter still has to keep the latch kick off the bandgap (section 2, item 2), so it was reshaped rather than removed, and bias_gen was not changed. The table below gives the candidates at the nominal device, with bias_start from `signoff sim crossings/crossings.toml bias_start --corner ss_hot --samples 0` and ovp_trip from `signoff sim signoff/davgate.toml ovp_trip --corner tt --samples 0`, on the commits named and, for the middle two rows, on scratch netlists of 84f37bb with the filter changed.
 
 | Filter                                  | bias_start at ss_hot | trip_v at tt | trip_fast_v at tt | vbg_v at tt |
 |-----------------------------------------|----------------------|--------------|-------------------|-------------|
