@@ -101,4 +101,6 @@ With 0.2 pF the latch ripple on the reference node grew and the fast trip came a
 
 The larger resistance has two side effects. As BIAS ramps, the common source moves and the displacement current of the reference-side gate now flows through 1 Mohm, so on the bench's slow ramp of 2 mV a cycle the reference sits 0.89 mV above VBG on average just before the trip at tt, against 0.11 mV before (scratch runs), and trip_v rises by 6 to 17 mV over the three corners. After the bench drops BIAS from 10.45 to 9.9 V, the reference is still 3.2 mV low when the fast ramp starts 0.4 us later, so at tt the fast trip comes one clock earlier (10.1905 V against 10.2454 V). For a few microseconds after power-up the trip point is also lower than in regulation, as the reference follows VBG with about 1.2 us. No bench starts the loop from zero supply, so that case was not run.
 
+loop_open on the 86cc7fa netlists (`timeout 2400 signoff sim signoff/davgate.toml loop_open --corner tt,ss_cold,ff_hot -j 2`) meets every row and gives bias_max_v 10.267, 10.230 and 10.220 V and overshoot_mv 40, 23 and 43 mV, as in the closing CI run. Open: at ff_hot mim_v_max_v rises to 4.962 V against the 5.0 V of open_mim, on the first capacitor of pump chain 0 at 367 ns, in regulation before the loop opens. The DC operating point now puts that chain in another state (n1 to n3 at 4.63, 5.79 and 5.79 V, against 3.83, 4.80 and 5.95 V), so the pump starts differently, as in section 1, item 8. With the ovp subcircuit of e2ed325, of 854d8df, of 84f37bb alone or with only the new filter, loop_open at ff_hot gives 4.264, 4.265, 4.263 and 4.284 V (same command with `--corner ff_hot`, scratch copies of spice/ovp.spice). The ovp change only moves the solver to another operating point, and the pump's dependence on it was not repaired here.
+
 2. Open: at the crossings, pump_unit (on the pump before its start repair) put 5.74 V (ff_hot_low) and 5.24 V (ss_cold_rc_low) on one pump capacitor and 8.54 V gate-source on a restore device (ff_cold) in the first cycles after a start from the operating point. The cause is the spacing of the chain nodes at the operating point, as in section 4, item 4.
