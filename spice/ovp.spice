@@ -9,7 +9,7 @@
 .subckt ovp_latch VDD VSS CLK INP INN OUTP OUTN
 * outputs reset high while CLK is low, OUTP falls when INP is higher
 Xtail        common CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* l=0.5 keeps the latch offset near 5 mV, a tenth of that at the input
+* l=0.5 keeps the latch offset near 5 mV, about an eighth of that at the input
 Xin_p        drain_p INP common VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xin_n        drain_n INN common VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xcross_np    OUTP OUTN drain_p VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -117,28 +117,62 @@ Xcbot tap VSS sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
 * Bias, 1 uA sourced by bias_gen into this diode
 Xbias        IBO IBO VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* two repeats of the diode, 2 uA
+* three repeats of the diode, 3 uA, for a gain near 8 into the divider loads
 Xtail1       source IBO VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xtail2       source IBO VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtail3       source IBO VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Reference filter
 * The latch kicks the preamplifier gates every cycle. The filter keeps that off
 * the bandgap, whose loop otherwise rectifies it into a shift of several mV.
-* one divider unit and 2 pF, 200 ns
-XRfilter VBG reference VSS sky130_fd_pr__res_high_po_0p35 l=100
-Xcfilter reference VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* Ten units hide the capacitor from the bandgap loop. Behind one unit, 2 pF
+* slowed the start-up of VBG past 2 us at ss_hot.
+XRfilter_01 VBG filter_1 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRfilter_02 filter_1 filter_2 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRfilter_03 filter_2 filter_3 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRfilter_04 filter_3 filter_4 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRfilter_05 filter_4 filter_5 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRfilter_06 filter_5 filter_6 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRfilter_07 filter_6 filter_7 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRfilter_08 filter_7 filter_8 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRfilter_09 filter_8 filter_9 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRfilter_10 filter_9 reference VSS sky130_fd_pr__res_high_po_0p35 l=100
+* 1 pF, 1.2 us with the gate, holds the latch ripple on reference near 1 mV
+Xcfilter reference VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Preamplifier
 * 40 um2 per side keeps the offset near 0.7 mV sigma, 0.06 % of VBG
 Xpre_tap     pre_n tap source VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xpre_ref     pre_p reference source VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* loads of 3 units, gain near 6 and about 10 ns into the latch
+* Each load is a divider, 3 units from VDD and 9 to VSS, so a steered-off output idles
+* at 3/4 VDD. The latch reset lifts its input by up to 0.4 V, which must stay under
+* the 1.98 V thin-oxide rating at ff_hot.
+* 225 kohm Thevenin load, with fewer units than a 300 kohm divider, whose poly
+* capacitance cost the fast trip a clock cycle at ss_cold
 XRload_n1 VDD load_n1 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRload_n2 load_n1 load_n2 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRload_n3 load_n2 pre_n VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_n1 pre_n lower_n1 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_n2 lower_n1 lower_n2 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_n3 lower_n2 lower_n3 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_n4 lower_n3 lower_n4 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_n5 lower_n4 lower_n5 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_n6 lower_n5 lower_n6 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_n7 lower_n6 lower_n7 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_n8 lower_n7 lower_n8 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_n9 lower_n8 VSS VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRload_p1 VDD load_p1 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRload_p2 load_p1 load_p2 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XRload_p3 load_p2 pre_p VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_p1 pre_p lower_p1 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_p2 lower_p1 lower_p2 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_p3 lower_p2 lower_p3 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_p4 lower_p3 lower_p4 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_p5 lower_p4 lower_p5 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_p6 lower_p5 lower_p6 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_p7 lower_p6 lower_p7 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_p8 lower_p7 lower_p8 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRlower_p9 lower_p8 VSS VSS sky130_fd_pr__res_high_po_0p35 l=100
 
 * Decision, tap above VBG pulls decide_n low
 Xlatch VDD VSS CLK pre_p pre_n decide_n decide_p ovp_latch

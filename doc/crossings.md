@@ -22,7 +22,7 @@ The following table gives every figure that a row judges, and the figures of pum
 
 | Bench      | Figure            | Limit            | ss_hot | ff_cold | ff_hot_low | ss_cold_rc_low | ff_hot_rc_high | Run |
 |------------|-------------------|------------------|--------|---------|------------|----------------|----------------|-----|
-| bias_start | settle_us         | at most 2.0 us   | 2.39 * | 0.92    | 1.65       | 1.17           | 1.01           | A   |
+| bias_start | settle_us         | at most 2.0 us   | 0.92   | 0.55    | 0.74       | 1.01           | 0.66           | C   |
 | bias_loop  | phase_margin_deg  | at least 45 deg  | 65.9   | 50.0    | 69.1       | 52.6           | 53.2           | A   |
 | ovp_trip   | trip_v            | 10.0 to 10.35 V  | 10.143 | 10.169  | 10.121     | 10.149         | 10.165         | B   |
 | ovp_trip   | trip_fast_v       | no row           | 10.190 | 10.245  | 10.190     | 10.191         | 10.245         | B   |
@@ -42,7 +42,7 @@ The following table gives every figure that a row judges, and the figures of pum
 | pump_unit  | unit_current_ua   | no row           | 30.6   | 39.4    | 25.4       | 25.9           | 49.8           | B   |
 | pump_unit  | start_cycles      | no row           | 44     | 34      | 52         | 56             | 25             | B   |
 
-The ovp_trip figures of run B equal those of the earlier run on the same ovp.spice to the last digit shown. In run B, trim_dac at ff_cold needed true gmin stepping for 14 of its operating points (the dynamic stepping failed first), and every one of them converged. No measure of run B failed.
+The ovp_trip figures of run B equal those of the earlier run on the same ovp.spice to the last digit shown. In run B, trim_dac at ff_cold needed true gmin stepping for 14 of its operating points (the dynamic stepping failed first), and every one of them converged. No measure of run B failed. The ovp_trip and bias_loop figures predate the divider loads, third tail device and reference filter of ovp at 86cc7fa, and were not rerun on them.
 
 ## 3 Runs
 
@@ -52,11 +52,10 @@ The following table gives the runs behind the figures. Each is `signoff sim cros
 |-----|--------------------|---------|----------|
 | A   | BENCHES = bias_start bias_loop ovp_trip, on branch offset | bias_start, bias_loop | bias_gen.spice as at d2db42c, on the schematic. bias_gen.spice has not changed since, and run B did not repeat these benches |
 | B   | BENCHES = trim_dac ovp_trip pump_unit, with `-j 3 --out build/signoff/cross_all`, at e2ed325 | trim_dac, ovp_trip, pump_unit | cmp_core as extracted by `signoff extract signoff/cmp_core.toml cmp_core` from the layout of e2ed325 (the run's cells.spice holds the Magic netlist); ovp.spice, bias_gen.spice, pump.spice (restores through 200 kohm with diode clamps), pump_drv.spice, bleed.spice, trim_dac.sp and pump_unit.sp as at e2ed325 |
+| C   | BENCHES = bias_start, on branch s10-ovp at 86cc7fa with -j 2 | bias_start | bias_gen.spice as at d2db42c, ovp.spice as at 86cc7fa (reference filter of 1 Mohm and 1 pF) |
 
 ## 4 Open cases
 
-Two cases are open, and each stands in signoff/pending.
+One case is open, and it stands in signoff/pending.
 
-bias_start takes 2.39 us at ss_hot against the 2.0 us of its row (crossing_bias_start). Neither the start-up nor the constant-gm reference is the slow part: IBP is within 2 % of its final value about 0.45 us after the ramp, while VBG overshoots to 1.286 V (4 % above its final 1.234 V) and returns into the 2 % band only near 3.3 us, and IBT follows it. The bandgap loop drives the 2 pF reference filter of ovp through 100 kohm, and at ss_hot its unity-gain frequency is 298 kHz with 28 dB of loop gain (787 kHz and 36 dB at tt, bias_loop), so the filter's lag turns the climb of VBG into a slow overshoot. With that capacitor cut from 32 by 32 um to 4 by 4 um in a copy of the ss_hot deck, bias_start settles in 1.11 us, while changes to the start-up leave it between 2.40 and 2.52 us. The repair belongs to the filter in ovp.spice or to the drive of the bandgap output, and bias_gen was not changed (runs in doc/design_failures.md, section 6).
-
-pump_unit puts more than the 5.5 V of pump_start_vgs across one gate oxide at two crossings (crossing_pump_start): 5.62 V at ss_cold_rc_low, from the start with BIAS held at 10.5 V (5.54 V from the widest rest state), and 5.84 V at ff_hot_rc_high, from the widest rest state. ss_cold_rc_low differs from the design corner ss_cold only in its resistors and capacitors. mim_start_v meets its 5.0 V at every crossing. The cause is analysed in doc/design_failures.md, section 6.
+pump_unit puts more than the 5.5 V of pump_start_vgs across one gate oxide at two crossings (crossing_pump_start): 5.62 V at ss_cold_rc_low, from the start with BIAS held at 10.5 V (5.54 V from the widest rest state), and 5.84 V at ff_hot_rc_high, from the widest rest state. ss_cold_rc_low differs from the design corner ss_cold only in its resistors and capacitors. mim_start_v meets its 5.0 V at every crossing. The cause is analysed in doc/design_failures.md, section 6. bias_start took 2.39 us at ss_hot in run A, because the bandgap drove the 2 pF of the ovp reference filter through only 100 kohm (doc/design_failures.md, section 6). With the filter at 1 Mohm and 1 pF it settles within 1.01 us at every crossing (run C).
