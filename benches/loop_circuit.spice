@@ -55,7 +55,7 @@ xdut vdd3 vdd 0 clk en gain0 gain1 gain2 trim0 trim1 trim2 trim3 trim4 trim5
 
 * probes
 .save v(bias) i(vsupply) i(vsupply3) i(vma1) i(vma2)
-.save v(clk) v(en) v(test) v(xdut.dec) v(xdut.ovp) v(xdut.bleed_en)
+.save v(vdd) v(clk) v(en) v(test) v(xdut.dec) v(xdut.ovp) v(xdut.bleed_en)
 .save v(xdut.pump_en0) v(xdut.pump_en1) v(xdut.pump_en2)
 .include ../build/hv/davgate_probes.spice
 

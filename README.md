@@ -57,9 +57,9 @@ The table below gives every row of the specification and of the project's own co
 | model_agree      | ±1 %               |          |          |          |            | not built, pending  |
 | ctrl rows        | 0 failures, slack  |          |          |          |            | not built, pending  |
 
-The stress rows of the loop benches give the worst of the three gain settings. ripple_m40 regressed at ff_hot in this run: BIAS hunts slowly between 9.36 and 9.46 V over about 50 cycles, while the ripple within a few cycles stays near 45 mV. The row was met before with the same pump on the schematic core (54.3 mV, `signoff sim` of loop_m40 on the pump's own branch), and the cause is not found yet. The ripple at M = 60 is printed and has no row, as the specification binds ripple in regulation at M = 10 and 40 only. power_down_thin could not be measured in the closing run, because the thin-oxide probe list named the comparator's inner nets as the schematic does while the extracted netlist flattens them. scripts/hv_probes.py now names them as the extracted netlist does, and `signoff sim signoff/davgate.toml power_down` at every corner (commit after 5637a54) gives 1.80, 1.62 and 1.98 V, with A2 at most 0.37 V. In regulation the ovp preamplifier output is kicked up to 2.63 V at ff_hot (power_down, thin_v_max_run_v), which stands open in signoff/pending as ovp_kickback.
+The stress rows of the loop benches give the worst of the three gain settings. ripple_m40 missed at ff_hot in this run because one register of loop_ctrl flipped while its clock was steady, after which the pump stayed off for six cycles and BIAS fell 75 mV (doc/design_failures.md, section 7). loop_ctrl now holds its strength as a complement, so every register is a dfrtn_1 on CLK, and `signoff sim signoff/davgate.toml loop_m40` on that netlist gives 38.4 mV at ff_hot and 36.8 mV at tt, with every cycle of loop_ctrl following its model (commit ccd3411 with the ovp of e2ed325). The row leaves signoff/pending. The loop benches also print ctrl_mismatch_cycles, the cycles in which the pump and bleed enables leave the cycle model of loop_ctrl fed the run's own decisions. The ripple at M = 60 is printed and has no row, as the specification binds ripple in regulation at M = 10 and 40 only. power_down_thin could not be measured in the closing run, because the thin-oxide probe list named the comparator's inner nets as the schematic does while the extracted netlist flattens them. scripts/hv_probes.py now names them as the extracted netlist does, and `signoff sim signoff/davgate.toml power_down` at every corner (commit after 5637a54) gives 1.80, 1.62 and 1.98 V, with A2 at most 0.37 V. In regulation the ovp preamplifier output was kicked up to 2.63 V at ff_hot (power_down, thin_v_max_run_v). Its loads are now dividers that idle at 3/4 VDD, and ovp_trip prints the largest latch input voltage (ovp_pre_swing, at most 1.98 V). power_down at ff_hot still gives 2.26 V over the whole run, from standard-cell pins on clock edges, which stands open in signoff/pending as ovp_kickback.
 
-Every row that is missed or not built, and each part not yet built (the model, the trim SAR and its flow, and the model and logic faults), stands in signoff/pending with its reason. The crossings are recorded in doc/crossings.md, where bias_start at ss, 85 C, 1.62 V (2.39 us) and the pump's start stress at three crossings, run on the pump before its start repair, are open.
+Every row that is missed or not built, and each part not yet built (the model, the trim SAR and its flow, and the model and logic faults), stands in signoff/pending with its reason. The crossings are recorded in doc/crossings.md. bias_start took 2.39 us at ss, 85 C, 1.62 V, because the slow bandgap loop charged the 2 pF reference filter of ovp through 100 kohm, and settles within 1.01 us at every crossing with a 1 Mohm, 1 pF filter. One case is open there. On the repaired pump the start puts 5.62 V (ss, -20 C, low resistors and capacitors) and 5.84 V (ff, 85 C, high resistors and capacitors) across one restore device's gate oxide against its 5.5 V rating, while every capacitor stays within 5.0 V.
 
 ## 2 Blocks
 
@@ -81,7 +81,7 @@ The bandgap is a 1.24 V Kuijk cell rather than a sub-1 V one, because it holds i
 
 A2 is the top of the RL2 string, so the anode keeps a return through the ladder while VDD is absent and every force switch is off. All of APD2's current still passes the units below the selected tap, where the sense switch reads, so the ratio is unchanged. Code 0 needs no force switch, because tap 12 is A2.
 
-No pump device takes its gate from a neighbouring chain node. The first restore of each charge-transfer switch takes its gate from node k-1 through 200 kohm, three diodes from node k clamp that gate within about 5 V, and three more hold each switch gate within about 3.5 V of its node at rest. A chain that rests with any spacing between its nodes (BIAS held anywhere from 8.0 to 10.5 V, or every node at VDD3) therefore starts within the 5.5 V gate-source rating. pump_unit starts the chains from the operating point with BIAS at 8.0 and 10.5 V and from the widest rest state.
+No pump device takes its gate from a neighbouring chain node. The first restore of each charge-transfer switch takes its gate from node k-1 through 200 kohm, three diodes from node k clamp that gate within about 5 V, and three more hold each switch gate within about 3.5 V of its node at rest. A chain that rests with any spacing between its nodes (BIAS held anywhere from 8.0 to 10.5 V, or every node at VDD3) therefore starts within the 5.5 V gate-source rating at the three design corners. Two crossings exceed it (section 1). pump_unit starts the chains from the operating point with BIAS at 8.0 and 10.5 V and from the widest rest state.
 
 ## 3 Drawn core
 
