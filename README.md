@@ -19,45 +19,48 @@ davgate is an avalanche-photodiode bias and gain-control macro for SKY130 optica
 
 ## 1 Results
 
-The table below gives every row of the specification and of the project's own configuration, from the closing CI run of this work (`.ci/run` on a clean clone of commit 6260c73, `signoff run signoff/davgate.toml` and `signoff run signoff/cmp_core.toml`). Rows that use the comparator come from its extracted layout (capacitance only), and every other block from its schematic with estimated wire loads. Offset and ovp rows hold over 20 fixed-seed mismatch samples at each corner.
+The table below gives every row of the specification and of the project's own configuration, from the closing CI run of this work (`.ci/run` on a clean clone of commit dd0e5c0, `signoff run signoff/davgate.toml` and `signoff run signoff/cmp_core.toml`). Rows that use the comparator come from its extracted layout (capacitance only), and every other block from its schematic with estimated wire loads. Offset and ovp rows hold over 20 fixed-seed mismatch samples at each corner.
 
 | Row              | Limit              | tt       | ss_cold  | ff_hot   | Netlist    | Status              |
 |------------------|--------------------|----------|----------|----------|------------|---------------------|
-| function_tt      | ±2.5 %             | 0.86 %   |          |          | extracted core | met             |
-| gain_m10         | ±2.5 %             | 0.47 %   | -0.16 %  | 1.13 %   | extracted core | met             |
-| gain_m40         | ±2.5 %             | 0.86 %   | -0.06 %  | 0.75 %   | extracted core | met             |
-| gain_m60         | ±2.5 % (stretch)   | -0.96 %  | 0.28 %   | 1.90 %   | extracted core | met             |
-| ripple_m10       | at most 60 mV      | 30.9     | 27.8     | 32.9     | extracted core | met             |
-| ripple_m40       | at most 60 mV      | 59.8     | 34.3     | 106.7    | extracted core | missed at ff_hot, pending |
-| ripple at M = 60 | printed            | 171.3    | 85.0     | 76.1     | extracted core | no row          |
+| function_tt      | ±2.5 %             | 0.82 %   |          |          | extracted core | met             |
+| gain_m10         | ±2.5 %             | 0.37 %   | -0.19 %  | 1.11 %   | extracted core | met             |
+| gain_m40         | ±2.5 %             | 0.82 %   | 0.07 %   | 1.58 %   | extracted core | met             |
+| gain_m60         | ±2.5 % (stretch)   | 0.94 %   | 0.29 %   | 1.98 %   | extracted core | met             |
+| ripple_m10       | at most 60 mV      | 31.1     | 27.6     | 32.9     | extracted core | met             |
+| ripple_m40       | at most 60 mV      | 57.0     | 33.8     | 42.1     | extracted core | met             |
+| ripple at M = 60 | printed            | 74.4     | 68.2     | 75.8     | extracted core | no row          |
 | vds_m10/40/60    | at most 10.5 V     | 9.66     | 9.53     | 9.83     | extracted core | met             |
 | vdb_m10/40/60    | at most 10.5 V     | 9.66     | 9.53     | 9.83     | extracted core | met             |
-| vgs_m10/40/60    | at most 5.5 V      | 4.62     | 4.93     | 4.46     | extracted core | met             |
+| vgs_m10/40/60    | at most 5.5 V      | 4.62     | 4.93     | 4.47     | extracted core | met             |
 | mim_m10/40/60    | at most 5.0 V      | 3.80     | 3.58     | 4.08     | extracted core | met             |
-| current_tt       | at most 1000 uA    | 560      |          |          | extracted core | met             |
+| current_tt       | at most 1000 uA    | 559      |          |          | extracted core | met             |
 | offset_trimmed   | ±1.5 mV            | -0.69 to 0.51 | -0.54 to 0.57 | -0.72 to 0.48 | extracted core | met |
 | offset_untrimmed | reported           | -5.4 to 0.1 | -4.1 to 1.5 | -6.4 to -1.5 | extracted core | no limit     |
 | trim_fused       | ±1.5 mV            | -0.69 to 0.51 | -1.13 to 0.57 | -0.72 to 1.19 | extracted core | met |
-| trim_range_pos   | at least 25 mV     | 37.9     | 38.6     | 36.5     | extracted core | met             |
+| trim_range_pos   | at least 25 mV     | 37.9     | 38.6     | 36.4     | extracted core | met             |
 | trim_range_neg   | at most -25 mV     | -39.4    | -39.8    | -38.1    | extracted core | met             |
 | trim_lsb         | 0.8 to 1.5 mV      | 1.23     | 1.25     | 1.18     | extracted core | met (both configurations) |
-| preamp_gain      | printed            | 7.85     | 7.44     | 7.93     | extracted core | no row          |
-| bias_start       | at most 2.0 us     | 1.01     | 1.66     | 0.70     | schematic  | met                 |
-| bandgap_pm       | at least 45 deg    | 51.9     | 55.4     | 49.7     | schematic  | met                 |
+| preamp_gain      | printed            | 7.85     | 7.43     | 7.93     | extracted core | no row          |
+| bias_start       | at most 2.0 us     | 0.84     | 1.33     | 0.55     | schematic  | met                 |
+| bandgap_pm       | at least 45 deg    | 54.4     | 59.0     | 54.8     | schematic  | met                 |
 | pump_substrate   | at most 10 %       | 0.20     | 4.36     | 0.06     | schematic  | met                 |
 | pump_start_vgs   | at most 5.5 V      | 5.03     | 5.41     | 5.40     | schematic  | met                 |
 | pump_start_mim   | at most 5.0 V      | 4.22     | 4.06     | 4.56     | schematic  | met                 |
-| ovp_trip         | 10.0 to 10.35 V    | 10.09 to 10.24 | 10.09 to 10.22 | 10.06 to 10.22 | schematic | met       |
+| ovp_trip         | 10.0 to 10.35 V    | 10.09 to 10.25 | 10.08 to 10.23 | 10.04 to 10.22 | schematic | met       |
+| ovp_pre_swing    | at most 1.98 V     | 1.63     | 1.41     | 1.83     | schematic  | met                 |
 | open_bias        | at most 10.5 V     | 10.27    | 10.23    | 10.22    | extracted core | met             |
-| open_overshoot   | at most 150 mV     | 40       | 23       | 43       | extracted core | met             |
-| open_vds, open_vdb | at most 10.5 V   | 10.25    | 10.25    | 10.25    | extracted core | met             |
+| open_overshoot   | at most 150 mV     | 40       | 22       | 43       | extracted core | met             |
+| open_vds, open_vdb | at most 10.5 V   | 10.25    | 10.23    | 10.25    | extracted core | met             |
 | open_vgs         | at most 5.5 V      | 4.71     | 5.22     | 4.50     | extracted core | met             |
-| open_mim         | at most 5.0 V      | 4.10     | 3.92     | 4.26     | extracted core | met             |
-| power_down_thin  | at most 1.98 V     | 1.80     | 1.62     | 1.98     | extracted core | met (after the closing run) |
+| open_mim         | at most 5.0 V      | 4.10     | 3.92     | 4.96     | extracted core | met             |
+| power_down_thin  | at most 1.98 V     | 1.80     | 1.62     | 1.98     | extracted core | met             |
 | model_agree      | ±1 %               |          |          |          |            | not built, pending  |
 | ctrl rows        | 0 failures, slack  |          |          |          |            | not built, pending  |
 
-The stress rows of the loop benches give the worst of the three gain settings. ripple_m40 missed at ff_hot in this run because one register of loop_ctrl flipped while its clock was steady, after which the pump stayed off for six cycles and BIAS fell 75 mV (doc/design_failures.md, section 7). loop_ctrl now holds its strength as a complement, so every register is a dfrtn_1 on CLK, and `signoff sim signoff/davgate.toml loop_m40` on that netlist gives 38.4 mV at ff_hot and 36.8 mV at tt, with every cycle of loop_ctrl following its model (commit ccd3411 with the ovp of e2ed325). The row leaves signoff/pending. The loop benches also print ctrl_mismatch_cycles, the cycles in which the pump and bleed enables leave the cycle model of loop_ctrl fed the run's own decisions. The ripple at M = 60 is printed and has no row, as the specification binds ripple in regulation at M = 10 and 40 only. power_down_thin could not be measured in the closing run, because the thin-oxide probe list named the comparator's inner nets as the schematic does while the extracted netlist flattens them. scripts/hv_probes.py now names them as the extracted netlist does, and `signoff sim signoff/davgate.toml power_down` at every corner (commit after 5637a54) gives 1.80, 1.62 and 1.98 V, with A2 at most 0.37 V. In regulation the ovp preamplifier output was kicked up to 2.63 V at ff_hot (power_down, thin_v_max_run_v). Its loads are now dividers that idle at 3/4 VDD, and ovp_trip prints the largest latch input voltage (ovp_pre_swing, at most 1.98 V). power_down at ff_hot still gives 2.26 V over the whole run, from standard-cell pins on clock edges, which stands open in signoff/pending as ovp_kickback.
+The stress rows of the loop benches give the worst of the three gain settings. The ripple at M = 60 is printed and has no row, as the specification binds ripple in regulation at M = 10 and 40 only. ripple_m40 missed at ff_hot (106.7 mV) in the closing CI run of commit 6260c73, because one register of loop_ctrl flipped while its clock was steady, after which the pump stayed off for six cycles and BIAS fell 75 mV (doc/design_failures.md, section 7). loop_ctrl now holds its strength as a complement, so every register is a dfrtn_1 on CLK, and the loop benches print ctrl_mismatch_cycles, the cycles in which the pump and bleed enables leave the cycle model of loop_ctrl fed the run's own decisions. In this run it is 0 in eleven of the twelve loop, loop_open and power-down runs, and 35 in loop_m40 at tt, where a register stepped again at cycle 155 and the ripple reached 57.0 mV. That case stands open in signoff/pending as ctrl_upset, and no row judges the figure yet.
+
+open_mim reaches 4.96 V at ff_hot, on the first capacitor of pump chain 0 in regulation before APD2 opens, because the DC operating point of these netlists puts that chain in another state (pump_op_state in signoff/pending). The ovp preamplifier loads are dividers that idle at 3/4 VDD, so the latch inputs stay below 1.98 V (ovp_pre_swing), where they were kicked to 2.63 V at ff_hot before. power_down still gives up to 2.25 V over the whole run at ff_hot, on standard-cell pins at clock edges (thin_v_max_run_v), which stands open as ovp_kickback. power_down_thin, from the start of the supply ramp, is met.
 
 Every row that is missed or not built, and each part not yet built (the model, the trim SAR and its flow, and the model and logic faults), stands in signoff/pending with its reason. The crossings are recorded in doc/crossings.md. bias_start took 2.39 us at ss, 85 C, 1.62 V, because the slow bandgap loop charged the 2 pF reference filter of ovp through 100 kohm, and settles within 1.01 us at every crossing with a 1 Mohm, 1 pF filter. One case is open there. On the repaired pump the start puts 5.62 V (ss, -20 C, low resistors and capacitors) and 5.84 V (ff, 85 C, high resistors and capacitors) across one restore device's gate oxide against its 5.5 V rating, while every capacitor stays within 5.0 V.
 
@@ -139,18 +142,16 @@ The crossings (ss and 85 C, ff and -20 C, ff and 85 C at 1.62 V and 3.0 V, and t
 
 ## 7 Run time
 
-A whole-circuit run spends its time in device evaluation. A 34-cycle cut of the whole circuit at tt (the power_down netlist with the clock left running, on the pump before its start repair, with `rusage all`) has 8,106 circuit equations and takes 3,734 accepted and 740 rejected time points (110 a cycle, 16.5 % rejected) at 4.7 Newton iterations a point. Its 81 s of transient analysis are 66 % device load, 22 % factorization and 6 % solves, after 20 s of subcircuit expansion and 9 s of parsing. The same cut with Gear integration took 123 s, with 5,264 accepted and 1,438 rejected points, so trapezoidal integration is kept. Scaled to 204 cycles, the cut gives about 8.6 minutes on one thread with the machine at a load of about five, near the 8-minute budget. In the closing CI run the nine loop benches started together at 01:46 and their post scripts ran between 01:54 and 01:56, so each took 8 to 10 minutes beside the other simulations.
+A whole-circuit run spends its time in device evaluation. A 34-cycle cut of the whole circuit at tt (the power_down netlist with the clock left running, on the pump before its start repair, with `rusage all`) has 8,106 circuit equations and takes 3,734 accepted and 740 rejected time points (110 a cycle, 16.5 % rejected) at 4.7 Newton iterations a point. Its 81 s of transient analysis are 66 % device load, 22 % factorization and 6 % solves, after 20 s of subcircuit expansion and 9 s of parsing. The same cut with Gear integration took 123 s, with 5,264 accepted and 1,438 rejected points, so trapezoidal integration is kept. Scaled to 204 cycles, the cut gives about 8.6 minutes on one thread with the machine at a load of about five, near the 8-minute budget. In the closing CI run of 6260c73 each of the nine loop benches took 8 to 10 minutes beside the other simulations, and in that of dd0e5c0 16 to 18 minutes beside the trim samples (from the times of each run's deck and log). The difference was not measured further.
 
-The following table gives the wall time of each CI stage in the closing run (`.ci/run` on a clean clone of commit 6260c73, eight cores, with an empty HOME).
+The following table gives the wall time of each CI stage in the closing run (`.ci/run` on a clean clone of commit dd0e5c0, eight cores, with an empty HOME).
 
 | Stage               | Wall time      |
 |---------------------|----------------|
-| install             | 14 s           |
-| build               | 65 s           |
-| pytest              | 48 s           |
-| signoff run (both)  | 88 min 40 s    |
-| whole .ci/run       | 90 min 47 s    |
+| install             | 7 s            |
+| build               | 48 s           |
+| pytest              | 38 s           |
+| signoff run (both)  | 85 min 13 s    |
+| whole .ci/run       | 86 min 46 s    |
 
-The sign-off run is far over the 30-minute aim of CI, inside the 120-minute limit. The 60 trim_search and 60 trim_fused samples on the extracted core, the 60 ovp_trip samples and pump_unit at ss_cold (about 25 minutes alone) take most of it.
-
-That closing run ended SIGNOFF FAIL on davgate, with two failures that were not yet in signoff/pending: ripple_m40 at ff_hot and power_down_thin, which could not be measured on the extracted core. Both were then added to signoff/pending with their figures (commit 71b6a00). power_down_thin was then mended in the probe list and met in a `signoff sim` of power_down at every corner, and its pending row removed; ripple_m40 stays pending. The whole run was not repeated. signoff/cmp_core.toml ended SIGNOFF PASS.
+The sign-off run is far over the 30-minute aim of CI, inside the 120-minute limit. The 60 trim_search and 60 trim_fused samples on the extracted core, the 60 ovp_trip samples and pump_unit at ss_cold take most of it. Both configurations ended as expected: signoff/cmp_core.toml SIGNOFF PASS, and signoff/davgate.toml SIGNOFF OPEN, with only the rows of the model and of the trim SAR and its flow open.
