@@ -111,4 +111,4 @@ loop_open on the 86cc7fa netlists (`timeout 2400 signoff sim signoff/davgate.tom
 1. ripple_m40 rose to 106.7 mV at ff_hot once the extracted core and the repaired pump ran together (closing CI run of issue 9, and `signoff sim signoff/davgate.toml loop_m40 --corner ff_hot` at e2ed325, 106.7 mV, against 54.4 mV with `--schematic`). A copy of the bench that saved the loop_ctrl registers showed the cause. At cycle 105 the register strength_1 fell from 1 to 0 13.3 ns after a falling clock edge, in the clock-high half, while its own clock was steady, in the same 254 ps time step in which DEC rose. The register then held strength 0, which the logic can never reach, so the pump stayed off for six "below" decisions and came back one step every six cycles, while BIAS fell 75 mV. The same DEC sequence fed to loop_ctrl alone at ff_hot, and to the RTL in Icarus, gives no such step.
    Cause: yosys mapped the three strength registers, which reset to 7, onto dfstp_1, each clocked through its own clkinv_1, while the other nine were dfrtn_1 on CLK. A flop whose clock is steady can not take its D input, so the flip is taken as a numerical upset of that cell's held state in a long time step, and the mixed clocking left those three cells outside the clock net of the rest.
    Fix: the strength is held as its complement, so every register resets to zero and all twelve are dfrtn_1 on CLK, with no inverter in the clock path. On that netlist (ccd3411, with the ovp of e2ed325) `signoff sim signoff/davgate.toml loop_m40 --corner ff_hot` gives 38.4 mV and a gain error of 1.64 %, and its pump codes match the RTL fed the same DEC sequence in every cycle. The closing CI run of dd0e5c0 gives 42.1 mV there. The loop benches now print ctrl_mismatch_cycles, the cycles in which PUMP_EN or BLEED_EN leaves the cycle model of loop_ctrl fed the DEC, OVP and TEST of the run, and ctrl_undecided_cycles, the decisions sampled between a tenth and nine tenths of VDD.
-2. Open: the closing CI run of dd0e5c0 shows another register step in loop_m40 at tt, on the netlist in which every register is a dfrtn_1 on CLK. At cycle 155 the pump code went from 2 to 3 after one "below" decision, where six in a row are needed, and ctrl_mismatch_cycles is 35, all after it, as the model and the netlist then hold different strengths. The ripple stays within its row (57.0 mV), and the other eight loop runs of that CI run give 0. The registers were not saved in that run, so the bit that moved is not known. The step of item 1 came in a long time step in which the comparator fired, inside a register whose clock was steady, which points at the integration rather than at the logic, but this was not proved. The next run is loop_m40 at tt with the registers saved, then the same with the time step held short while the comparator regenerates.
+2. Open: the closing CI run of dd0e5c0 shows another register step in loop_m40 at tt, on the netlist in which every register is a dfrtn_1 on CLK. At cycle 155 the pump code went from 2 to 3 after one "below" decision, where six in a row are needed, and ctrl_mismatch_cycles is 35, all after it, as the model and the netlist then hold different strengths. The ripple stays within its row (57.0 mV), and the other eleven whole-circuit runs of that CI run give 0. A rerun of the same bench with the registers saved (`signoff sim` of a copy of loop_m40 at tt on dd0e5c0, not kept, which reproduces the CI figures exactly) shows weakness_0 falling from 1 to 0 at 3110.2 ns, 15.2 ns after a falling edge, while CLK is steady high, so the register's slave is closed. In the two time steps before, DEC rose from 0 to 1.75 V and the register's D input dipped from 1.8 to 0.63 V, and the solver was taking steps of 300 to 350 ps through edges of about 100 ps. Both steps seen so far come in such a long step as the comparator fires, in a register whose clock is steady, so the integration is the likely cause, not the logic. Holding the time step short while the comparator regenerates, or a tighter truncation-error tolerance in the loop benches, is the next attempt, and its run time must be measured against the CI limit.
