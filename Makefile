@@ -25,14 +25,16 @@ tables: build/tables/delay_inverter.csv
 build/tables/delay_inverter.csv: scripts/gmid_tables.py
 	$(PYTHON) scripts/gmid_tables.py --out build/tables
 
-ctrl: build/spice/loop_ctrl.spice
+RTL := rtl/loop_ctrl.sv rtl/trim_sar.sv rtl/davgate_ctrl.sv
 
-build/ctrl/loop_ctrl.json: rtl/loop_ctrl.sv scripts/synth_ctrl.tcl
+ctrl: build/spice/loop_ctrl.spice build/spice/davgate_ctrl.spice
+
+build/ctrl/loop_ctrl.json build/ctrl/davgate_ctrl.json &: $(RTL) scripts/synth_ctrl.tcl
 	mkdir -p build/ctrl
-	yosys -q -l build/ctrl/loop_ctrl.yosys.log -c scripts/synth_ctrl.tcl
+	yosys -q -l build/ctrl/synth.yosys.log -c scripts/synth_ctrl.tcl
 
-build/spice/loop_ctrl.spice: build/ctrl/loop_ctrl.json scripts/yosys_to_spice.py
-	$(PYTHON) scripts/yosys_to_spice.py --json build/ctrl/loop_ctrl.json --output $@
+build/spice/%.spice: build/ctrl/%.json scripts/yosys_to_spice.py
+	$(PYTHON) scripts/yosys_to_spice.py --top $* --json $< --output $@
 
 layout: build/gds/cmp_core.gds
 

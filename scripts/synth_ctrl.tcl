@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# synth_ctrl.tcl    Yosys mapping of loop_ctrl to sky130_fd_sc_hd
+# synth_ctrl.tcl    Yosys mapping of the logic to sky130_fd_sc_hd
 # ----------------------------------------------------------------------------
 
 yosys -import
@@ -18,16 +18,20 @@ foreach pattern $avoid {
     lappend dont_use -dont_use $pattern
 }
 
-read_liberty -lib $liberty
-read_verilog -sv $root/rtl/loop_ctrl.sv
-synth -top loop_ctrl -flatten
-dfflibmap -liberty $liberty {*}$dont_use
-opt_clean
-abc -liberty $liberty {*}$dont_use
-opt_clean -purge
-hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
-opt_clean -purge
-check -assert
-stat -liberty $liberty
-write_json $output/loop_ctrl.json
-write_verilog -noattr $output/loop_ctrl_mapped.v
+# loop_ctrl alone for its netlist test, davgate_ctrl for the macro
+foreach top {loop_ctrl davgate_ctrl} {
+    design -reset
+    read_liberty -lib $liberty
+    read_verilog -sv $root/rtl/loop_ctrl.sv $root/rtl/trim_sar.sv $root/rtl/davgate_ctrl.sv
+    synth -top $top -flatten
+    dfflibmap -liberty $liberty {*}$dont_use
+    opt_clean
+    abc -liberty $liberty {*}$dont_use
+    opt_clean -purge
+    hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+    opt_clean -purge
+    check -assert
+    tee -o $output/$top.stat.txt stat -liberty $liberty
+    write_json $output/$top.json
+    write_verilog -noattr $output/${top}_mapped.v
+}

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# yosys_to_spice.py    mapped loop_ctrl JSON to a SPICE subcircuit
+# yosys_to_spice.py    mapped logic JSON to a SPICE subcircuit
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -14,8 +14,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 POWER_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 CONSTANTS = {"0": "VSS", "1": "VDD"}
-TOP_PORTS = ["VDD", "VSS", "CLK", "EN", "TEST", "DEC", "OVP",
-             "PUMP_EN0", "PUMP_EN1", "PUMP_EN2", "BLEED_EN"]
 
 
 def read_cell_library(path):
@@ -76,9 +74,8 @@ def build_netlist(design, library, top="loop_ctrl"):
     ports = []
     for name, port in module["ports"].items():
         ports += [port_net_name(name, len(port["bits"]), index) for index in range(len(port["bits"]))]
-    missing = set(TOP_PORTS) - set(ports) - {"VDD", "VSS"}
-    if missing:
-        raise ValueError(f"ports missing from the design: {sorted(missing)}")
+    if not ports:
+        raise ValueError(f"module {top} has no ports")
 
     # Cell instances
     instances = []
@@ -104,10 +101,10 @@ def build_netlist(design, library, top="loop_ctrl"):
 
     lines = [
         "* " + "-" * 76,
-        "* loop_ctrl.spice    loop_ctrl mapped to sky130_fd_sc_hd cells",
+        f"* {top}.spice    {top} mapped to sky130_fd_sc_hd cells",
         "* " + "-" * 76,
         "",
-        f".subckt {top} {' '.join(TOP_PORTS)}",
+        f".subckt {top} VDD VSS {' '.join(ports)}",
         *instances,
         f".ends {top}",
         "",
@@ -123,8 +120,9 @@ def build_netlist(design, library, top="loop_ctrl"):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--json", default=str(ROOT / "build/ctrl/loop_ctrl.json"))
-    parser.add_argument("--output", default=str(ROOT / "build/spice/loop_ctrl.spice"))
+    parser.add_argument("--top", default="loop_ctrl")
+    parser.add_argument("--json", default=None)
+    parser.add_argument("--output", default=None)
     parser.add_argument("--library", default=None)
     arguments = parser.parse_args()
 
@@ -134,14 +132,17 @@ def main():
             sys.exit("PDK_ROOT is not set")
         library_path = os.path.join(os.environ["PDK_ROOT"], CELL_LIBRARY)
 
-    design = json.loads(pathlib.Path(arguments.json).read_text())
+    top = arguments.top
+    json_path = arguments.json or ROOT / f"build/ctrl/{top}.json"
+    output_path = arguments.output or ROOT / f"build/spice/{top}.spice"
+    design = json.loads(pathlib.Path(json_path).read_text())
     library = read_cell_library(library_path)
     try:
-        text, count = build_netlist(design, library)
+        text, count = build_netlist(design, library, top)
     except ValueError as error:
         sys.exit(f"yosys_to_spice: {error}")
 
-    output = pathlib.Path(arguments.output)
+    output = pathlib.Path(output_path)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
     print(f"cells = {count}")
