@@ -2,15 +2,18 @@
 # Makefile    build, main run and tests of davgate
 # ----------------------------------------------------------------------------
 
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS  := $(wildcard spice/*.spice)
 
 export TMPDIR  := /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build tables ctrl probes layout main test pytest signoff-all crossings clean
+# Bench scripts run as python3 under signoff, so the environment goes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all build venv tables ctrl probes layout main test pytest signoff-all crossings clean
 
 all: main
 
@@ -18,11 +21,18 @@ all: main
 # Build
 # ----------------------------------------------------------------------------
 
-build: tables ctrl probes layout
+build: venv tables ctrl probes layout
+
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest gdstk
+	touch $@
 
 tables: build/tables/delay_inverter.csv
 
-build/tables/delay_inverter.csv: scripts/gmid_tables.py
+build/tables/delay_inverter.csv: scripts/gmid_tables.py | venv
 	$(PYTHON) scripts/gmid_tables.py --out build/tables
 
 RTL := rtl/loop_ctrl.sv rtl/trim_sar.sv rtl/davgate_ctrl.sv
@@ -33,22 +43,22 @@ build/ctrl/loop_ctrl.json build/ctrl/davgate_ctrl.json &: $(RTL) scripts/synth_c
 	mkdir -p build/ctrl
 	yosys -q -l build/ctrl/synth.yosys.log -c scripts/synth_ctrl.tcl
 
-build/spice/%.spice: build/ctrl/%.json scripts/yosys_to_spice.py
+build/spice/%.spice: build/ctrl/%.json scripts/yosys_to_spice.py | venv
 	$(PYTHON) scripts/yosys_to_spice.py --top $* --json $< --output $@
 
 layout: build/gds/cmp_core.gds
 
-build/gds/cmp_core.gds: layout/cmp_core.py spice/cmp_core.spice
+build/gds/cmp_core.gds: layout/cmp_core.py spice/cmp_core.spice | venv
 	mkdir -p build/gds
 	$(PYTHON) layout/cmp_core.py --schematic spice/cmp_core.spice --output $@
 
 probes: build/hv/davgate_probes.json
 
-build/hv/davgate_probes.json: scripts/hv_probes.py $(BLOCKS) build/spice/loop_ctrl.spice
+build/hv/davgate_probes.json: scripts/hv_probes.py $(BLOCKS) build/spice/davgate_ctrl.spice | venv
 	$(PYTHON) scripts/hv_probes.py --cell davgate --instance xdut \
-	  --ports "vdd3 vdd 0 clk en gain0 gain1 gain2 trim0 trim1 trim2 trim3 trim4 trim5 test tp tn dout bias a1 a2" \
+	  --ports "vdd3 vdd 0 clk en gain0 gain1 gain2 trim0 trim1 trim2 trim3 trim4 trim5 test tp tn dout bias a1 a2 sar_go sar_done sar_code0 sar_code1 sar_code2 sar_code3 sar_code4 sar_code5" \
 	  --save build/hv/davgate_probes.spice --thin-save build/hv/davgate_thin.spice --extracted cmp_core \
-	  --json $@ $(BLOCKS) build/spice/loop_ctrl.spice
+	  --json $@ $(BLOCKS) build/spice/davgate_ctrl.spice
 
 # ----------------------------------------------------------------------------
 # Main run: the whole circuit at M = 40, typical corner
@@ -72,10 +82,15 @@ test:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run at once. The comparator core's takes two cores
+# for its DRC, LVS, extraction and trim_dac, the macro's the rest.
 signoff-all:
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	@mkdir -p build/ci; \
+	$(SIGNOFF) run signoff/cmp_core.toml -j 2 > build/ci/cmp_core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run signoff/davgate.toml -j 7 > build/ci/davgate.log 2>&1 & macro=$$!; \
+	status=0; wait $$core || status=1; wait $$macro || status=1; \
+	for config in cmp_core davgate; do \
+	  echo "== signoff run signoff/$$config.toml"; cat build/ci/$$config.log; \
 	done; exit $$status
 
 # ----------------------------------------------------------------------------

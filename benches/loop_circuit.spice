@@ -10,7 +10,7 @@
 .include ../spice/pump.spice
 .include ../spice/bleed.spice
 .include ../spice/ovp.spice
-.include ../build/spice/loop_ctrl.spice
+.include ../build/spice/davgate_ctrl.spice
 .include apd_pair.spice
 
 * supplies
@@ -44,6 +44,14 @@ vtest_input test_input 0 0.2
 rtp    test_input tp 1k
 rtn    test_input tn 1k
 cdout  dout 0 5p
+rsar_go sar_go 0 1k
+csar_done  sar_done  0 5p
+csar_code0 sar_code0 0 5p
+csar_code1 sar_code1 0 5p
+csar_code2 sar_code2 0 5p
+csar_code3 sar_code3 0 5p
+csar_code4 sar_code4 0 5p
+csar_code5 sar_code5 0 5p
 
 * APD ammeters and bias pin
 vma1  a1_apd a1 0
@@ -51,7 +59,8 @@ vma2  a2_apd a2 0
 cbias bias 0 100p
 
 xdut vdd3 vdd 0 clk en gain0 gain1 gain2 trim0 trim1 trim2 trim3 trim4 trim5
-+ test tp tn dout bias a1 a2 davgate
++ test tp tn dout bias a1 a2 sar_go sar_done sar_code0 sar_code1 sar_code2
++ sar_code3 sar_code4 sar_code5 davgate
 
 * probes
 .save v(bias) i(vsupply) i(vsupply3) i(vma1) i(vma2)

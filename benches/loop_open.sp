@@ -19,13 +19,19 @@ sopen  bias apd2_cathode open_control 0 apd_contact
 vopen  open_control 0 pwl(0 1 0.8u 1 0.801u 0)
 .model apd_contact sw vt=0.5 vh=0.1 ron=1 roff=1e13
 
-.ic v(bias)=9.9
+.param bias_start=9.9
+.include pump_rest.spice
 
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 
 .save v(xdut.ovp) v(vdd)
+* The kit's cell netlists have no junction areas, so a flip-flop's storage
+* node holds about 3 fC, under the default charge tolerance, and trapezoidal
+* steps can upset a register between clock edges. Gear integration resolves
+* those nodes.
+.option method=gear
 .tran 0.5n 2.0u
 .control
 set num_threads=1

@@ -136,45 +136,19 @@ def crossings(time, values, level, rising):
     return time[edges] + share * (time[edges + 1] - time[edges])
 
 
-def ctrl_figures(vectors, period):
-    """Cycles in which loop_ctrl's outputs leave its cycle model.
+def ctrl_cycle_model(sequence):
+    """loop_ctrl a cycle at a time: (PUMP_EN, BLEED_EN) for each (DEC, OVP, TEST).
 
-    DEC, OVP and TEST are read just before each falling clock edge after EN
-    rises, and PUMP_EN and BLEED_EN just before the next rising edge. A DEC
-    between a tenth and nine tenths of VDD at its sampling point is counted
-    as undecided, and the model takes it as the level the register saw.
+    Each output is the one set at the falling edge that registers that
+    cycle's inputs.
     """
-    time = vector(vectors, "time")
-    supply = vector(vectors, "vdd")
-    level = lambda name, at: float(np.interp(at, time, vector(vectors, name) / supply))
-    enable = crossings(time, vector(vectors, "en") / supply, 0.5, rising=True)
-    if len(enable) == 0:
-        raise MeasureError("EN never rises")
-    edges = crossings(time, vector(vectors, "clk") / supply, 0.5, rising=False)
-    edges = edges[(edges > enable[0]) & (edges < time[-1] - period / 2)]
-    if len(edges) < 10:
-        raise MeasureError("too few clock edges after EN")
-    outputs = ["xdut.pump_en0", "xdut.pump_en1", "xdut.pump_en2"]
-
     strength, below_run, above_run = 7, 0, 0
-    mismatches, undecided = 0, 0
-    for edge in edges:
-        decision = level("xdut.dec", edge - 0.2e-9)
-        if 0.1 < decision < 0.9:
-            undecided += 1
-        below = decision >= 0.5 and level("xdut.ovp", edge - 0.2e-9) < 0.5 \
-            and level("test", edge - 0.2e-9) < 0.5
-        overvoltage = level("xdut.ovp", edge - 0.2e-9) >= 0.5
-        test = level("test", edge - 0.2e-9) >= 0.5
-        expect_pump = strength if below else 0
-        expect_bleed = int(not test and (overvoltage or (not below and strength == 1)))
-        sample = edge + period / 2 - 0.3e-9
-        pump = sum((level(name, sample) >= 0.5) << bit for bit, name in enumerate(outputs))
-        bleed = int(level("xdut.bleed_en", sample) >= 0.5)
-        if (pump, bleed) != (expect_pump, expect_bleed):
-            mismatches += 1
-
-        if overvoltage and not test:
+    outputs = []
+    for dec, ovp, test in sequence:
+        below = dec and not ovp and not test
+        outputs.append((strength if below else 0,
+                        int(not test and (ovp or (not below and strength == 1)))))
+        if ovp and not test:
             strength, below_run, above_run = 1, 0, 0
         elif below:
             above_run, below_run = 0, below_run + 1
@@ -184,6 +158,56 @@ def ctrl_figures(vectors, period):
             below_run, above_run = 0, above_run + 1
             if above_run == 4:
                 above_run, strength = 0, max(strength - 1, 1)
+    return outputs
+
+
+def ctrl_figures(vectors, period, stop=None):
+    """Cycles in which loop_ctrl's outputs leave its cycle model.
+
+    DEC, OVP and TEST are read just before each falling clock edge after EN
+    rises (or from the start, where EN is high from the first point), and
+    PUMP_EN and BLEED_EN just before the next rising edge. Edges after stop
+    are left out. A DEC between a tenth and nine tenths of VDD at its
+    sampling point is counted as undecided, and the model takes it as the
+    level the register saw.
+    """
+    time = vector(vectors, "time")
+    supply = vector(vectors, "vdd")
+    scaled = {}
+
+    def level(name, at):
+        if name not in scaled:
+            scaled[name] = vector(vectors, name) / supply
+        return np.interp(at, time, scaled[name])
+
+    enable_level = vector(vectors, "en") / supply
+    if enable_level[0] >= 0.5:
+        enable = time[0]
+    else:
+        rises = crossings(time, enable_level, 0.5, rising=True)
+        if len(rises) == 0:
+            raise MeasureError("EN never rises")
+        enable = rises[0]
+    last = time[-1] - period / 2 if stop is None else min(stop, time[-1] - period / 2)
+    edges = crossings(time, vector(vectors, "clk") / supply, 0.5, rising=False)
+    edges = edges[(edges > enable) & (edges < last)]
+    if len(edges) < 10:
+        raise MeasureError("too few clock edges after EN")
+
+    inputs_at = edges - 0.2e-9
+    decision = level("xdut.dec", inputs_at)
+    overvoltage = level("xdut.ovp", inputs_at) >= 0.5
+    test = level("test", inputs_at) >= 0.5
+    sequence = zip(decision >= 0.5, overvoltage, test)
+    expected = ctrl_cycle_model([tuple(bool(value) for value in cycle) for cycle in sequence])
+
+    outputs_at = edges + period / 2 - 0.3e-9
+    pump = sum((level(f"xdut.pump_en{bit}", outputs_at) >= 0.5).astype(int) << bit
+               for bit in range(3))
+    bleed = (level("xdut.bleed_en", outputs_at) >= 0.5).astype(int)
+    mismatches = sum(1 for index, outputs in enumerate(expected)
+                     if (int(pump[index]), int(bleed[index])) != outputs)
+    undecided = int(np.count_nonzero((decision > 0.1) & (decision < 0.9)))
     return {"ctrl_mismatch_cycles": mismatches, "ctrl_undecided_cycles": undecided}
 
 

@@ -8,7 +8,7 @@ power_down supplies removed while BIAS holds its charge
 .include ../spice/pump.spice
 .include ../spice/bleed.spice
 .include ../spice/ovp.spice
-.include ../build/spice/loop_ctrl.spice
+.include ../build/spice/davgate_ctrl.spice
 .include apd_pair.spice
 
 * ----------------------------------------------------------------------------
@@ -43,6 +43,14 @@ rtest  test 0 1k
 rtp    tp 0 1k
 rtn    tn 0 1k
 cdout  dout 0 5p
+rsar_go sar_go 0 1k
+csar_done  sar_done  0 5p
+csar_code0 sar_code0 0 5p
+csar_code1 sar_code1 0 5p
+csar_code2 sar_code2 0 5p
+csar_code3 sar_code3 0 5p
+csar_code4 sar_code4 0 5p
+csar_code5 sar_code5 0 5p
 
 * ----------------------------------------------------------------------------
 * APD pair and bias pin, M = 40 near its regulated bias
@@ -52,16 +60,25 @@ xapd  vdd3 bias a1_apd a2_apd apd_pair
 vma1  a1_apd a1 0
 vma2  a2_apd a2 0
 cbias bias 0 100p
-.ic v(bias)=9.1
+.param bias_start=9.1
+.include pump_rest.spice
 
 xdut vdd3 vdd 0 clk en gain0 gain1 gain2 trim0 trim1 trim2 trim3 trim4 trim5
-+ test tp tn dout bias a1 a2 davgate
++ test tp tn dout bias a1 a2 sar_go sar_done sar_code0 sar_code1 sar_code2
++ sar_code3 sar_code4 sar_code5 davgate
 
 * probes
-.save v(bias) v(a2) v(vdd) v(vdd3)
+.save v(bias) v(a2) v(vdd) v(vdd3) v(clk) v(en) v(test)
+.save v(xdut.dec) v(xdut.ovp) v(xdut.bleed_en)
+.save v(xdut.pump_en0) v(xdut.pump_en1) v(xdut.pump_en2)
 .include ../build/hv/davgate_probes.spice
 .include ../build/hv/davgate_thin.spice
 
+* The kit's cell netlists have no junction areas, so a flip-flop's storage
+* node holds about 3 fC, under the default charge tolerance, and trapezoidal
+* steps can upset a register between clock edges. Gear integration resolves
+* those nodes.
+.option method=gear
 .tran 1n 10u
 .control
 set num_threads=1

@@ -7,7 +7,8 @@
 thin_v_max_v is the largest voltage between any two terminals of a
 thin-oxide device, or any two pins of a standard cell, from the start of the
 supply ramp to the end of the run. thin_v_max_run_v is the same over the
-whole run, regulation included. The hv figures cover the whole run.
+whole run, regulation included. The hv figures cover the whole run, and
+the loop_ctrl check covers the clock edges before the ramp.
 """
 
 import argparse
@@ -18,7 +19,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from loop_post import MeasureError, raw_path, stress_figures, vector  # noqa: E402
+from loop_post import MeasureError, ctrl_figures, raw_path, stress_figures, vector  # noqa: E402
 from rawfile import RawFileError, read_raw  # noqa: E402
 
 
@@ -45,6 +46,7 @@ def thin_stress(vectors, probes, start):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--start-ns", type=float, default=500.0)
+    parser.add_argument("--period-ns", type=float, default=20.0)
     parser.add_argument("--raw", default=None)
     parser.add_argument("--probes", default="build/hv/davgate_probes.json")
     args = parser.parse_args(argv)
@@ -58,6 +60,7 @@ def main(argv=None):
         thin_run, thin_run_where = thin_stress(vectors, probes, 0.0)
         stress, where = stress_figures(vectors, probes)
         a2_max = float(np.max(vector(vectors, "a2")))
+        ctrl = ctrl_figures(vectors, args.period_ns * 1e-9, stop=args.start_ns * 1e-9)
     except (OSError, RawFileError, MeasureError, json.JSONDecodeError, KeyError) as error:
         sys.exit(f"power_down_post: {error}")
 
@@ -66,6 +69,8 @@ def main(argv=None):
     for name in ("hv_vds_max_v", "hv_vdb_max_v", "hv_vgs_max_v", "mim_v_max_v"):
         print(f"{name} = {stress[name]:.6g}")
     print(f"a2_max_v = {a2_max:.6g}")
+    for name in ("ctrl_mismatch_cycles", "ctrl_undecided_cycles"):
+        print(f"{name} = {ctrl[name]}")
     print(f"# thin_v_max_v at {thin_where}")
     print(f"# thin_v_max_run_v at {thin_run_where}")
     for figure, name in sorted(where.items()):

@@ -33,7 +33,7 @@ module loop_ctrl (
     // Decision register, falling edge
     always_ff @(negedge CLK or negedge EN) begin
         if (!EN) begin
-            weakness    <= '0;
+            weakness    <= ~STRENGTH_MAX;
             below_count <= '0;
             above_count <= '0;
             PUMP_EN     <= '0;

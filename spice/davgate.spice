@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------
 
 .subckt davgate VDD3 VDD VSS CLK EN GAIN0 GAIN1 GAIN2 TRIM0 TRIM1 TRIM2 TRIM3
-+ TRIM4 TRIM5 TEST TP TN DOUT BIAS A1 A2
++ TRIM4 TRIM5 TEST TP TN DOUT BIAS A1 A2 SAR_GO SAR_DONE SAR_CODE0 SAR_CODE1
++ SAR_CODE2 SAR_CODE3 SAR_CODE4 SAR_CODE5
 
 * reference
 xbias VDD VSS IBP IBT IBB IBO VBG bias_gen
@@ -12,14 +13,14 @@ xbias VDD VSS IBP IBT IBB IBO VBG bias_gen
 xladder VDD VSS A1 A2 V1 V2 GAIN0 GAIN1 GAIN2 gain_ladder
 
 * comparator
-* SEARCH is tied low until the on-chip trim search drives it. The half-weight
-* unit then always sits on outn, where it stays in normal operation, and a
-* search through TP, TN and DOUT alone rounds down by up to one LSB.
-xcmp VDD VSS CLK V1 V2 TP TN TEST VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
+xcmp VDD VSS CLK V1 V2 TP TN TEST SEARCH CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
 + IBP IBT DEC DOUT cmp_core
 
-* loop logic
-xctrl VDD VSS CLK EN TEST DEC OVP PUMP_EN0 PUMP_EN1 PUMP_EN2 BLEED_EN loop_ctrl
+* loop logic, trim search and code select
+xctrl VDD VSS CLK EN TEST DEC OVP SAR_GO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++ PUMP_EN0 PUMP_EN1 PUMP_EN2 BLEED_EN SEARCH SAR_DONE SAR_CODE0 SAR_CODE1
++ SAR_CODE2 SAR_CODE3 SAR_CODE4 SAR_CODE5 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
++ davgate_ctrl
 
 * high-voltage path
 xdrv VDD VDD3 VSS CLK PUMP_EN0 PUMP_EN1 PUMP_EN2 PH1_0 PH2_0 PG1_0 PG2_0
@@ -45,4 +46,11 @@ cw_en1   PUMP_EN1 VSS 10f
 cw_en2   PUMP_EN2 VSS 10f
 cw_bleed BLEED_EN VSS 10f
 cw_ovp   OVP      VSS 10f
+cw_search SEARCH  VSS 10f
+cw_code0 CODE0    VSS 10f
+cw_code1 CODE1    VSS 10f
+cw_code2 CODE2    VSS 10f
+cw_code3 CODE3    VSS 10f
+cw_code4 CODE4    VSS 10f
+cw_code5 CODE5    VSS 10f
 .ends davgate

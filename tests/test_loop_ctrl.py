@@ -11,6 +11,9 @@ import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from loop_post import ctrl_cycle_model  # noqa: E402
+
 NETLIST = ROOT / "build" / "spice" / "loop_ctrl.spice"
 PERIOD_NS = 20.0
 EDGE_NS = 0.15
@@ -33,27 +36,6 @@ def run_bench():
             return compile_result.returncode, compile_result.stdout + compile_result.stderr
         run_result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
         return run_result.returncode, run_result.stdout + run_result.stderr
-
-
-def expected_outputs(sequence):
-    """Cycle model of loop_ctrl: (PUMP_EN, BLEED_EN) after each falling edge."""
-    strength, below_run, above_run = 7, 0, 0
-    outputs = []
-    for dec, ovp, test in sequence:
-        below = dec and not ovp and not test
-        outputs.append((strength if below else 0,
-                        int(not test and (ovp or (not below and strength == 1)))))
-        if ovp and not test:
-            strength, below_run, above_run = 1, 0, 0
-        elif below:
-            above_run, below_run = 0, below_run + 1
-            if below_run == 6:
-                below_run, strength = 0, min(strength + 1, 7)
-        else:
-            below_run, above_run = 0, above_run + 1
-            if above_run == 4:
-                above_run, strength = 0, max(strength - 1, 1)
-    return outputs
 
 
 def pwl(values, start_ns):
@@ -148,7 +130,7 @@ def test_loop_ctrl_netlist():
     build_netlist()
     samples, reset_levels = run_netlist(SEQUENCE)
     assert all(level < 0.2 * VDD for level in reset_levels), reset_levels
-    expected = expected_outputs(SEQUENCE)
+    expected = ctrl_cycle_model(SEQUENCE)
     for index, ((pump, bleed, unknown), (want_pump, want_bleed)) in enumerate(zip(samples, expected)):
         assert not unknown, f"cycle {index}: output between levels"
         assert (pump, bleed) == (want_pump, want_bleed), f"cycle {index}: {pump} {bleed}, expected {want_pump} {want_bleed}"

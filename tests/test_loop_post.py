@@ -17,7 +17,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loop_post  # noqa: E402
 from rawfile import RawFileError, read_raw  # noqa: E402
 from rawwriter import write_raw  # noqa: E402
-from test_loop_ctrl import expected_outputs  # noqa: E402
 
 PERIOD = 20e-9
 POINTS_PER_CYCLE = 40
@@ -202,7 +201,7 @@ def ctrl_vectors(time, decisions, flip_at=None, undecided_at=None):
     phase = np.mod(time - 5e-9, PERIOD)
     vectors["v(clk)"] = np.where(phase < PERIOD / 2, vdd, 0.0)
     vectors["v(en)"] = np.where(time > 82e-9, vdd, 0.0)
-    outputs = expected_outputs([(dec, 0, 0) for dec in decisions])
+    outputs = loop_post.ctrl_cycle_model([(dec, 0, 0) for dec in decisions])
     dec = np.zeros_like(time)
     pump = [np.zeros_like(time) for _ in range(3)]
     bleed = np.zeros_like(time)

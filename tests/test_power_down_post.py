@@ -86,19 +86,55 @@ def test_empty_probe_list_fails():
         power_down_post.thin_stress(run, empty, 1e-6)
 
 
-def test_script_prints_figures_and_fails_on_garbled_raw(tmp_path):
+def regulation_run(upset_at=None):
+    """Twenty clock cycles with DEC high, then the clock stops low.
+
+    EN is high from the first point, so the pump enables of loop_ctrl are 7
+    from the first falling edge on. upset_at clears bit 0 from that time.
+    """
+    time = np.linspace(0, 1e-6, 10001)
+    vdd = 1.8
+    phase = np.mod(time - 5e-9, 20e-9)
+    clock = np.where((phase < 10e-9) & (time < 405e-9), vdd, 0.0)
+    enabled = np.where(time > 15.2e-9, vdd, 0.0)
+    run = {"time": time, "v(vdd)": np.full_like(time, vdd), "v(en)": np.full_like(time, vdd),
+           "v(clk)": clock, "v(test)": np.zeros_like(time), "v(xdut.dec)": np.full_like(time, vdd),
+           "v(xdut.ovp)": np.zeros_like(time), "v(xdut.bleed_en)": np.zeros_like(time),
+           "v(bias)": np.full_like(time, 9.0), "v(a2)": np.zeros_like(time),
+           "v(xdut.a)": np.interp(time, [0, 0.6e-6, 1e-6], [0, 1.5, 0]),
+           "v(xdut.b)": np.zeros_like(time), "v(xdut.c)": np.zeros_like(time),
+           "v(xdut.d)": np.zeros_like(time)}
+    for bit in range(3):
+        run[f"v(xdut.pump_en{bit})"] = enabled.copy()
+    if upset_at is not None:
+        run["v(xdut.pump_en0)"][time > upset_at] = 0.0
+    return run
+
+
+def run_script(tmp_path, run):
     raw = tmp_path / "power_down.raw"
-    write_raw(raw, vectors(ramp(1.5, 3e-6), np.zeros_like(TIME), ramp(0.2, 4e-6),
-                           np.zeros_like(TIME)))
+    write_raw(raw, run)
     listing = tmp_path / "probes.json"
     listing.write_text(json.dumps(probes()))
-    result = subprocess.run([sys.executable, SCRIPT, "--raw", str(raw), "--probes",
-                             str(listing)], capture_output=True, text=True)
+    return raw, subprocess.run([sys.executable, SCRIPT, "--raw", str(raw), "--probes",
+                                str(listing)], capture_output=True, text=True)
+
+
+def test_script_prints_figures_and_fails_on_garbled_raw(tmp_path):
+    raw, result = run_script(tmp_path, regulation_run())
     assert result.returncode == 0, result.stderr
     assert "thin_v_max_v = 1.5" in result.stdout
     assert "hv_vds_max_v = 9" in result.stdout
+    assert "ctrl_mismatch_cycles = 0" in result.stdout
 
     raw.write_bytes(raw.read_bytes()[:200])
     result = subprocess.run([sys.executable, SCRIPT, "--raw", str(raw), "--probes",
-                             str(listing)], capture_output=True, text=True)
+                             str(tmp_path / "probes.json")], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_script_counts_an_upset_before_the_ramp(tmp_path):
+    # Falling edges at 15 ns + 20 ns k; outputs of the edges 195 to 395 ns are read after the upset
+    _, result = run_script(tmp_path, regulation_run(upset_at=200e-9))
+    assert result.returncode == 0, result.stderr
+    assert "ctrl_mismatch_cycles = 11" in result.stdout
