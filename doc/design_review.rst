@@ -9,7 +9,7 @@ davgate design review
 1 Findings
 ==========
 
-The plan was read by three passes that had only the specification and the plan, and then by two more passes after it was revised. DR21 to DR26 come from a later reading of the first whole circuit as built, worked by hand from its netlists and bench logs. Each finding below comes with a worked failing case. The table gives the case, its severity, the fix taken into the plan, and the row or run that covers it. A cover marked "not built yet" stands in signoff/pending.
+The plan was read by three passes that had only the specification and the plan, and then by two more passes after it was revised. DR21 to DR26 come from a later reading of the first whole circuit as built, worked by hand from its netlists and bench logs, and DR27 to DR30 from a reading of the corners and the drawn core, with one short run of the core for the trim settling. Each finding below comes with a worked failing case. The table gives the case, its severity, the fix taken into the plan, and the row or run that covers it. A cover marked "not built yet" stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -150,6 +150,26 @@ The plan was read by three passes that had only the specification and the plan, 
      - bench fidelity
      - Both benches load IBO with ovp's NMOS diode.
      - trim_dac and trim_search as rerun
+   * - DR27
+     - loop_m40 at tt: a dfrtn_1 of loop_ctrl drops its stored 1 while CLK is steady, in 300 to 350 ps time steps through the DEC edge, and the pump enables leave the cycle model for 35 cycles. The kit's cell netlists have no junction areas, so a storage node holds about 3 fC, under the simulator's default charge tolerance.
+     - corrupts whole-circuit figures at random
+     - Gear integration in every bench that runs the cells (loop, loop_open, power_down), because areas written into the mapped netlist never reach a run.
+     - ctrl_m10, ctrl_m40, ctrl_m60, ctrl_open and ctrl_pd (ctrl_mismatch_cycles at most 0) at every corner
+   * - DR28
+     - tt, a code step of 16 LSB: the preamplifier outputs settle with about 5.7 ns, so a search that reads each bit on the next rising edge misjudges its upper bits by up to 2.8 LSB.
+     - misses offset_trimmed on silicon
+     - trim_sar holds each trial for two falling edges and reads the decision taken 30 ns after the code changed; the search is simulated bit after bit in one transient on the extracted core.
+     - ctrl_bench (an early-read variant and the planted fault sar_early_read must fail); offset_trimmed and trim_fused through the SAR
+   * - DR29
+     - Selecting the SAR's code whenever TEST is high leaves a tester no way to measure the fused TRIM code through TP, TN and DOUT.
+     - fused part untestable
+     - davgate_ctrl selects the SAR's code only while the synchronised SAR_GO is high, and SEARCH is high only while the search runs.
+     - ctrl_bench (selection and SEARCH against SAR_GO and TEST); trim_fused with the code on TRIM and SAR_GO low
+   * - DR30
+     - power_down prints the thick-oxide stress figures, but no row judges them.
+     - stress unseen
+     - Project rows on power_down's drain-source, drain-bulk and gate-source figures with the specification's limits.
+     - pd_vds, pd_vdb and pd_vgs at every corner
 
 2 Cases found sound
 ===================
