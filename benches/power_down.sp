@@ -29,7 +29,9 @@ vclk  clk_source 0 pulse(0 {vdd} 5n 150p 150p 9.85n 20n 20)
 rclk  clk_source clk 50
 
 * Logic inputs come from gates on the same core rail, so they fall with it.
-ren    vdd_source en    1k
+* EN is held low for the first four cycles, so the logic starts from reset.
+ven    en_source 0 pwl(0 0 82n 0 82.15n {vdd} 0.5u {vdd} 1.5u 0)
+ren    en_source en 1k
 rgain0 gain0 0 1k
 rgain1 vdd_source gain1 1k
 rgain2 vdd_source gain2 1k

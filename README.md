@@ -66,14 +66,14 @@ Every row that is missed or not built, and each part not yet built (the model, t
 
 ## 2 Blocks
 
-Every block is a hand-written SPICE subcircuit under spice/, except loop_ctrl, which is SystemVerilog (rtl/loop_ctrl.sv) that Yosys maps to sky130_fd_sc_hd cells at build time. cmp_core is also drawn (section 3), and every bench that uses it simulates its extracted netlist. The following table gives each block and its bench.
+Every block is a hand-written SPICE subcircuit under spice/, except the digital top davgate_ctrl, which is SystemVerilog (rtl/davgate_ctrl.sv with rtl/loop_ctrl.sv and rtl/trim_sar.sv) that Yosys maps to 117 sky130_fd_sc_hd cells at build time. cmp_core is also drawn (section 3), and every bench that uses it simulates its extracted netlist. The following table gives each block and its bench.
 
 | Block       | Rail      | Contents                                                                                   | Bench                         |
 |-------------|-----------|--------------------------------------------------------------------------------------------|-------------------------------|
 | bias_gen    | VDD       | constant-gm reference with start-up, Kuijk bandgap on pnp_05v5 (emitter ratio 24), VBG/R_U trim current | bias_start, bias_loop |
 | gain_ladder | VDD       | RL1 of 120 units, RL2 string of 12 units topped by A2, Kelvin force and sense switches, 3-to-8 decoder | loop_m10, loop_m40, loop_m60, power_down |
 | cmp_core    | VDD       | test mux, PMOS preamp, 6-bit trim DAC with half-weight search unit, StrongARM, SR latch, DOUT; drawn | trim_dac, trim_search, trim_fused |
-| loop_ctrl   | VDD       | decision register, strength register and run counters, EN, TEST and OVP gating             | tests/test_loop_ctrl.py       |
+| davgate_ctrl | VDD      | loop_ctrl (decision register, strength register and run counters, EN, TEST and OVP gating), trim_sar (offset-trim search) and the trim code select | ctrl_bench, ctrl_reset, ctrl_flow, tests/test_loop_ctrl.py |
 | pump_drv    | VDD, VDD3 | enable flops, non-overlap phases and gate phases, level shifters, thick-oxide drivers      | pump_unit                     |
 | pump        | VDD3      | three five-stage Dickson chains of weight 1, 2 and 4, charge-transfer switches with clamped restores, substrate PNPs | pump_unit  |
 | bleed       | VDD       | 20 uA nfet_g5v0d10v5 sink on its mirror, switched at its cascode gate by BLEED_EN          | pump_unit                     |
@@ -108,12 +108,24 @@ The macro has the following pins.
 | GAIN[2:0]  | input     | VDD         | M = 10, 12, 15, 20, 24, 30, 40, 60 for codes 0 to 7                  |
 | TRIM[5:0]  | input     | VDD         | fused offset trim, two's complement, 0 is no trim                    |
 | TEST       | input     | VDD         | test mode: pump and bleed off, comparator on TP and TN               |
+| SAR_GO     | input     | VDD         | in test mode, a rising edge starts the offset-trim search; while high, the trim DAC takes the search's code |
+| SAR_DONE   | output    | VDD         | high from the end of a search until SAR_GO falls                     |
+| SAR_CODE[5:0] | output | VDD         | code found by the last search, two's complement, 0 after reset or an aborted search |
 | TP, TN     | analog in | 0-0.5 V     | test inputs of the comparator; DOUT is high when TP is above TN      |
 | DOUT       | output    | VDD         | decision of every cycle in test mode, low otherwise                  |
 | BIAS       | HV output | 8-10.5 V    | pump output to the APD2 cathode, 100 pF on the bench                 |
 | A1, A2     | analog    | about 0.2 V | APD1 and APD2 anodes                                                 |
 
-SEARCH, the control of the half-weight trim unit, is tied low inside the macro until the on-chip trim search drives it. A search through TP, TN and DOUT alone then rounds down by up to one LSB (DR23 of the design review).
+The offset-trim search runs on chip (trim_sar in davgate_ctrl). With EN and TEST high, a rising SAR_GO, taken through a two-flop synchroniser on the falling clock edge, starts it. SEARCH then moves the half-weight trim unit to the other preamplifier output, so the search lands on the nearest code. The search runs sign bit first, and each trial code is held for two falling edges, so the decision that keeps or clears a bit was taken 30 ns after the code changed (DR28 of the design review). A full search takes 12 cycles after the synchroniser. The trim DAC takes the search's code while the synchronised SAR_GO is high and the TRIM pins otherwise (DR29), so a tester can measure the fused code through TP, TN and DOUT with SAR_GO low. The following table gives the behaviour of the search at each event.
+
+| Event                                   | SEARCH | SAR_DONE | SAR_CODE                  | Trim DAC   |
+|-----------------------------------------|--------|----------|---------------------------|------------|
+| EN low                                  | low    | low      | 0                         | TRIM       |
+| SAR_GO rises with TEST high             | high   | low      | trial codes               | SAR_CODE   |
+| search ends                             | low    | high     | result, held              | SAR_CODE   |
+| SAR_GO falls                            | low    | low      | result, held              | TRIM       |
+| SAR_GO or TEST falls during a search    | low    | low      | 0                         | TRIM if SAR_GO is low |
+| EN rises with SAR_GO and TEST held high | high   | low      | trial codes (a new search)| SAR_CODE   |
 
 ## 5 Use
 
