@@ -13,7 +13,7 @@ export PDK_ROOT ?= /opt/pdk
 # Bench scripts run as python3 under signoff, so the environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv tables ctrl probes layout main test pytest signoff-all crossings clean
+.PHONY: all build venv tables ctrl cosim probes layout main test pytest signoff-all crossings clean
 
 all: main
 
@@ -21,7 +21,7 @@ all: main
 # Build
 # ----------------------------------------------------------------------------
 
-build: venv tables ctrl probes layout
+build: venv tables ctrl cosim probes layout
 
 venv: $(VENV)/installed
 
@@ -45,6 +45,13 @@ build/ctrl/loop_ctrl.json build/ctrl/davgate_ctrl.json &: $(RTL) scripts/synth_c
 
 build/spice/%.spice: build/ctrl/%.json scripts/yosys_to_spice.py | venv
 	$(PYTHON) scripts/yosys_to_spice.py --top $* --json $< --output $@
+
+# The RTL in Icarus, for the d_cosim view of davgate_ctrl
+cosim: build/ctrl/davgate_ctrl_cosim.vvp
+
+build/ctrl/davgate_ctrl_cosim.vvp: benches/ctrl_cosim.sv $(RTL)
+	mkdir -p build/ctrl
+	iverilog -g2012 -o $@ benches/ctrl_cosim.sv $(RTL)
 
 layout: build/gds/cmp_core.gds
 

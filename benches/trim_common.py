@@ -1,0 +1,372 @@
+# ----------------------------------------------------------------------------
+# trim_common.py    decks, runs and readout of the trim benches
+# ----------------------------------------------------------------------------
+"""Shared parts of trim_search.py and trim_fused.py.
+
+The static decks echo every bisection trial, and the trip point is taken
+here from those trials, so a window that holds no trip point fails rather
+than giving its end. davgate_ctrl in its d_cosim view can simulate only one
+transient in an ngspice process, so the search is a deck of its own.
+"""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+COSIM_VIEW = ROOT / "benches" / "ctrl_cosim.spice"
+COSIM_IMAGE = ROOT / "build" / "ctrl" / "davgate_ctrl_cosim.vvp"
+
+# Each trial runs two clock cycles from its operating point and reads DEC
+# after the second falling edge. A single cycle put the trip point 0.06 to
+# 0.12 mV higher on three samples, while a third cycle moved it by 0.03 mV.
+# The latch needs the 20 ps step: at 0.1 ns its decision followed numerical
+# error rather than the input within a few millivolts of the trip point.
+PERIOD_NS     = 20.0
+FIRST_RISE_NS = 0.2
+READ_NS       = 30.7
+MAX_STEP      = "20p"
+
+SAMPLE_TOLERANCE_MV = 0.01
+RAIL_MARGIN         = 0.2
+
+
+class BenchError(Exception):
+    """A run or its log that gives no trustworthy figure."""
+
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Setting:
+    folder: Path
+    header: Path
+    netlist: Path
+    temp: float
+
+
+def setting_from_environment(environ=os.environ):
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
+               if not environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + ", ".join(missing))
+    setting = Setting(Path(environ["SIGNOFF_DIR"]), Path(environ["SIGNOFF_HEADER"]),
+                      Path(environ["SIGNOFF_NETLIST"]), float(environ["SIGNOFF_TEMP"]))
+    for path in (setting.header, setting.netlist):
+        if not path.is_file():
+            raise BenchError(f"missing file {path}")
+    return setting
+
+
+# ----------------------------------------------------------------------------
+# Circuit
+# ----------------------------------------------------------------------------
+
+def code_bits(code):
+    """Pin levels (0 or 1) of TRIM0..TRIM5 for a code in two's complement."""
+    if not -32 <= code <= 31:
+        raise BenchError(f"trim code {code} outside -32 to 31")
+    return [(code >> bit) & 1 for bit in range(6)]
+
+
+def code_from_bits(bits):
+    if len(bits) != 6 or any(bit not in (0, 1) for bit in bits):
+        raise BenchError(f"not six code bits: {bits}")
+    unsigned = sum(bit << index for index, bit in enumerate(bits))
+    return unsigned - 64 if bits[5] else unsigned
+
+
+COMMON = """\
+* supply
+vsupply    vdd_source    0 {vdd}
+rsupply    vdd_source    vdd 0.5
+
+* clock, rising edges at 0.2 ns and every 20 ns after
+vclk       clk_source    0 pulse(0 {vdd} 0.2n 150p 150p 9.85n 20n)
+rclk       clk_source    clk 50
+
+* reference, IBO sourced into ovp's NMOS diode as on chip
+xbias      vdd 0 ibp ibt ibb ibo vbg bias_gen
+xload_ibb  ibb ibb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_ibo  ibo ibo 0   0   sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* test inputs
+vtp        tp_source     0 0.2
+rtp        tp_source     tp 1k
+vtn        tn_source     0 0.2
+rtn        tn_source     tn 1k
+
+* ladder senses, idle while TEST is high
+vsense     sense_source  0 0.2
+rv1        sense_source  v1 1k
+rv2        sense_source  v2 1k
+
+* test mode
+vtest      test_source   0 {vdd}
+rtest      test_source   test 1k
+
+* loads, a flop and two gates with their wire on DEC, the pad on DOUT
+cdec       dec           0 20f
+cdout      dout          0 5p
+
+xdut vdd 0 clk v1 v2 tp tn test core_search core_trim0 core_trim1 core_trim2
++ core_trim3 core_trim4 core_trim5 ibp ibt dec dout cmp_core
+"""
+
+TESTER_PINS = """\
+* SEARCH and TRIM pins, levels set from .control
+vsearch    search_source 0 0
+rsearch    search_source core_search 1k
+""" + "".join(f"vtrim{bit}     trim{bit}_source  0 0\nrtrim{bit}     trim{bit}_source  core_trim{bit} 1k\n"
+              for bit in range(6))
+
+SAR_PINS = """\
+* davgate_ctrl drives SEARCH and the TRIM inputs of the core
+ven        en_source     0 pwl(0 0 0.1n 0 0.2n {vdd})
+ren        en_source     en 1k
+vgo        go_source     0 pwl(0 0 0.1n 0 0.2n {vdd})
+rgo        go_source     sar_go 1k
+vovp       ovp           0 0
+vfused     fused         0 0
+xctrl vdd 0 clk en test dec ovp sar_go fused fused fused fused fused fused
++ pump_en0 pump_en1 pump_en2 bleed_en core_search sar_done
++ sar_code0 sar_code1 sar_code2 sar_code3 sar_code4 sar_code5
++ core_trim0 core_trim1 core_trim2 core_trim3 core_trim4 core_trim5
++ davgate_ctrl_cosim
+"""
+
+
+def _deck(title, setting, body, control, temp=None):
+    lines = [title, f'.include "{setting.header}"', f'.include "{setting.netlist}"',
+             f'.include "{ROOT / "spice" / "bias_gen.spice"}"']
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    return "\n".join(lines) + "\n\n" + COMMON + "\n" + body + "\n.control\nset num_threads=1\n" + control + ".endc\n\n.end\n"
+
+
+OPERATING_POINT = """\
+let supply = v(vdd_source)
+let preamp_op = (v(xdut.outp) - v(xdut.outn)) * 1000
+echo "supply_v $&supply"
+echo "preamp_op_mv $&preamp_op"
+"""
+
+
+def bisection_control(window_mv, steps, read_ns):
+    """Bisection of TP - TN from -window to +window, one transient a trial."""
+    half = window_mv / 1000
+    return f"""\
+set low = {-half!r}
+set high = {half!r}
+let step = 0
+while step < {steps}
+  let middle = ($low + $high) / 2
+  let tp_level = 0.2 + middle
+  set tp_value = "$&tp_level"
+  alter vtp dc = $tp_value
+  tran 0.1n {read_ns:g}n 0 {MAX_STEP}
+  let level = v(dec)[length(time) - 1]
+  let half_supply = v(vdd_source)[length(time) - 1] / 2
+  let middle = ($low + $high) / 2
+  echo "trial $&middle $&level"
+  if level > half_supply
+    set high = "$&middle"
+  else
+    set low = "$&middle"
+  end
+  destroy all
+  let step = step + 1
+end
+"""
+
+
+def static_deck(setting, code, window_mv, steps, read_ns, run_temp=None, check_temp=None):
+    """Trip point with the code held on TRIM and SEARCH low.
+
+    The operating point of the sample check is taken first, with TRIM at 0
+    and TP = TN, at check_temp where that differs from the run's temperature.
+    """
+    control = "save v(dec) v(vdd_source) v(xdut.outp) v(xdut.outn)\n"
+    if check_temp is not None:
+        control += f"option temp={check_temp:g}\n"
+    control += "op\n" + OPERATING_POINT + 'set vdd_level = "$&supply"\ndestroy all\n'
+    if check_temp is not None and run_temp is not None:
+        control += f"option temp={run_temp:g}\n"
+    for bit, level in enumerate(code_bits(code)):
+        if level:
+            control += f"alter vtrim{bit} dc = $vdd_level\n"
+    control += bisection_control(window_mv, steps, read_ns)
+    return _deck("trim static trip point of cmp_core", setting, TESTER_PINS, control)
+
+
+def search_stop_ns(settle_cycles):
+    """End of the search run, 3 ns after SAR_DONE rises.
+
+    SAR_GO rises before the first falling edge (10.2 ns), two falling edges
+    synchronise it, the search starts on the third (50.2 ns) and each of the
+    six bits is held settle_cycles falling edges.
+    """
+    return FIRST_RISE_NS + PERIOD_NS / 2 + 2 * PERIOD_NS + 6 * settle_cycles * PERIOD_NS + 3.0
+
+
+def search_deck(setting, settle_cycles, temp=None):
+    view = COSIM_VIEW.read_text()
+    if '"$ROOT/build/ctrl/davgate_ctrl_cosim.vvp"' not in view:
+        raise BenchError(f"{COSIM_VIEW} does not name the image $ROOT/build/ctrl/davgate_ctrl_cosim.vvp")
+    body = view.replace('"$ROOT/build/ctrl/davgate_ctrl_cosim.vvp"', '"./ctrl_cosim.vvp"') + "\n" + SAR_PINS
+    saved = " ".join(f"v(sar_code{bit})" for bit in range(6))
+    control = f"""\
+save v(dec) v(vdd_source) v(xdut.outp) v(xdut.outn) v(sar_done) v(core_search) {saved}
+tran 0.1n {search_stop_ns(settle_cycles):g}n 0 {MAX_STEP}
+let supply = v(vdd_source)[0]
+let preamp_op = (v(xdut.outp)[0] - v(xdut.outn)[0]) * 1000
+echo "supply_v $&supply"
+echo "preamp_op_mv $&preamp_op"
+let half_supply = supply / 2
+meas tran done_rise when v(sar_done)=half_supply rise=1
+meas tran search_rise when v(core_search)=half_supply rise=1
+meas tran search_fall when v(core_search)=half_supply fall=1
+let last = length(time) - 1
+let done_end = v(sar_done)[last]
+echo "sar_done_end $&done_end"
+"""
+    for bit in range(6):
+        control += f"let level = v(sar_code{bit})[last]\necho \"sar_code {bit} $&level\"\n"
+    return _deck("trim SAR search of cmp_core with davgate_ctrl in d_cosim", setting, body, control, temp=temp)
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+LOG_FAULT = re.compile(r"^\s*(error\b|error:|fatal\b)|failed|timestep too small|aborted|"
+                       r"no such vector|cannot open|can't find|unknown subckt|unable to|"
+                       r"has already run|mismatched|transient op", re.I | re.M)
+
+
+def log_faults(text):
+    return [line.strip() for line in text.splitlines() if LOG_FAULT.search(line)]
+
+
+def run_deck(setting, name, deck, minutes=10):
+    """Runs ngspice on the deck in the run folder and returns its log."""
+    folder = setting.folder
+    deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
+    deck_path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, errors="replace", timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed") from None
+    log_path.write_text(done.stdout)
+    check_log(name, done.stdout, done.returncode)
+    return done.stdout
+
+
+def check_log(name, text, returncode=0):
+    if returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {returncode}")
+    if faults := log_faults(text):
+        raise BenchError(f"{name}: {faults[0][:160]}")
+
+
+def link_image(setting):
+    """Links the Icarus image into the run folder under a lower-case name."""
+    if not COSIM_IMAGE.is_file():
+        raise BenchError(f"missing {COSIM_IMAGE}; build it from benches/ctrl_cosim.sv and rtl/")
+    link = setting.folder / "ctrl_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(COSIM_IMAGE)
+
+
+# ----------------------------------------------------------------------------
+# Readout
+# ----------------------------------------------------------------------------
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def one_value(text, key):
+    found = re.findall(rf"(?m)^{key}\s+({NUMBER})\s*$", text)
+    if len(found) != 1:
+        raise BenchError(f"expected one '{key}' line in the log, found {len(found)}")
+    return float(found[0])
+
+
+def trials(text):
+    """(TP - TN in V, DEC level in V) of every bisection trial, in order."""
+    found = [(float(diff), float(level))
+             for diff, level in re.findall(rf"(?m)^trial\s+({NUMBER})\s+({NUMBER})\s*$", text)]
+    if len(found) != len(re.findall(r"(?m)^trial\b", text)):
+        raise BenchError("a trial line could not be read")
+    return found
+
+
+def trip_point(found, supply, steps):
+    """Trip point of TP - TN in V, the middle of the last bracket.
+
+    Every trial must give a settled level, every high decision must lie above
+    every low one, and both must occur, or the window held no trip point.
+    """
+    if len(found) != steps:
+        raise BenchError(f"{len(found)} trials in the log, expected {steps}")
+    highs, lows = [], []
+    for diff, level in found:
+        if level > (1 - RAIL_MARGIN) * supply:
+            highs.append(diff)
+        elif level < RAIL_MARGIN * supply:
+            lows.append(diff)
+        else:
+            raise BenchError(f"DEC at {level:.3f} V, not settled, at TP - TN = {diff * 1000:.4f} mV")
+    if not highs or not lows:
+        side = "above" if not highs else "below"
+        raise BenchError(f"the trip point lies {side} the window: every trial decided alike")
+    if max(lows) >= min(highs):
+        raise BenchError("the decisions are not monotonic in TP - TN")
+    return (max(lows) + min(highs)) / 2
+
+
+def search_code(text):
+    """SAR_CODE read after SAR_DONE rose, with SAR_DONE still high."""
+    supply = one_value(text, "supply_v")
+    for name in ("done_rise", "search_rise", "search_fall"):
+        if not re.search(rf"(?m)^{name}\s*=\s*{NUMBER}", text):
+            raise BenchError(f"the measure {name} is missing")
+    if one_value(text, "sar_done_end") < (1 - RAIL_MARGIN) * supply:
+        raise BenchError("SAR_DONE is low at the end of the search run")
+    levels = {int(bit): float(level) for bit, level in re.findall(rf"(?m)^sar_code\s+(\d)\s+({NUMBER})\s*$", text)}
+    if sorted(levels) != list(range(6)):
+        raise BenchError("SAR_CODE could not be read")
+    bits = []
+    for bit in range(6):
+        if levels[bit] > (1 - RAIL_MARGIN) * supply:
+            bits.append(1)
+        elif levels[bit] < RAIL_MARGIN * supply:
+            bits.append(0)
+        else:
+            raise BenchError(f"SAR_CODE{bit} at {levels[bit]:.3f} V, not a logic level")
+    return code_from_bits(bits)
+
+
+def same_sample(checks):
+    """Fails unless every run gave the same preamplifier output at the check point."""
+    values = list(checks.values())
+    if max(values) - min(values) > SAMPLE_TOLERANCE_MV:
+        listed = ", ".join(f"{name} {value:.5f} mV" for name, value in checks.items())
+        raise BenchError(f"the runs do not hold one mismatch sample: {listed}")
+
+
+def analysis_temperatures(text):
+    return [float(value) for value in re.findall(rf"Doing analysis at TEMP = ({NUMBER})", text)]
+
+
+def check_temperatures(name, text, expected):
+    found = analysis_temperatures(text)
+    if not found or any(abs(value - expected) > 0.01 for value in found):
+        raise BenchError(f"{name}: analyses at {sorted(set(found))} C, expected {expected:g} C")
