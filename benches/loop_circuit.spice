@@ -10,7 +10,6 @@
 .include ../spice/pump.spice
 .include ../spice/bleed.spice
 .include ../spice/ovp.spice
-.include ../build/spice/davgate_ctrl.spice
 .include apd_pair.spice
 
 * supplies

@@ -9,11 +9,6 @@ xapd  vdd3 bias a1_apd a2_apd apd_pair
 .param bias_start=8.0
 .include pump_rest.spice
 
-* The kit's cell netlists have no junction areas, so a flip-flop's storage
-* node holds about 3 fC, under the default charge tolerance, and trapezoidal
-* steps can upset a register between clock edges. Gear integration resolves
-* those nodes.
-.option method=gear
 .tran 0.5n 4.08u
 .control
 set num_threads=1

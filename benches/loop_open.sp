@@ -4,6 +4,7 @@ loop_open APD2 opens while the loop regulates at M = 60
 * ----------------------------------------------------------------------------
 
 .param gain0=1 gain1=1 gain2=1
+.include ctrl_rtl.spice
 .include loop_circuit.spice
 
 * ----------------------------------------------------------------------------
@@ -27,11 +28,6 @@ vopen  open_control 0 pwl(0 1 0.8u 1 0.801u 0)
 * ----------------------------------------------------------------------------
 
 .save v(xdut.ovp) v(vdd)
-* The kit's cell netlists have no junction areas, so a flip-flop's storage
-* node holds about 3 fC, under the default charge tolerance, and trapezoidal
-* steps can upset a register between clock edges. Gear integration resolves
-* those nodes.
-.option method=gear
 .tran 0.5n 2.0u
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ power_down supplies removed while BIAS holds its charge
 .include ../spice/pump.spice
 .include ../spice/bleed.spice
 .include ../spice/ovp.spice
-.include ../build/spice/davgate_ctrl.spice
+.include ctrl_cells.spice
 .include apd_pair.spice
 
 * ----------------------------------------------------------------------------
@@ -76,11 +76,6 @@ xdut vdd3 vdd 0 clk en gain0 gain1 gain2 trim0 trim1 trim2 trim3 trim4 trim5
 .include ../build/hv/davgate_probes.spice
 .include ../build/hv/davgate_thin.spice
 
-* The kit's cell netlists have no junction areas, so a flip-flop's storage
-* node holds about 3 fC, under the default charge tolerance, and trapezoidal
-* steps can upset a register between clock edges. Gear integration resolves
-* those nodes.
-.option method=gear
 .tran 1n 10u
 .control
 set num_threads=1
