@@ -31,6 +31,10 @@ vopen  open_control 0 pwl(0 1 0.8u 1 0.801u 0)
 .tran 0.5n 2.0u
 .control
 set num_threads=1
+* ngspice cuts trtol to 1 for the whole circuit once it holds an XSPICE
+* device, which doubled the time points of a run with the d_cosim logic for
+* the same result within 0.3 mV
+set xtrtol=7
 set filetype=binary
 run
 write loop.raw
