@@ -73,8 +73,8 @@ rtemp      temp_probe    0 1meg
 * the offset is found at the corner's own temperature. The temperature is
 * changed with the temp option between analyses, which keeps the sample's
 * mismatch, and read back from btemp before each part.
-* The trip point is found by bisection on TP - TN from -60 to +60 mV, twelve
-* halvings (0.03 mV), each step two clock cycles with DOUT read 12 ns after
+* The offset is found by bisection on TP - TN from -6.4 to +6.4 mV, eight
+* halvings (0.05 mV), each step two clock cycles with DOUT read 12 ns after
 * the second rising edge. A bisection that ends within one step of either end
 * has not bracketed the trip point, and then no figure is printed.
 * The step is held to 20 ps. The latch splits within about 50 ps of the
@@ -165,10 +165,10 @@ if abs(measure_temp - $corner_temp) > 0.01
 end
 set measure_temp = "$&measure_temp"
 destroy all
-set low = -0.06
-set high = 0.06
+set low = -0.0064
+set high = 0.0064
 let step = 0
-while step < 12
+while step < 8
   let middle = ($low + $high) / 2
   let tp_level = 0.2 + middle
   set tp_value = "$&tp_level"
@@ -185,7 +185,7 @@ while step < 12
   let step = step + 1
 end
 let offset_fused = ($low + $high) / 2
-if abs(offset_fused) > 0.0599
+if abs(offset_fused) > 0.00635
   set failed = 1
 end
 let offset_fused = offset_fused * 1000
@@ -196,7 +196,7 @@ if $failed = 0
   echo "fused_code = $fused_code"
   echo "measure_temp_c = $measure_temp"
 else
-  echo "trim_fused: a trip point lies outside -60 to +60 mV, or a temperature did not take"
+  echo "trim_fused: a trip point lies outside its window, or a temperature did not take"
 end
 .endc
 

@@ -64,12 +64,13 @@ xdut vdd 0 clk v1 v2 tp tn test search trim0 trim1 trim2 trim3 trim4 trim5
 * Tester procedure
 * ----------------------------------------------------------------------------
 
-* The trip point is found by bisection on TP - TN from -60 to +60 mV, twelve
-* halvings (0.03 mV), each step two clock cycles with DOUT read 12 ns after
-* the second rising edge. The code search runs with SEARCH high and TP = TN,
-* sign bit first, and keeps a bit while DOUT is high. A bisection that ends
-* within one step of either end has not bracketed the trip point, and then
-* no figure is printed.
+* The raw offset is found by bisection on TP - TN from -25.6 to +25.6 mV in
+* nine halvings (0.1 mV), and the offset after trim from -6.4 to +6.4 mV in
+* eight (0.05 mV), each step two clock cycles with DOUT read 12 ns after the
+* second rising edge. One cycle moved the trip point by 0.06 to 0.12 mV. The
+* code search runs with SEARCH high and TP = TN, sign bit first, and keeps a
+* bit while DOUT is high. A bisection that ends within one step of either
+* end has not bracketed the trip point, and then no figure is printed.
 * The step is held to 20 ps. The latch splits within about 50 ps of the
 * edge, and at 0.1 ns steps its decision followed numerical error, not the
 * input, for inputs within a few millivolts of the trip point.
@@ -87,10 +88,10 @@ destroy all
 set failed = 0
 
 * offset before trim, code 0, SEARCH low
-set low = -0.06
-set high = 0.06
+set low = -0.0256
+set high = 0.0256
 let step = 0
-while step < 12
+while step < 9
   let middle = ($low + $high) / 2
   let tp_level = 0.2 + middle
   set tp_value = "$&tp_level"
@@ -107,7 +108,7 @@ while step < 12
   let step = step + 1
 end
 let offset_before = ($low + $high) / 2
-if abs(offset_before) > 0.0599
+if abs(offset_before) > 0.0255
   set failed = 1
 end
 let offset_before = offset_before * 1000
@@ -167,10 +168,10 @@ set trim_code = "$&trim_code"
 
 * offset after trim, SEARCH low
 alter vsearch dc = 0
-set low = -0.06
-set high = 0.06
+set low = -0.0064
+set high = 0.0064
 let step = 0
-while step < 12
+while step < 8
   let middle = ($low + $high) / 2
   let tp_level = 0.2 + middle
   set tp_value = "$&tp_level"
@@ -187,7 +188,7 @@ while step < 12
   let step = step + 1
 end
 let offset_after = ($low + $high) / 2
-if abs(offset_after) > 0.0599
+if abs(offset_after) > 0.00635
   set failed = 1
 end
 let offset_after = offset_after * 1000
@@ -198,7 +199,7 @@ if $failed = 0
   echo "offset_after_mv = $offset_after_mv"
   echo "trim_code = $trim_code"
 else
-  echo "trim_search: a trip point lies outside -60 to +60 mV"
+  echo "trim_search: a trip point lies outside its window"
 end
 .endc
 

@@ -35,6 +35,7 @@ Each note gives what failed, its cause and the fix, in the order met.
 8. The first drawn core ran every differential net on adjacent metal3 tracks in name order and on one metal4 spine beside the array. latch_n picked up 7 fF from clk_n against 1 fF on latch_p, and outn 33 fF from latch_p, so the latch decided latch_p high after its first cycle whatever the input, and every trip point of trim_dac sat at the -60 mV end of the search (extracted core, tt). Fix: the comparator's nets run between VSS shield tracks and on widely spaced spine columns, the latch halves are mirrored, twin tracks start and end together, and the SR latch and clock inverter sit in the latch rows.
 9. With the twins side by side in the spine (latch_p, latch_n, drain_p, drain_n), latch_n sat next to drain_p and took 4 fF from it, which put the code-0 trip point at +12.7 mV, where the schematic puts code -1 at -0.8 mV (trim_dac at tt). Fix: the spine and channel order is a mirror image about latch_p and latch_n (inp, outn, top_p, drain_p, latch_p, latch_n, drain_n, top_n, outp, inn), so each net has its twin's neighbours.
 10. With the NMOS pair at 4/1, a code searched at 25 C left -1.54 to 1.92 mV at ff_hot (trim_fused, 20 samples), because the PMOS cross-coupled pair's share of the offset changes with temperature. A 10 mV source in series with one PMOS gate moved the trip by 3.4 mV at ff, 25 C and 2.8 mV at ff_hot. Fix: the PMOS pair goes from 4/0.5 to 16/0.5, which moves the trip by 2.0 and 1.6 mV for the same source and halves the pair's mismatch. trim_fused at ff_hot is then -1.16 to 1.51 mV, and the raw offset there -5.1 to 0.3 mV with a sigma of 1.4 mV (trim_search, 20 samples). Open: sample 10 still drifts by 0.91 mV from 25 to 85 C at a fixed code, while its static preamplifier offset moves by only 0.08 mV. Neither a wider input pair (16 um fingers, 0.97 mV) nor 12 % more load (0.76 mV) removed the drift on that sample, so the drifting term is not behind the preamplifier gain.
+11. Open: the on-chip search lands 1 to 4 codes away from the static search on the extracted core. benches/trim_search.py runs the macro's own sequence (the SAR of davgate_ctrl in its d_cosim view, bit after bit in one transient), and over 3 samples gave codes 3, -1 and 3 against 4, 3 and 3 at tt (offset after trim -1.78, -4.58 and 0.18 mV) and 0, 0 and 0 against 3, 2 and 2 at ss_cold (-4.1 to -2.1 mV) (`signoff sim` of a scratch configuration with the two command benches, `--samples 3`). The static search starts every trial from an operating point, so it could not show this. The cascode bias cas is also the low rail of the steering-switch drivers, and each driver that goes low dumps its gate's charge into cas, which only the two bias units (about 106 nA) restore. Over a search cas climbs from 0.68 to 0.80 V at ss_cold, a steering group leaves saturation and the preamplifier output drifts by about 130 mV. The same code sequence from PWL sources with no d_cosim gives the same drift, and three settle cycles a bit did not change the code at ss_cold sample 1.
 
 ## 4 Pump start
 
@@ -105,6 +106,7 @@ loop_open on the 86cc7fa netlists (`timeout 2400 signoff sim signoff/davgate.tom
 2. At the crossings, pump_unit on the pump before its start repair put 5.74 V (ff_hot_low) and 5.24 V (ss_cold_rc_low) on one pump capacitor and 8.54 V gate-source on a restore device (ff_cold) in the first cycles after a start from the operating point. The cause was the spacing of the chain nodes at the operating point, as in section 4, item 4, and the clamped restores of section 4, items 6 and 7, were not yet in that copy. Rerun on the repaired pump (doc/crossings.md, run B at e2ed325), mim_start_v is 4.09 to 4.59 V at every crossing, but vgs_start_v misses 5.5 V at two crossings (item 3).
 3. Open: in run B, vgs_start_v is 5.62 V at ss_cold_rc_low and 5.84 V at ff_hot_rc_high. A scratch copy of pump_unit with only the starts at BIAS = 10.5 V and from the widest rest state, printing each device's peak and its time, places both in the first transfer after the start (28 to 31 ns). At ss_cold_rc_low it is the first restore of switch 5 (gate b5, 5.50 to 5.62 V from the chain of weight 1 to 4, BIAS held at 10.5 V) and of the output switch (gate b6, 5.42 V already at the operating point and 5.54 V at 29 ns, widest rest state). With the low resistors the 200 kohm feed is about 26 % lower than at ss_cold (sheet resistance 277 against 373 ohm), so the three diodes that hold b_k carry more current, and at -20 C on a slow process they hold b_k about 5.4 V below node k where about 5 V was meant. The switch gate, kicked above its node by the rising gate phase, adds to it. At ff_hot_rc_high it is the second restore of switch 5 (gate a5 against drain g5, 5.36 V in the chain of weight 2 and 5.83 V in that of weight 4, widest rest state), while the two diodes on a5 carry at most 3.17 V, so g5 rises above node 5 as a5 is boosted below it. Which of the two moves more was not separated. The scratch runs are `signoff sim build/scratch/scratch.toml pump_start --corner ss_cold_rc_low,ff_hot_rc_high --samples 0 -j 2` on pump.spice as at e2ed325, with a scratch deck under build/ that is not kept (it runs the two starts to 1000 ns).
 4. Attempt 1 for item 3 widened the three diodes that hold each b_k from 1 um to 4 um in a scratch copy of pump.spice, to cut their overdrive at the clamp current. In the same scratch runs the peak fell from 5.62 to 4.88 V at ss_cold_rc_low, but rose from 5.83 to 6.09 V at ff_hot_rc_high (second restore of switch 5, and 5.36 V on the auxiliary restore of switch 4), and the largest capacitor voltage there rose from 4.72 to 5.16 V. spice/pump.spice was therefore not changed, and the design corners were not rerun. Open: a bound for a5 against g5 at ff_hot_rc_high that does not move the b_k clamp.
+4. The pump chains' start state followed the DC operating point, which leaves the chain nodes on leakage, so unrelated netlist changes moved it (open_mim 4.962 V at ff_hot, as described above). Every whole-circuit bench now starts each chain from a stated rest state with .ic on its five nodes (benches/pump_rest.spice). A first choice, nodes evenly spaced from VDD3 up to BIAS, put 4.65 V on the first capacitor from the start and 4.98 V once chain 1 ran (loop_open at ff_hot, `signoff sim signoff/davgate.toml loop_open --corner ff_hot` at e6d605f). With node k at VDD3 + (k - 1)(BIAS - VDD3)/5, the level its input switch leaves it at in regulation, the same run gives mim_v_max_v = 4.237 V, bias_max_v 10.209 V, overshoot 37 mV and ctrl_mismatch_cycles 0 (at e32299a, logic as cells).
 
 ## 7 Loop logic
 
@@ -112,3 +114,5 @@ loop_open on the 86cc7fa netlists (`timeout 2400 signoff sim signoff/davgate.tom
    Cause: yosys mapped the three strength registers, which reset to 7, onto dfstp_1, each clocked through its own clkinv_1, while the other nine were dfrtn_1 on CLK. A flop whose clock is steady can not take its D input, so the flip is taken as a numerical upset of that cell's held state in a long time step, and the mixed clocking left those three cells outside the clock net of the rest.
    Fix: the strength is held as its complement, so every register resets to zero and all twelve are dfrtn_1 on CLK, with no inverter in the clock path. On that netlist (ccd3411, with the ovp of e2ed325) `signoff sim signoff/davgate.toml loop_m40 --corner ff_hot` gives 38.4 mV and a gain error of 1.64 %, and its pump codes match the RTL fed the same DEC sequence in every cycle. The closing CI run of dd0e5c0 gives 42.1 mV there. The loop benches now print ctrl_mismatch_cycles, the cycles in which PUMP_EN or BLEED_EN leaves the cycle model of loop_ctrl fed the DEC, OVP and TEST of the run, and ctrl_undecided_cycles, the decisions sampled between a tenth and nine tenths of VDD.
 2. Open: the closing CI run of dd0e5c0 shows another register step in loop_m40 at tt, on the netlist in which every register is a dfrtn_1 on CLK. At cycle 155 the pump code went from 2 to 3 after one "below" decision, where six in a row are needed, and ctrl_mismatch_cycles is 35, all after it, as the model and the netlist then hold different strengths. The ripple stays within its row (57.0 mV), and the other eleven whole-circuit runs of that CI run give 0. A rerun of the same bench with the registers saved (`signoff sim` of a copy of loop_m40 at tt on dd0e5c0, not kept, which reproduces the CI figures exactly) shows weakness_0 falling from 1 to 0 at 3110.2 ns, 15.2 ns after a falling edge, while CLK is steady high, so the register's slave is closed. In the two time steps before, DEC rose from 0 to 1.75 V and the register's D input dipped from 1.8 to 0.63 V, and the solver was taking steps of 300 to 350 ps through edges of about 100 ps. Both steps seen so far come in such a long step as the comparator fires, in a register whose clock is steady, so the integration is the likely cause, not the logic. Holding the time step short while the comparator regenerates, or a tighter truncation-error tolerance in the loop benches, is the next attempt, and its run time must be measured against the CI limit.
+3. The upset of item 2 is removed by Gear integration in the benches that run the kit's cells (DR27 of the design review). Junction areas written into the mapped netlist never reach a run, because signoff supplies the kit's cell netlists. loop_m40 and power_down run the cells (benches/ctrl_cells.spice), and loop_m10, loop_m60 and loop_open run the RTL through d_cosim (benches/ctrl_rtl.spice), which cannot upset. Each of these benches prints ctrl_mismatch_cycles, judged by the rows ctrl_m10, ctrl_m40, ctrl_m60, ctrl_open and ctrl_pd (at most 0).
+4. power_down gave ctrl_mismatch_cycles = 20 at ff_hot, one in every cycle (`signoff sim signoff/davgate.toml power_down --corner ff_hot` at e6d605f). EN was tied to the core rail from the start, so the logic never saw a reset and began from the operating point's register states, with strength 0, which the logic can never reach. Fix: EN is held low for the first four cycles, as in the loop benches. The same run then gives 0.
