@@ -144,11 +144,24 @@ The build makes the gm/ID and inverter delay tables (scripts/gmid_tables.py), ma
 
 ## 6 Benches
 
-Whole-circuit benches (benches/loop_circuit.spice and benches/loop_common.spice) start with BIAS at 8.0 V and EN low for four cycles, run 200 cycles and average the last 100, with TRIM at 0. The APD pair is the diode-resistor model of the reference paper (section III, Fig. 2) with its knee near 8.5 V, in benches/apd_pair.spice. benches/loop_post.py reads the raw file and takes the gain from the mean anode currents, the ripple from BIAS, and the stress figures over the whole run, with each gate-source voltage taken to the physical source at every time point.
+Whole-circuit benches (benches/loop_circuit.spice and benches/loop_common.spice) start with BIAS at 8.0 V and EN low for four cycles, run 200 cycles and average the last 100, with TRIM at 0 and SAR_GO low. Each pump chain starts from a stated rest state, node k at VDD3 + (k - 1)(BIAS - VDD3)/5 (benches/pump_rest.spice), because the DC operating point leaves the chain nodes on leakage. The APD pair is the diode-resistor model of the reference paper (section III, Fig. 2) with its knee near 8.5 V, in benches/apd_pair.spice. benches/loop_post.py reads the raw file and takes the gain from the mean anode currents, the ripple from BIAS, and the stress figures over the whole run, with each gate-source voltage taken to the physical source at every time point. It also prints ctrl_mismatch_cycles, the cycles in which PUMP_EN or BLEED_EN leaves the cycle model of loop_ctrl fed the run's own DEC, OVP and TEST.
 
-loop_open starts at BIAS = 9.9 V regulating at M = 60 and opens APD2 at 0.8 us with a bench switch. It prints the peak bias, the trip (BIAS where OVP rises after a whole clock period low) and the overshoot above it, with the stress figures. power_down regulates at M = 40 for 20 cycles from BIAS = 9.1 V, stops the clock, and ramps VDD and VDD3 to zero in 1 us while BIAS holds its charge. It prints the largest voltage across two terminals of any thin-oxide device, or two pins of any standard cell, from the start of the ramp (thin_v_max_v), the same over the whole run (thin_v_max_run_v), the A2 peak and the hv figures. Standard cells are taken at their pins, because the kit's cell netlists carry no junction areas and their inner stack nodes float in simulation.
+davgate_ctrl has two views with the same ports, and each whole-circuit bench runs the one that its rows need. The following table gives the view of each bench.
+
+| Bench                | Logic view                        | Integration, solver        | Reason                                            |
+|----------------------|-----------------------------------|----------------------------|---------------------------------------------------|
+| loop_m40             | cells (benches/ctrl_cells.spice)  | Gear, KLU                  | current_tt reads the logic's supply current        |
+| power_down           | cells                             | Gear, KLU                  | thin-oxide stress of the cells during the ramp     |
+| loop_m10, loop_m60   | RTL in Icarus through d_cosim (benches/ctrl_rtl.spice) | trapezoidal, trtol 7 | rows read neither the logic's current nor its stress |
+| loop_open            | RTL through d_cosim               | trapezoidal, trtol 7       | as above                                          |
+
+The kit's cell netlists have no junction areas, so a flip-flop's storage node holds about 3 fC, under ngspice's default charge tolerance, and with trapezoidal steps a register upset between clock edges (DR27 of the design review). The cell benches therefore use Gear integration. The d_cosim view (benches/ctrl_cosim.spice) reads its inputs at half of its own supply and drives each output through 2 kohm with 100 ps edges. ngspice cuts trtol to 1 for the whole circuit once it holds an XSPICE device, so the benches that use it set xtrtol back to 7.
+
+loop_open starts at BIAS = 9.9 V regulating at M = 60 and opens APD2 at 0.8 us with a bench switch. It prints the peak bias, the trip (BIAS where OVP rises after a whole clock period low) and the overshoot above it, with the stress figures. power_down holds EN low for four cycles, regulates at M = 40 from BIAS = 9.1 V until the clock stops after 20 cycles, and ramps VDD and VDD3 to zero in 1 us while BIAS holds its charge. It prints the largest voltage across two terminals of any thin-oxide device, or two pins of any standard cell, from the start of the ramp (thin_v_max_v), the same over the whole run (thin_v_max_run_v), the A2 peak and the hv figures, judged by pd_vds, pd_vdb and pd_vgs, and ctrl_mismatch_cycles over the cycles before the ramp. Standard cells are taken at their pins, because the kit's cell netlists carry no junction areas and their inner stack nodes float in simulation.
 
 The offset rows run 20 fixed-seed mismatch samples at each corner. trim_search is the tester's procedure over TP, TN and DOUT: a bisection of TP for the raw offset, a six-bit search of the code with SEARCH high, and a bisection at the found code. trim_fused searches the code the same way at 25 C at the corner's process and supply, then holds it with SEARCH low and measures the offset at the corner's own temperature. trim_dac prints the preamplifier gain (about 8 at every corner) beside the trim figures. Both trim benches load IBO with ovp's NMOS diode, as on chip. pump_unit prints the start stress (vgs_start_v, mim_start_v), the substrate share and the charge removed by BLEED_EN pulses of one, two and three cycles.
+
+The logic has three command benches with no corner. ctrl_bench (benches/ctrl_bench.sv) runs davgate_ctrl in Icarus around a model of the comparator with an input offset, the half unit while SEARCH is high, and a trim that settles with 5.7 ns. It searches offsets across the trim range, past both ends, and 0.3 and 0.7 LSB from a code, with the comparator stuck high and stuck low, and drops SAR_GO, TEST and EN in the middle of a search. Every cycle it checks the code select, SEARCH, the two-edge hold of each trial and the pump and bleed enables in test mode, and a copy of the logic that reads each trial one cycle early must miss codes. It prints failures. ctrl_reset (benches/ctrl_reset.sv) runs the RTL and the mapped netlist with the kit's cell models and prints unknown_outputs, the output bits that are ever x or z after EN. ctrl_flow (scripts/ctrl_flow.py, flow/davgate_ctrl/) takes davgate_ctrl through the stock sky130hd OpenROAD flow on a 70 by 70 um die with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and a 5 % derate, and prints the worst setup and hold slack of the two corners and the router's violation count. The planted logic fault (tests/faults/sar_early_read.patch) reads each trial one cycle early, which ctrl_bench must catch.
 
 The crossings (ss and 85 C, ff and -20 C, ff and 85 C at 1.62 V and 3.0 V, and the passives against the transistors) run outside CI from crossings/crossings.toml, and doc/crossings.md records every result, failures too.
 
