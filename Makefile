@@ -13,7 +13,7 @@ export PDK_ROOT ?= /opt/pdk
 # Bench scripts run as python3 under signoff, so the environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv tables ctrl cosim probes layout main test pytest signoff-all crossings clean
+.PHONY: all build venv tables ctrl gates cosim probes layout main test pytest signoff-all crossings clean
 
 all: main
 
@@ -21,7 +21,7 @@ all: main
 # Build
 # ----------------------------------------------------------------------------
 
-build: venv tables ctrl cosim probes layout
+build: venv tables ctrl gates cosim probes layout
 
 venv: $(VENV)/installed
 
@@ -45,6 +45,16 @@ build/ctrl/loop_ctrl.json build/ctrl/davgate_ctrl.json &: $(RTL) scripts/synth_c
 
 build/spice/%.spice: build/ctrl/%.json scripts/yosys_to_spice.py | venv
 	$(PYTHON) scripts/yosys_to_spice.py --top $* --json $< --output $@
+
+# XSPICE gates, for the event-driven view of davgate_ctrl
+gates: build/spice/davgate_ctrl_gates.spice
+
+build/ctrl/davgate_ctrl_gates.json: $(RTL) scripts/synth_gates.tcl
+	mkdir -p build/ctrl
+	yosys -q -l build/ctrl/synth_gates.yosys.log -c scripts/synth_gates.tcl
+
+build/spice/davgate_ctrl_gates.spice: build/ctrl/davgate_ctrl_gates.json scripts/xspice_view.py | venv
+	$(PYTHON) scripts/xspice_view.py --json $< --output $@
 
 # The RTL in Icarus, for the d_cosim view of davgate_ctrl
 cosim: build/ctrl/davgate_ctrl_cosim.vvp

@@ -4,7 +4,7 @@ loop_open APD2 opens while the loop regulates at M = 60
 * ----------------------------------------------------------------------------
 
 .param gain0=1 gain1=1 gain2=1
-.include ctrl_rtl.spice
+.include ctrl_gates.spice
 .include loop_circuit.spice
 
 * ----------------------------------------------------------------------------
