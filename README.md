@@ -152,10 +152,10 @@ davgate_ctrl has two views with the same ports, and each whole-circuit bench run
 |----------------------|-----------------------------------|----------------------------|---------------------------------------------------|
 | loop_m40             | cells (benches/ctrl_cells.spice)  | Gear, KLU                  | current_tt reads the logic's supply current        |
 | power_down           | cells                             | Gear, KLU                  | thin-oxide stress of the cells during the ramp     |
-| loop_m10, loop_m60   | RTL in Icarus through d_cosim (benches/ctrl_rtl.spice) | trapezoidal, trtol 7 | rows read neither the logic's current nor its stress |
-| loop_open            | RTL through d_cosim               | trapezoidal, trtol 7       | as above                                          |
+| loop_m10, loop_m60   | XSPICE gates (benches/ctrl_gates.spice) | trapezoidal, trtol 7 | rows read neither the logic's current nor its stress |
+| loop_open            | XSPICE gates                      | trapezoidal, trtol 7       | as above                                          |
 
-The kit's cell netlists have no junction areas, so a flip-flop's storage node holds about 3 fC, under ngspice's default charge tolerance, and with trapezoidal steps a register upset between clock edges (DR27 of the design review). The cell benches therefore use Gear integration. The d_cosim view (benches/ctrl_cosim.spice) reads its inputs at half of its own supply and drives each output through 2 kohm with 100 ps edges. ngspice cuts trtol to 1 for the whole circuit once it holds an XSPICE device, so the benches that use it set xtrtol back to 7.
+The kit's cell netlists have no junction areas, so a flip-flop's storage node holds about 3 fC, under ngspice's default charge tolerance, and with trapezoidal steps a register upset between clock edges (DR27 of the design review). The cell benches therefore use Gear integration. The gate view is made at build time from the same RTL: Yosys maps it to generic gates and falling-edge flip-flops with a low reset (scripts/synth_gates.tcl), and scripts/xspice_view.py writes them as 208 XSPICE digital primitives with 50 ps gate delays, inputs read at half of the view's own supply and each output driven through 2 kohm with 100 ps edges. ngspice cuts trtol to 1 for the whole circuit once it holds an XSPICE device, so the benches that use the view set xtrtol back to 7. A d_cosim view that runs the RTL in Icarus (benches/ctrl_cosim.spice) serves the trim benches' search, but in a whole-circuit run it once left PUMP_EN1 low for 23 cycles while the RTL drove it high, and the same deck cut to 0.7 us did not, so the whole-circuit benches do not use it.
 
 loop_open starts at BIAS = 9.9 V regulating at M = 60 and opens APD2 at 0.8 us with a bench switch. It prints the peak bias, the trip (BIAS where OVP rises after a whole clock period low) and the overshoot above it, with the stress figures. power_down holds EN low for four cycles, regulates at M = 40 from BIAS = 9.1 V until the clock stops after 20 cycles, and ramps VDD and VDD3 to zero in 1 us while BIAS holds its charge. It prints the largest voltage across two terminals of any thin-oxide device, or two pins of any standard cell, from the start of the ramp (thin_v_max_v), the same over the whole run (thin_v_max_run_v), the A2 peak and the hv figures, judged by pd_vds, pd_vdb and pd_vgs, and ctrl_mismatch_cycles over the cycles before the ramp. Standard cells are taken at their pins, because the kit's cell netlists carry no junction areas and their inner stack nodes float in simulation.
 
