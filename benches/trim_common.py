@@ -248,8 +248,14 @@ LOG_FAULT = re.compile(r"^\s*(error\b|error:|fatal\b)|failed|timestep too small|
                        r"has already run|mismatched|transient op", re.I | re.M)
 
 
+# ngspice falls back from dynamic to true gmin stepping after this warning,
+# and a fallback that fails too ends in a transient op start, which is a fault
+FALLBACK = re.compile(r"^\s*Warning: Dynamic gmin stepping failed\s*$", re.I)
+
+
 def log_faults(text):
-    return [line.strip() for line in text.splitlines() if LOG_FAULT.search(line)]
+    return [line.strip() for line in text.splitlines()
+            if LOG_FAULT.search(line) and not FALLBACK.match(line)]
 
 
 def run_deck(setting, name, deck, minutes=10):

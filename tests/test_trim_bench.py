@@ -140,6 +140,10 @@ def test_log_faults(line):
     with pytest.raises(common.BenchError, match="exited"):
         common.check_log("raw", "", returncode=1)
     common.check_log("raw", "Note: Dynamic gmin stepping completed\n")
+    common.check_log("raw", "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+                            "Note: True gmin stepping completed\n")
+    with pytest.raises(common.BenchError):
+        common.check_log("raw", "Warning: Dynamic gmin stepping failed\nNote: Transient op started\n")
 
 
 def test_temperatures():
