@@ -167,7 +167,20 @@ The crossings (ss and 85 C, ff and -20 C, ff and 85 C at 1.62 V and 3.0 V, and t
 
 ## 7 Run time
 
-A whole-circuit run spends its time in device evaluation. A 34-cycle cut of the whole circuit at tt (the power_down netlist with the clock left running, on the pump before its start repair, with `rusage all`) has 8,106 circuit equations and takes 3,734 accepted and 740 rejected time points (110 a cycle, 16.5 % rejected) at 4.7 Newton iterations a point. Its 81 s of transient analysis are 66 % device load, 22 % factorization and 6 % solves, after 20 s of subcircuit expansion and 9 s of parsing. The same cut with Gear integration took 123 s, with 5,264 accepted and 1,438 rejected points, so trapezoidal integration is kept. Scaled to 204 cycles, the cut gives about 8.6 minutes on one thread with the machine at a load of about five, near the 8-minute budget. In the closing CI run of 6260c73 each of the nine loop benches took 8 to 10 minutes beside the other simulations, and in that of dd0e5c0 16 to 18 minutes beside the trim samples (from the times of each run's deck and log). The difference was not measured further.
+A whole-circuit run spends its time in device evaluation, and the logic's cells dominate it. With davgate_ctrl as cells the macro has 2,262 MOSFETs, 1,429 of them the logic's, and 13,382 circuit equations, against 5,832 with the logic as XSPICE gates or in d_cosim. The following table gives a 40-cycle cut of loop_m40 at tt (0.88 us, the deck of e6d605f with `rusage all`, one thread, two runs at once on a machine at a load of 3 to 7). Single figures vary by 10 to 15 % between repeats.
+
+| Logic view, integration, solver | Wall time | Transient | Time points (rejected) | Load / factor / solve |
+|---------------------------------|-----------|-----------|------------------------|-----------------------|
+| cells, Gear, SPARSE             | 734 s     | 598 s     | 7,596 (2,326)          | 60 / 29 / 6 %         |
+| cells, trapezoidal, SPARSE      | 476 s     | 366 s     | 5,298 (1,181)          | 59 / 29 / 6 %         |
+| cells, Gear, KLU                | 500 s     | 390 s     | 7,596 (2,326)          | 75 / 13 / 3 %         |
+| d_cosim, Gear, trtol 1          | 371 s     | 353 s     | 15,800 (5,789)         | 67 / 19 / 5 %         |
+| d_cosim, Gear, trtol 7          | 166 s     | 152 s     | 7,574 (2,264)          | 68 / 19 / 5 %         |
+| d_cosim, trapezoidal, trtol 7   | 123 s     | 105 s     | 5,327 (1,174)          | 68 / 19 / 5 %         |
+
+Every variant took the same pump and bleed enables in all 39 cycles of the cut, and the mean of BIAS over its last 10 cycles agreed within 1.1 mV. Gear costs 40 to 60 % here, because the cells need it (DR27). KLU took the same time points as SPARSE and cut the transient by a third, so the cell benches (loop_m40, power_down) use Gear with KLU. The benches whose rows need no cells (loop_m10, loop_m60, loop_open) run the gate view with trapezoidal integration and trtol 7. Full runs: loop_m40 at tt with cells, Gear and SPARSE took 53 min 29 s beside six other runs, and loop_m10 with the gate view 7 min 25 s at tt, 6 min 45 s at ff_hot and 6 min 4 s at ss_cold. `make` runs loop_m40 at tt, with cells, Gear and KLU.
+
+A trim trial (two clock cycles from an operating point at a 20 ps step, on the extracted core) takes about 5 s, 0.4 s of it the operating point. trim_dac takes its rows from clocked trip points at codes -32, 0 and +31 only, each bisected over 10 mV either side of the static crossing, and its steps from the static preamplifier at every code, found by the secant rule on operating points (4 min 15 s at tt, against about 10 min). The trim decks bisect the raw offset in nine halvings over ±25.6 mV and the trimmed offset in eight over ±6.4 mV, 23 trials in trim_search and 14 in trim_fused, against 30 and 18.
 
 The following table gives the wall time of each CI stage in the closing run (`.ci/run` on a clean clone of commit dd0e5c0, eight cores, with an empty HOME).
 
