@@ -138,7 +138,7 @@ The main commands are:
     make layout       # draws the comparator core into build/gds/cmp_core.gds
     make crossings    # each block's shortest bench at the crossings, outside CI (doc/crossings.md)
 
-.ci/run checks the tools, installs NumPy, pytest and gdstk into build/venv, and calls `make test`. A block bench can be run alone while designing, for example `signoff sim signoff/davgate.toml trim_dac --corner ss_cold`. Two runs of the same bench at once need separate `--out` folders.
+.ci/run checks the system tools and calls `make test`. The Makefile makes its own Python environment (build/venv, with NumPy, pytest and gdstk) as the first step of the build, so `make` and `make test` do all the set-up on a clean clone. A block bench can be run alone while designing, for example `signoff sim signoff/davgate.toml trim_dac --corner ss_cold`. Two runs of the same bench at once need separate `--out` folders.
 
 The build makes the gm/ID and inverter delay tables (scripts/gmid_tables.py), maps loop_ctrl to cells (scripts/synth_ctrl.tcl, scripts/yosys_to_spice.py), draws the comparator core, and lists every g5v0d10v5 device, cap_mim_m3_1, thin-oxide device and standard cell of the flattened macro for the stress figures (scripts/hv_probes.py). doc/cmp_core_layout.png is made from the GDS by scripts/plot_layout.py.
 
