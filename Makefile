@@ -9,6 +9,7 @@ BLOCKS  := $(wildcard spice/*.spice)
 
 export TMPDIR  := /tmp
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
 # Bench scripts run as python3 under signoff, so the environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
