@@ -36,7 +36,7 @@ Each note gives what failed, its cause and the fix, in the order met.
 9. With the twins side by side in the spine (latch_p, latch_n, drain_p, drain_n), latch_n sat next to drain_p and took 4 fF from it, which put the code-0 trip point at +12.7 mV, where the schematic puts code -1 at -0.8 mV (trim_dac at tt). Fix: the spine and channel order is a mirror image about latch_p and latch_n (inp, outn, top_p, drain_p, latch_p, latch_n, drain_n, top_n, outp, inn), so each net has its twin's neighbours.
 10. With the NMOS pair at 4/1, a code searched at 25 C left -1.54 to 1.92 mV at ff_hot (trim_fused, 20 samples), because the PMOS cross-coupled pair's share of the offset changes with temperature. A 10 mV source in series with one PMOS gate moved the trip by 3.4 mV at ff, 25 C and 2.8 mV at ff_hot. Fix: the PMOS pair goes from 4/0.5 to 16/0.5, which moves the trip by 2.0 and 1.6 mV for the same source and halves the pair's mismatch. trim_fused at ff_hot is then -1.16 to 1.51 mV, and the raw offset there -5.1 to 0.3 mV with a sigma of 1.4 mV (trim_search, 20 samples). Open: sample 10 still drifts by 0.91 mV from 25 to 85 C at a fixed code, while its static preamplifier offset moves by only 0.08 mV. Neither a wider input pair (16 um fingers, 0.97 mV) nor 12 % more load (0.76 mV) removed the drift on that sample, so the drifting term is not behind the preamplifier gain.
 11. Open: the on-chip search lands 1 to 4 codes away from the static search on the extracted core. benches/trim_search.py runs the macro's own sequence (the SAR of davgate_ctrl in its d_cosim view, bit after bit in one transient), and over 3 samples gave codes 3, -1 and 3 against 4, 3 and 3 at tt (offset after trim -1.78, -4.58 and 0.18 mV) and 0, 0 and 0 against 3, 2 and 2 at ss_cold (-4.1 to -2.1 mV) (`signoff sim` of a scratch configuration with the two command benches, `--samples 3`). The static search starts every trial from an operating point, so it could not show this. The cascode bias cas is also the low rail of the steering-switch drivers, and each driver that goes low dumps its gate's charge into cas, which only the two bias units (about 106 nA) restore. Over a search cas climbs from 0.68 to 0.80 V at ss_cold, a steering group leaves saturation and the preamplifier output drifts by about 130 mV. The same code sequence from PWL sources with no d_cosim gives the same drift, and three settle cycles a bit did not change the code at ss_cold sample 1.
-12. Open, attempt 1 on item 11: a scratch copy of the core fed cas from two more mirror devices on IBP (8 uA in all) into two 16/4 diodes, and made the drivers' pull-downs lvt at 0.84 um. On the schematic the SAR then found the static search's codes at tt and ss_cold (offset after trim -0.53 to 0.48 mV over 3 samples), and the drawn copy passed DRC and LVS. On its extracted netlist the SAR still missed at tt (-3.53 to -1.08 mV over 3 samples) and ff_hot (-2.63 to -0.38 mV), where the static search gave 0.03 to 0.53 and -0.38 to 0.28 mV on the same samples (`signoff sim` of a scratch configuration with both benches, `--samples 3`). The wiring of the drawn core therefore adds a term that the schematic lacks, and the copy was not kept.
+12. Open, attempt 1 on item 11, not kept: a scratch copy of the core fed cas from two more mirror devices on IBP (8 uA in all) into a 32/4 diode in two 16/4 halves (one 32 um device broke LU.2), and made the drivers' pull-downs nfet_01v8_lvt 0.84/0.15, because the standard device, with its source at cas and its body at VSS, took over 40 ns to pull a drawn gate net of about 65 fF down at ss_cold. cas then sat 2 to 9 mV above its static value at each decision on the extracted core, against 63 to 296 mV before, and the drawn copy passed DRC and LVS, with trim_dac at tt still at 1.225 mV a code and +37.9 and -39.3 mV of range. On the schematic the SAR found the static code in every run that finished (3 samples at tt, 1 at ss_cold; two stopped on ngspice's gmin-stepping warning, which the bench now accepts). On the extracted copy it still landed 0 to 3 codes low at every corner (offset after trim -3.53 to -1.08 mV at tt, -2.63 to -0.38 mV at ff_hot, 3 samples, `signoff sim` of a scratch configuration with both benches). With cas and IBT held by ideal sources, tt sample 1 still landed on -1 against 2. The second cause is the wiring: the gate nets couple 6 to 14 fF into the group nets on shared metal3 tracks (gate_p3 to group3 14.2 fF, gate_ph to group2 12.5 fF), so a falling gate pulls up to 15 fC from a group of a few units, which its own current needs about 70 ns to restore. Raising SEARCH moved the preamplifier output by about -17 mV where +4 mV was due. The next attempt is to run the group nets between VSS shields, or beside both of their own gate nets so that the two edges cancel, together with the cas fix, and to rerun the extracted SAR bench at every corner.
 
 ## 4 Pump start
 
