@@ -19,50 +19,54 @@ davgate is an avalanche-photodiode bias and gain-control macro for SKY130 optica
 
 ## 1 Results
 
-The table below gives every row of the specification and of the project's own configuration, from the closing CI run of this work (`.ci/run` on a clean clone of commit dd0e5c0, `signoff run signoff/davgate.toml` and `signoff run signoff/cmp_core.toml`). Rows that use the comparator come from its extracted layout (capacitance only), and every other block from its schematic with estimated wire loads. Offset and ovp rows hold over 20 fixed-seed mismatch samples at each corner.
+The table below gives every row of the specification and of the project's own configuration, from the closing CI run of this work (`.ci/run` on a clean clone of commit aeac57d with an empty HOME, which ran `signoff run signoff/cmp_core.toml` and `signoff run signoff/davgate.toml` at once). Rows that use the comparator come from its extracted layout (capacitance only), and every other block from its schematic with estimated wire loads. Offset and ovp rows hold over 20 fixed-seed mismatch samples at each corner. signoff/cmp_core.toml ended SIGNOFF PASS and signoff/davgate.toml SIGNOFF OPEN, with model_agree the only row that failed, as it stands in signoff/pending.
 
 | Row              | Limit              | tt       | ss_cold  | ff_hot   | Netlist    | Status              |
 |------------------|--------------------|----------|----------|----------|------------|---------------------|
-| function_tt      | ±2.5 %             | 0.82 %   |          |          | extracted core | met             |
-| gain_m10         | ±2.5 %             | 0.37 %   | -0.19 %  | 1.11 %   | extracted core | met             |
-| gain_m40         | ±2.5 %             | 0.82 %   | 0.07 %   | 1.58 %   | extracted core | met             |
-| gain_m60         | ±2.5 % (stretch)   | 0.94 %   | 0.29 %   | 1.98 %   | extracted core | met             |
-| ripple_m10       | at most 60 mV      | 31.1     | 27.6     | 32.9     | extracted core | met             |
-| ripple_m40       | at most 60 mV      | 57.0     | 33.8     | 42.1     | extracted core | met             |
-| ripple at M = 60 | printed            | 74.4     | 68.2     | 75.8     | extracted core | no row          |
-| vds_m10/40/60    | at most 10.5 V     | 9.66     | 9.53     | 9.83     | extracted core | met             |
-| vdb_m10/40/60    | at most 10.5 V     | 9.66     | 9.53     | 9.83     | extracted core | met             |
-| vgs_m10/40/60    | at most 5.5 V      | 4.62     | 4.93     | 4.47     | extracted core | met             |
-| mim_m10/40/60    | at most 5.0 V      | 3.80     | 3.58     | 4.08     | extracted core | met             |
-| current_tt       | at most 1000 uA    | 559      |          |          | extracted core | met             |
-| offset_trimmed   | ±1.5 mV            | -0.69 to 0.51 | -0.54 to 0.57 | -0.72 to 0.48 | extracted core | met |
-| offset_untrimmed | reported           | -5.4 to 0.1 | -4.1 to 1.5 | -6.4 to -1.5 | extracted core | no limit     |
-| trim_fused       | ±1.5 mV            | -0.69 to 0.51 | -1.13 to 0.57 | -0.72 to 1.19 | extracted core | met |
-| trim_range_pos   | at least 25 mV     | 37.9     | 38.6     | 36.4     | extracted core | met             |
-| trim_range_neg   | at most -25 mV     | -39.4    | -39.8    | -38.1    | extracted core | met             |
-| trim_lsb         | 0.8 to 1.5 mV      | 1.23     | 1.25     | 1.18     | extracted core | met (both configurations) |
+| function_tt      | ±2.5 %             | 0.61 %   |          |          | extracted core | met             |
+| gain_m10         | ±2.5 %             | 0.37 %   | -0.14 %  | 1.20 %   | extracted core | met             |
+| gain_m40         | ±2.5 %             | 0.61 %   | 0.02 %   | 1.46 %   | extracted core | met             |
+| gain_m60         | ±2.5 % (stretch)   | 0.89 %   | 0.27 %   | 1.83 %   | extracted core | met             |
+| ripple_m10       | at most 60 mV      | 31.1     | 27.6     | 32.8     | extracted core | met             |
+| ripple_m40       | at most 60 mV      | 36.9     | 34.3     | 38.6     | extracted core | met             |
+| ripple at M = 60 | printed            | 77.2     | 70.3     | 75.9     | extracted core | no row          |
+| vds_m10/40/60    | at most 10.5 V     | 9.83 (worst of the three benches, ff_hot) | | | extracted core | met |
+| vgs_m10/40/60    | at most 5.5 V      | 4.72     |          |          | extracted core | met (worst at tt) |
+| mim_m10/40/60    | at most 5.0 V      | 4.08 (worst, ff_hot) | | | extracted core | met          |
+| current_tt       | at most 1000 uA    | 556      |          |          | extracted core | met             |
+| offset_trimmed   | ±1.5 mV            | -0.68 to 0.53 | -0.53 to 0.58 | -0.73 to 0.43 | extracted core | met |
+| offset_untrimmed | reported           | -5.5 to 0.1 | -4.1 to 1.5 | -6.4 to -1.5 | extracted core | no limit     |
+| trim_fused       | ±1.5 mV            | -0.68 to 0.53 | -1.13 to 0.58 | -0.73 to 1.08 | extracted core | met |
+| trim_range_pos   | at least 25 mV     | 37.9     | 38.7     | 36.5     | extracted core | met             |
+| trim_range_neg   | at most -25 mV     | -39.3    | -39.8    | -38.0    | extracted core | met             |
+| trim_lsb         | 0.8 to 1.5 mV      | 1.22     | 1.25     | 1.18     | extracted core | met (both configurations) |
 | preamp_gain      | printed            | 7.85     | 7.43     | 7.93     | extracted core | no row          |
-| bias_start       | at most 2.0 us     | 0.84     | 1.33     | 0.55     | schematic  | met                 |
-| bandgap_pm       | at least 45 deg    | 54.4     | 59.0     | 54.8     | schematic  | met                 |
-| pump_substrate   | at most 10 %       | 0.20     | 4.36     | 0.06     | schematic  | met                 |
-| pump_start_vgs   | at most 5.5 V      | 5.03     | 5.41     | 5.40     | schematic  | met                 |
-| pump_start_mim   | at most 5.0 V      | 4.22     | 4.06     | 4.56     | schematic  | met                 |
-| ovp_trip         | 10.0 to 10.35 V    | 10.09 to 10.25 | 10.08 to 10.23 | 10.04 to 10.22 | schematic | met       |
-| ovp_pre_swing    | at most 1.98 V     | 1.63     | 1.41     | 1.83     | schematic  | met                 |
-| open_bias        | at most 10.5 V     | 10.27    | 10.23    | 10.22    | extracted core | met             |
-| open_overshoot   | at most 150 mV     | 40       | 22       | 43       | extracted core | met             |
-| open_vds, open_vdb | at most 10.5 V   | 10.25    | 10.23    | 10.25    | extracted core | met             |
-| open_vgs         | at most 5.5 V      | 4.71     | 5.22     | 4.50     | extracted core | met             |
-| open_mim         | at most 5.0 V      | 4.10     | 3.92     | 4.96     | extracted core | met             |
+| bias_start       | at most 2.0 us     | 0.55 to 1.33 over the corners | | | schematic | met            |
+| bandgap_pm       | at least 45 deg    | 54.4 to 59.0 over the corners | | | schematic | met            |
+| pump_substrate   | at most 10 %       | 4.36 (worst, ss_cold) | | | schematic  | met                 |
+| pump_start_vgs   | at most 5.5 V      | 5.41 (worst, ss_cold) | | | schematic  | met                 |
+| pump_start_mim   | at most 5.0 V      | 4.56 (worst, ff_hot) | | | schematic  | met                 |
+| ovp_trip         | 10.0 to 10.35 V    | 10.036 to 10.247 over 60 samples | | | schematic | met        |
+| ovp_pre_swing    | at most 1.98 V     | 1.83 (worst, ff_hot) | | | schematic  | met                 |
+| open_bias        | at most 10.5 V     | 10.25    | 10.23    | 10.21    | extracted core | met             |
+| open_overshoot   | at most 150 mV     | 40       | 22       | 37       | extracted core | met             |
+| open_vds, open_vdb | at most 10.5 V   | 10.27 (worst, tt) | | | extracted core | met          |
+| open_vgs         | at most 5.5 V      | 4.81     | 4.80     | 4.48     | extracted core | met             |
+| open_mim         | at most 5.0 V      | 4.09     | 3.92     | 4.23     | extracted core | met             |
 | power_down_thin  | at most 1.98 V     | 1.80     | 1.62     | 1.98     | extracted core | met             |
+| pd_vds, pd_vdb   | at most 10.5 V     | 9.34     | 9.21     | 9.50     | extracted core | met             |
+| pd_vgs           | at most 5.5 V      | 4.80     | 4.79     | 4.49     | extracted core | met             |
+| ctrl_m10, ctrl_m40, ctrl_m60, ctrl_open, ctrl_pd | at most 0 cycles | 0 | 0 | 0 | extracted core | met |
+| ctrl_bench       | 0 failures         | 0        |          |          | RTL        | met                 |
+| ctrl_reset       | 0 unknown outputs  | 0        |          |          | RTL and mapped netlist | met     |
+| ctrl_setup_slack | at least 0 ns      | 2.67     |          |          | routed, slow and fast | met      |
+| ctrl_hold_slack  | at least 0 ns      | 0.12     |          |          | routed, slow and fast | met      |
+| ctrl_route       | 0 violations       | 0        |          |          | routed     | met                 |
 | model_agree      | ±1 %               |          |          |          |            | not built, pending  |
-| ctrl rows        | 0 failures, slack  |          |          |          |            | not built, pending  |
 
-The stress rows of the loop benches give the worst of the three gain settings. The ripple at M = 60 is printed and has no row, as the specification binds ripple in regulation at M = 10 and 40 only. ripple_m40 missed at ff_hot (106.7 mV) in the closing CI run of commit 6260c73, because one register of loop_ctrl flipped while its clock was steady, after which the pump stayed off for six cycles and BIAS fell 75 mV (doc/design_failures.md, section 7). loop_ctrl now holds its strength as a complement, so every register is a dfrtn_1 on CLK, and the loop benches print ctrl_mismatch_cycles, the cycles in which the pump and bleed enables leave the cycle model of loop_ctrl fed the run's own decisions. In this run it is 0 in eleven of the twelve loop, loop_open and power-down runs, and 35 in loop_m40 at tt, where a register stepped again at cycle 155 and the ripple reached 57.0 mV. That case stands open in signoff/pending as ctrl_upset, and no row judges the figure yet.
+The three planted faults were caught: ovp_divider_skip by ovp_trip, sar_early_read by ctrl_bench (239 failures) and mim_plate_via by LVS of the drawn core. The stress rows of the loop benches give the worst of the three gain settings. The ripple at M = 60 is printed and has no row, as the specification binds ripple in regulation at M = 10 and 40 only. ctrl_mismatch_cycles, the cycles in which PUMP_EN or BLEED_EN leave the cycle model of loop_ctrl fed the run's own decisions, is 0 in all fifteen whole-circuit runs, with the logic as cells and Gear integration in loop_m40 and power_down and as XSPICE gates in the others (section 6). power_down gives up to 2.22 V over the whole run at ff_hot, on the ovp latch input (thin_v_max_run_v), which stands open as ovp_kickback. power_down_thin, from the start of the supply ramp, is met.
 
-open_mim reaches 4.96 V at ff_hot, on the first capacitor of pump chain 0 in regulation before APD2 opens, because the DC operating point of these netlists puts that chain in another state (pump_op_state in signoff/pending). The ovp preamplifier loads are dividers that idle at 3/4 VDD, so the latch inputs stay below 1.98 V (ovp_pre_swing), where they were kicked to 2.63 V at ff_hot before. power_down still gives up to 2.25 V over the whole run at ff_hot, on standard-cell pins at clock edges (thin_v_max_run_v), which stands open as ovp_kickback. power_down_thin, from the start of the supply ramp, is met.
-
-Every row that is missed or not built, and each part not yet built (the model, the trim SAR and its flow, and the model and logic faults), stands in signoff/pending with its reason. The crossings are recorded in doc/crossings.md. bias_start took 2.39 us at ss, 85 C, 1.62 V, because the slow bandgap loop charged the 2 pF reference filter of ovp through 100 kohm, and settles within 1.01 us at every crossing with a 1 Mohm, 1 pF filter. One case is open there. On the repaired pump the start puts 5.62 V (ss, -20 C, low resistors and capacitors) and 5.84 V (ff, 85 C, high resistors and capacitors) across one restore device's gate oxide against its 5.5 V rating, while every capacitor stays within 5.0 V.
+The trim rows still come from the static decks (trim_search and trim_fused), whose tester searches each trial from an operating point with SEARCH driven from the bench. On the extracted core the on-chip SAR, run bit after bit in one transient (benches/trim_search.py), lands up to 4 codes from the static code, because each code change disturbs the cascode bias and, through the channel wiring, the trim group nodes. That stands open as trim_sar in signoff/pending (doc/design_failures.md, section 3, items 11 and 12). Every row that is missed or not built, and each part not yet built (the model and the fault that must move its figure), stands in signoff/pending with its reason. The crossings are recorded in doc/crossings.md.
 
 ## 2 Blocks
 
@@ -182,14 +186,14 @@ Every variant took the same pump and bleed enables in all 39 cycles of the cut, 
 
 A trim trial (two clock cycles from an operating point at a 20 ps step, on the extracted core) takes about 5 s, 0.4 s of it the operating point. trim_dac takes its rows from clocked trip points at codes -32, 0 and +31 only, each bisected over 10 mV either side of the static crossing, and its steps from the static preamplifier at every code, found by the secant rule on operating points (4 min 15 s at tt, against about 10 min). The trim decks bisect the raw offset in nine halvings over ±25.6 mV and the trimmed offset in eight over ±6.4 mV, 23 trials in trim_search and 14 in trim_fused, against 30 and 18.
 
-The following table gives the wall time of each CI stage in the closing run (`.ci/run` on a clean clone of commit dd0e5c0, eight cores, with an empty HOME).
+The following table gives the wall time of each CI stage in the closing run (`.ci/run` on a clean clone of commit aeac57d, eight cores, with an empty HOME). The two configurations run at once.
 
-| Stage               | Wall time      |
-|---------------------|----------------|
-| install             | 7 s            |
-| build               | 48 s           |
-| pytest              | 38 s           |
-| signoff run (both)  | 85 min 13 s    |
-| whole .ci/run       | 86 min 46 s    |
+| Stage                         | Wall time      |
+|-------------------------------|----------------|
+| tool check                    | 0 s            |
+| build, with the Python environment | 83 s      |
+| pytest (129 tests)            | 79 s           |
+| signoff run, both at once     | 88 min 8 s     |
+| whole .ci/run                 | 90 min 50 s    |
 
-The sign-off run is far over the 30-minute aim of CI, inside the 120-minute limit. The 60 trim_search and 60 trim_fused samples on the extracted core, the 60 ovp_trip samples and pump_unit at ss_cold take most of it. Both configurations ended as expected: signoff/cmp_core.toml SIGNOFF PASS, and signoff/davgate.toml SIGNOFF OPEN, with only the rows of the model and of the trim SAR and its flow open.
+signoff/cmp_core.toml took its first 10 minutes on two cores. In signoff/davgate.toml the benches took about 30,200 run-seconds (the sum of each run's wall time, from its run folder) and the faults 12 minutes. The five longest runs were loop_m40 at ss_cold (2,035 s), tt (1,884 s) and ff_hot (1,878 s), all three with the logic as cells, and pump_unit at tt (1,307 s) and ss_cold (1,296 s). The trim benches took 12,600 run-seconds over their 120 samples (about 117 s a trim_search sample and 93 s a trim_fused one), against 14,500 in the run of 34dfc89, loop_m10 and loop_m60 with the gate view 416 to 588 s each, and power_down, which started last, 7 to 8 minutes each with few other runs beside it. The run is over the 70 minutes set for it and stands in signoff/pending as run_cost, with the next levers: signoff starts the benches in the order of the rows rather than of the configuration, so power_down and pump_unit, whose rows are the project's and come last, ran at the end; and the trim samples, where a trial costs about 5 s of 20 ps steps. The main job, `make`, runs loop_m40 at tt with the cells, which took 31 min in this run beside the other simulations.
