@@ -115,6 +115,6 @@ loop_open on the 86cc7fa netlists (`timeout 2400 signoff sim signoff/davgate.tom
    Cause: yosys mapped the three strength registers, which reset to 7, onto dfstp_1, each clocked through its own clkinv_1, while the other nine were dfrtn_1 on CLK. A flop whose clock is steady can not take its D input, so the flip is taken as a numerical upset of that cell's held state in a long time step, and the mixed clocking left those three cells outside the clock net of the rest.
    Fix: the strength is held as its complement, so every register resets to zero and all twelve are dfrtn_1 on CLK, with no inverter in the clock path. On that netlist (ccd3411, with the ovp of e2ed325) `signoff sim signoff/davgate.toml loop_m40 --corner ff_hot` gives 38.4 mV and a gain error of 1.64 %, and its pump codes match the RTL fed the same DEC sequence in every cycle. The closing CI run of dd0e5c0 gives 42.1 mV there. The loop benches now print ctrl_mismatch_cycles, the cycles in which PUMP_EN or BLEED_EN leaves the cycle model of loop_ctrl fed the DEC, OVP and TEST of the run, and ctrl_undecided_cycles, the decisions sampled between a tenth and nine tenths of VDD.
 2. Open: the closing CI run of dd0e5c0 shows another register step in loop_m40 at tt, on the netlist in which every register is a dfrtn_1 on CLK. At cycle 155 the pump code went from 2 to 3 after one "below" decision, where six in a row are needed, and ctrl_mismatch_cycles is 35, all after it, as the model and the netlist then hold different strengths. The ripple stays within its row (57.0 mV), and the other eleven whole-circuit runs of that CI run give 0. A rerun of the same bench with the registers saved (`signoff sim` of a copy of loop_m40 at tt on dd0e5c0, not kept, which reproduces the CI figures exactly) shows weakness_0 falling from 1 to 0 at 3110.2 ns, 15.2 ns after a falling edge, while CLK is steady high, so the register's slave is closed. In the two time steps before, DEC rose from 0 to 1.75 V and the register's D input dipped from 1.8 to 0.63 V, and the solver was taking steps of 300 to 350 ps through edges of about 100 ps. Both steps seen so far come in such a long step as the comparator fires, in a register whose clock is steady, so the integration is the likely cause, not the logic. Holding the time step short while the comparator regenerates, or a tighter truncation-error tolerance in the loop benches, is the next attempt, and its run time must be measured against the CI limit.
-3. The upset of item 2 is removed by Gear integration in the benches that run the kit's cells (DR27 of the design review). Junction areas written into the mapped netlist never reach a run, because signoff supplies the kit's cell netlists. loop_m40 at tt with the whole of davgate_ctrl as cells and Gear integration gives ctrl_mismatch_cycles 0, a gain error of 0.61 %, 36.9 mV of ripple and 556 uA (`signoff sim signoff/davgate.toml loop_m40 --corner tt` at e6d605f, with the chains started evenly spaced, 53 min 29 s beside six other runs). loop_m40 and power_down run the cells (benches/ctrl_cells.spice), and loop_m10, loop_m60 and loop_open run the RTL through d_cosim (benches/ctrl_rtl.spice), which cannot upset. Each of these benches prints ctrl_mismatch_cycles, judged by the rows ctrl_m10, ctrl_m40, ctrl_m60, ctrl_open and ctrl_pd (at most 0).
+3. The upset of item 2 is removed by Gear integration in the benches that run the kit's cells (DR27 of the design review). Junction areas written into the mapped netlist never reach a run, because signoff supplies the kit's cell netlists. loop_m40 at tt with the whole of davgate_ctrl as cells and Gear integration gives ctrl_mismatch_cycles 0, a gain error of 0.61 %, 36.9 mV of ripple and 556 uA (`signoff sim signoff/davgate.toml loop_m40 --corner tt` at e6d605f, with the chains started evenly spaced, 53 min 29 s beside six other runs). loop_m40 and power_down run the cells (benches/ctrl_cells.spice), and loop_m10, loop_m60 and loop_open run an XSPICE gate view of the same RTL (benches/ctrl_gates.spice, item 5), which has no storage nodes to upset. Each of these benches prints ctrl_mismatch_cycles, judged by the rows ctrl_m10, ctrl_m40, ctrl_m60, ctrl_open and ctrl_pd (at most 0).
 4. power_down gave ctrl_mismatch_cycles = 20 at ff_hot, one in every cycle (`signoff sim signoff/davgate.toml power_down --corner ff_hot` at e6d605f). EN was tied to the core rail from the start, so the logic never saw a reset and began from the operating point's register states, with strength 0, which the logic can never reach. Fix: EN is held low for the first four cycles, as in the loop benches. The same run then gives 0.
 5. With davgate_ctrl in its d_cosim view (the RTL in Icarus), loop_m10 at tt gave ctrl_mismatch_cycles = 23 (`signoff sim signoff/davgate.toml loop_m10 --corner tt` at 64349e5, 8 min 41 s). PUMP_EN1 missed its first rising edge and stayed low for 23 cycles while the RTL held the strength at 7, and PUMP_EN0 and PUMP_EN2 rose on time. The same deck cut to 0.7 us, run three times, gave the edge every time, so the loss depends on the run and was not traced inside d_cosim. Fix: loop_m10, loop_m60 and loop_open run an XSPICE gate view made from the same RTL (benches/ctrl_gates.spice), which ngspice's own event scheduler simulates. The same tt deck with that view gives 0 (7 min 25 s), and copies at ff_hot and ss_cold give 0 too (6 min 45 s and 6 min 4 s).
