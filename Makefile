@@ -105,7 +105,7 @@ pytest:
 signoff-all:
 	@mkdir -p build/ci; \
 	$(SIGNOFF) run signoff/cmp_core.toml -j 2 > build/ci/cmp_core.log 2>&1 & core=$$!; \
-	$(SIGNOFF) run signoff/davgate.toml -j 7 > build/ci/davgate.log 2>&1 & macro=$$!; \
+	$(SIGNOFF) run signoff/davgate.toml -j 8 > build/ci/davgate.log 2>&1 & macro=$$!; \
 	status=0; wait $$core || status=1; wait $$macro || status=1; \
 	for config in cmp_core davgate; do \
 	  echo "== signoff run signoff/$$config.toml"; cat build/ci/$$config.log; \
