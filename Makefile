@@ -116,7 +116,7 @@ signoff-all:
 # ----------------------------------------------------------------------------
 
 # crossings/ is not under signoff/, so signoff-all never reads it.
-CROSSING_BENCHES := bias_start bias_loop trim_dac ovp_trip pump_unit
+CROSSING_BENCHES := bias_start bias_loop trim_dac ovp_trip pump_unit pump_stress pump_start
 CROSSING_CORNERS := ss_hot,ff_cold,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high
 CROSSING_JOBS    ?= 3
 

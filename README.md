@@ -78,8 +78,8 @@ Every block is a hand-written SPICE subcircuit under spice/, except the digital 
 | gain_ladder | VDD       | RL1 of 120 units, RL2 string of 12 units topped by A2, Kelvin force and sense switches, 3-to-8 decoder | loop_m10, loop_m40, loop_m60, power_down |
 | cmp_core    | VDD       | test mux, PMOS preamp, 6-bit trim DAC with half-weight search unit, StrongARM, SR latch, DOUT; drawn | trim_dac, trim_search, trim_fused |
 | davgate_ctrl | VDD      | loop_ctrl (decision register, strength register and run counters, EN, TEST and OVP gating), trim_sar (offset-trim search) and the trim code select | ctrl_bench, ctrl_reset, ctrl_flow, tests/test_loop_ctrl.py |
-| pump_drv    | VDD, VDD3 | enable flops, non-overlap phases and gate phases, level shifters, thick-oxide drivers      | pump_unit                     |
-| pump        | VDD3      | three five-stage Dickson chains of weight 1, 2 and 4, charge-transfer switches with clamped restores, substrate PNPs | pump_unit  |
+| pump_drv    | VDD, VDD3 | enable flops, non-overlap phases and gate phases, level shifters, thick-oxide drivers      | pump_unit, pump_stress, pump_start |
+| pump        | VDD3      | three five-stage Dickson chains of weight 1, 2 and 4, charge-transfer switches with clamped restores, substrate PNPs | pump_unit, pump_stress, pump_start |
 | bleed       | VDD       | 20 uA nfet_g5v0d10v5 sink on its mirror, switched at its cascode gate by BLEED_EN          | pump_unit                     |
 | ovp         | VDD       | compensated res_high_po divider on BIAS, clocked comparator against VBG                    | ovp_trip, loop_open           |
 | davgate     | all       | top level, wiring only                                                                     | loop_m10, loop_m40, loop_m60, loop_open, power_down |
