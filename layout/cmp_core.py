@@ -30,12 +30,13 @@ SIZES = {
     "cmp_core_nand2/xn?":     (0.84,   0.15,  1),
     "cmp_core_nand2/xp?":     (0.84,   0.15,  1),
     "cmp_core_inv_cas/xp":    (0.84,   0.15,  1),
-    "cmp_core_inv_cas/xn":    (0.42,   0.15,  1),
+    "cmp_core_inv_cas/xn":    (0.84,   0.15,  1),
     "xmux_*":                 (1,      0.15,  1),
     "xtail*":                 (10,     2,     1),
     "xunit*":                 (1,      4,     1),
     "xcas_src?":              (1,      4,     1),
-    "xcas_diode":             (0.42,   4,     1),
+    "xcas_mirror?":           (10,     2,     1),
+    "xcas_diode?":            (16,     4,     4),
     "xin_??":                 (10,     0.5,   2),
     "xsteer_*":               (1,      0.35,  1),
     "xlatch_in?":             (8,      0.5,   1),
@@ -107,6 +108,12 @@ QUIET = """VSS inp outn top_p drain_p latch_p latch_n drain_n top_n outp inn VDD
            tail V1 V2 TP TN clk_n CLK set_n reset_n q q_n""".split()
 CHANNEL = """VSS latch_p latch_n drain_p drain_n top_p top_n outn outp inp inn VDD
              tail V1 V2 TP TN clk_n CLK set_n reset_n q q_n""".split()
+
+# Trim group columns stand between metal4 shields on VDD, the rail of every
+# trim channel. Beside the drivers' gate columns they took 6 to 14 fF, and a
+# gate edge then moved a group's charge by more than its few units restore
+# before the next decision.
+GROUPS = "group0 group1 group2 group3 group4 group5 group_fixed group_half half_mid".split()
 
 POWER = ("VDD", "VSS")
 PORTS = ("VDD VSS CLK V1 V2 TP TN TEST SEARCH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 "
@@ -492,7 +499,7 @@ def floorplan(devices):
     # test mux, latch pull-downs, halves mirrored about the row's centre
     right_half = names("xlatch_nn", "xreset_ln", "xreset_dn", "xreset_n_xn", "xsr_qn_*")
     plan.append(("latch_n", [
-        ("mos", pick("xmux_v1", "xmux_tp", "xmux_tn", "xmux_v2", "xcas_diode"), None, ()),
+        ("mos", pick("xmux_v1", "xmux_tp", "xmux_tn", "xmux_v2", "xcas_diode?"), None, ()),
         ("mos", pick("xclk_n_xn", "xsr_q_xn?", "xset_n_xn", "xreset_dp", "xreset_lp",
                      "xlatch_np", "xlatch_nn", "xreset_ln", "xreset_dn", "xreset_n_xn",
                      "xsr_qn_xn?"), None, right_half),
@@ -509,6 +516,7 @@ def floorplan(devices):
                      "xsteer_p0", "xsteer_fixed", "xsteer_ph", "xsteer_nh", "xsteer_dummy",
                      "xsteer_n0", "xsteer_n1", "xsteer_n2", "xsteer_n3", "xsteer_n4",
                      "xsteer_n5"), "VDD", ()),
+        ("mos", pick("xcas_mirror?"), "VDD", ()),
     ]))
 
     # input pair in common centroid on its own well, two fingers a device so
@@ -573,9 +581,23 @@ def jumper_columns(channels_of, pins_of, forbidden):
     """A metal4 column for each net that joins tracks of several channels.
 
     Columns stand near the net's pins, apart from every other column that
-    shares a channel range with them."""
+    shares a channel range with them. A trim group's column has a shield
+    column on either side, which neighbouring groups may share."""
+    pitch = SPINE + SPINE_GAP
+    grouped = [channels_of[net] for net in channels_of if net in GROUPS]
+    shield_low = min((min(found) for found in grouped), default=0)
+    shield_high = max((max(found) for found in grouped), default=0)
     taken = []
     columns = {}
+    shields = set()
+
+    def free(x, low, high):
+        clash = any(abs(x - other) < pitch and low <= other_high and other_low <= high
+                    for other, other_low, other_high in taken)
+        blocked = any(x0 - 1.0 <= x <= x1 + 1.0 and low <= position <= high
+                      for x0, x1, position in forbidden)
+        return not clash and not blocked
+
     for net in sorted(channels_of, key=lambda n: (-len(channels_of[n]), n)):
         positions = sorted(channels_of[net])
         low, high = positions[0], positions[-1]
@@ -583,19 +605,22 @@ def jumper_columns(channels_of, pins_of, forbidden):
         target = round(xs[len(xs) // 2] / 0.8) * 0.8
         for step in range(400):
             x = target + (step + 1) // 2 * 0.8 * (1 if step % 2 else -1)
-            if x < 0.8:
+            if x < 0.8 or not free(x, low, high):
                 continue
-            clash = any(abs(x - other) < SPINE + SPINE_GAP and low <= other_high
-                        and other_low <= high for other, other_low, other_high in taken)
-            blocked = any(x0 - 1.0 <= x <= x1 + 1.0 and low <= position <= high
-                          for x0, x1, position in forbidden)
-            if not clash and not blocked:
+            if net not in GROUPS:
+                break
+            sides = [round(x + sign * pitch, 3) for sign in (-1, 1)]
+            if all(side in shields or free(side, shield_low, shield_high) for side in sides):
+                for side in sides:
+                    if side not in shields:
+                        shields.add(side)
+                        taken.append((side, shield_low, shield_high))
                 break
         else:
             sys.exit(f"cmp_core.py: no column for {net}")
         taken.append((x, low, high))
         columns[net] = x
-    return columns
+    return columns, sorted(shields)
 
 
 def build(devices):
@@ -631,8 +656,8 @@ def build(devices):
                 pins_of[net].append(x)
     several = {net for net in channels_of if len(channels_of[net]) > 1}
     spined = {net for net in several if net in QUIET}
-    jumpers = jumper_columns({net: channels_of[net] for net in several - spined},
-                             pins_of, forbidden)
+    jumpers, shields = jumper_columns({net: channels_of[net] for net in several - spined},
+                                      pins_of, forbidden)
 
     # stack rows and channels: quiet tracks and shields nearest the row, then
     # rails, then shared tracks
@@ -733,6 +758,7 @@ def build(devices):
             partners[first] = partners[second] = (first, second)
     columns.update(jumpers)
 
+    reach = {}
     for net in sorted(tracks):
         spans = tracks[net]
         for y, left, right, width in spans:
@@ -748,6 +774,7 @@ def build(devices):
         if net in columns:
             box(MET4, columns[net] - SPINE / 2, min(ys) - 0.3,
                 columns[net] + SPINE / 2, max(ys) + 0.3)
+            reach[net] = (min(ys) - 0.3, max(ys) + 0.3)
         if net in PORTS:
             y, left, right, _ = spans[0]
             if net in columns:
@@ -757,6 +784,18 @@ def build(devices):
     missing = [port for port in PORTS if port not in tracks]
     if missing:
         sys.exit("cmp_core.py: ports with no pin: " + " ".join(missing))
+
+    # group shields, each as long as the columns beside it
+    for x in shields:
+        beside = [reach[net] for net in GROUPS
+                  if net in jumpers and abs(jumpers[net] - x) < SPINE + SPINE_GAP + 0.01]
+        low, high = min(y for y, _ in beside), max(y for _, y in beside)
+        box(MET4, x - SPINE / 2, low, x + SPINE / 2, high)
+        rails = [y for y, left, right, _ in tracks["VDD"] if low < y < high and left <= x <= right]
+        if not rails:
+            sys.exit(f"cmp_core.py: the shield at x = {x} crosses no VDD rail")
+        for y in rails:
+            square(VIA3, x, y, 0.2)
 
     top_cell.flatten()
     for row, row_cell, *_ in placed:

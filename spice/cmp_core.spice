@@ -42,7 +42,10 @@ Xpb          OUT         B         VDD         VDD   sky130_fd_pr__pfet_01v8 w=0
 .subckt cmp_core_inv_cas VDD VSS CAS IN OUT
 * minimum gate whose low level is the cascode bias, not VSS
 Xp           OUT         IN        VDD         VDD   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xn           OUT         IN        CAS         VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The pull-down's source sits at the cascode bias with its body at VSS, so a
+* standard device at 1.62 V, -20 C took over 40 ns to pull the 65 fF of a
+* drawn gate net down. lvt at 0.84 um falls from 1.2 to 0.75 V in about 2 ns.
+Xn           OUT         IN        CAS         VSS   sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends cmp_core_inv_cas
 
 * ----------------------------------------------------------------------------
@@ -219,10 +222,20 @@ Xunit_half2  group_half  IBT       half_mid    VDD   sky130_fd_pr__pfet_01v8_lvt
 * stays off the preamp outputs whichever side it is steered to. Without it
 * the 32-unit group's 20 fF moves between the outputs with the code, and the
 * latch's kickback made code steps of 0.4 to 3.2 mV.
-* two units through a 0.42/4 diode set the bias near 0.65 V
+* Every driver that goes low empties its gate net into this node, about
+* 70 fC on the drawn core. On the two trim units alone (106 nA) the bias
+* climbed 0.12 V over one on-chip search at ss_cold and the 16 and 32 unit
+* groups left saturation. Two tail units on IBP add 8 uA, so at each
+* decision, 30 ns after the code changes, the bias is within 7 mV of its
+* static value.
 Xcas_src1    cas         IBT       VDD         VDD   sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xcas_src2    cas         IBT       VDD         VDD   sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcas_diode   cas         cas       VSS         VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcas_mirror1 cas         IBP       VDD         VDD   sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xcas_mirror2 cas         IBP       VDD         VDD   sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 32/4 in all keeps the old diode's 0.25 uA/um at 8.1 uA. Two halves, so
+* that no diffusion lies more than 15 um from its tap.
+Xcas_diode1  cas         cas       VSS         VSS   sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xcas_diode2  cas         cas       VSS         VSS   sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 15 x 15 um holds the bias against the drivers' edges
 Xcas_cap     cas         VSS       sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
