@@ -3,9 +3,9 @@
 # ----------------------------------------------------------------------------
 """Shared parts of trim_search.py and trim_fused.py.
 
-The static decks echo every bisection trial, and the trip point is taken
-here from those trials, so a window that holds no trip point fails rather
-than giving its end. davgate_ctrl in its d_cosim view can simulate only one
+The static decks echo every bisection trial, simulated or decided from the
+seed, and the trip point is taken here from those trials, so a window that
+holds no trip point fails rather than giving its end. davgate_ctrl in its d_cosim view can simulate only one
 transient in an ngspice process, so the search is a deck of its own.
 """
 
@@ -29,8 +29,31 @@ FIRST_RISE_NS = 0.2
 READ_NS       = 30.7
 MAX_STEP      = "20p"
 
+# Each offset is the full bisection, but only the trials within a margin of
+# the seed are simulated, and the others are decided by their side of it.
+# The decisions are not monotonic within about 0.15 mV of the trip point,
+# so a narrower bisection could settle on another crossing. The seed is the
+# preamplifier's balance point plus the latch's share, taken as the middle
+# of its measured spread until the raw trip point has measured it. With the
+# shielded trim columns the share was -3.7 to +1.4 mV over 20 samples at tt
+# and ss_cold, and down to -4.9 mV at ff_hot before them, so the raw and
+# fused margins take that spread with 1.3 mV to spare. At the found code the
+# share had moved by at most 0.16 mV from code 0.
+LATCH_SHARE_MV  = -1.75
+RAW_WINDOW_MV   = 25.6
+RAW_STEPS       = 9
+RAW_MARGIN_MV   = 4.5
+TRIM_WINDOW_MV  = 6.4
+TRIM_STEPS      = 8
+TRIM_MARGIN_MV  = 0.8
+FUSED_MARGIN_MV = 4.5
+
 SAMPLE_TOLERANCE_MV = 0.01
 RAIL_MARGIN         = 0.2
+
+# A trial within about 0.15 mV of the trip point does not repeat its
+# decision, and one within 0.1 mV left DEC at 1.18 V at the read (ss_cold).
+NOISE_BAND_MV       = 0.2
 
 
 class BenchError(Exception):
@@ -156,39 +179,99 @@ echo "preamp_op_mv $&preamp_op"
 """
 
 
-def bisection_control(window_mv, steps, read_ns):
-    """Bisection of TP - TN from -window to +window, one transient a trial."""
-    half = window_mv / 1000
+def balance_control(name):
+    """Balance point of TP - TN in V, set as $name, by a secant over three
+    operating points with CLK low and the latch in reset."""
     return f"""\
+alter vtp dc = 0.2
+op
+let balance = v(xdut.outp) - v(xdut.outn)
+set balance_old = "$&balance"
+destroy all
+set offset_old = 0
+set offset_new = 0.001
+let pass = 0
+while pass < 2
+  let tp_level = 0.2 + $offset_new
+  set tp_value = "$&tp_level"
+  alter vtp dc = $tp_value
+  op
+  let balance = v(xdut.outp) - v(xdut.outn)
+  let offset_next = $offset_new - balance * ($offset_new - $offset_old) / (balance - $balance_old)
+  set offset_old = $offset_new
+  set balance_old = "$&balance"
+  set offset_new = "$&offset_next"
+  destroy all
+  let pass = pass + 1
+end
+set {name} = $offset_new
+let balance_mv = ${name} * 1000
+echo "{name}_mv $&balance_mv"
+"""
+
+
+def code_control(code):
+    lines = [f"alter vtrim{bit} dc = {'$vdd_level' if level else '0'}"
+             for bit, level in enumerate(code_bits(code))]
+    return "\n".join(lines) + "\n"
+
+
+def bisection_control(window_mv, steps, read_ns, margin_mv, seed="$seed"):
+    """Bisection of TP - TN from -window to +window, one transient a trial
+    within the margin of the seed, the other trials decided by their side."""
+    half, margin = window_mv / 1000, margin_mv / 1000
+    return f"""\
+let window_low = {seed} - {margin!r}
+set window_low = "$&window_low"
+let window_high = {seed} + {margin!r}
+set window_high = "$&window_high"
 set low = {-half!r}
 set high = {half!r}
 let step = 0
 while step < {steps}
   let middle = ($low + $high) / 2
-  let tp_level = 0.2 + middle
-  set tp_value = "$&tp_level"
-  alter vtp dc = $tp_value
-  tran 0.1n {read_ns:g}n 0 {MAX_STEP}
-  let level = v(dec)[length(time) - 1]
-  let half_supply = v(vdd_source)[length(time) - 1] / 2
-  let middle = ($low + $high) / 2
-  echo "trial $&middle $&level"
-  if level > half_supply
-    set high = "$&middle"
-  else
-    set low = "$&middle"
+  set middle = "$&middle"
+  set decided = 0
+  if middle > $window_high
+    set decided = 1
+    echo "inferred $middle high"
   end
-  destroy all
+  if middle < $window_low
+    set decided = -1
+    echo "inferred $middle low"
+  end
+  if $decided = 0
+    let tp_level = 0.2 + $middle
+    set tp_value = "$&tp_level"
+    alter vtp dc = $tp_value
+    tran 0.1n {read_ns:g}n 0 {MAX_STEP}
+    let level = v(dec)[length(time) - 1]
+    let half_supply = v(vdd_source)[length(time) - 1] / 2
+    echo "trial $middle $&level"
+    set decided = -1
+    if level > half_supply
+      set decided = 1
+    end
+    destroy all
+  end
+  if $decided = 1
+    set high = $middle
+  else
+    set low = $middle
+  end
   let step = step + 1
 end
 """
 
 
-def static_deck(setting, code, window_mv, steps, read_ns, run_temp=None, check_temp=None):
+def static_deck(setting, code, window_mv, steps, read_ns, margin_mv, latch_share_mv,
+                 run_temp=None, check_temp=None):
     """Trip point with the code held on TRIM and SEARCH low.
 
     The operating point of the sample check is taken first, with TRIM at 0
     and TP = TN, at check_temp where that differs from the run's temperature.
+    The bisection is seeded with the balance point at the code plus the
+    latch's share.
     """
     control = "save v(dec) v(vdd_source) v(xdut.outp) v(xdut.outn)\n"
     if check_temp is not None:
@@ -196,10 +279,9 @@ def static_deck(setting, code, window_mv, steps, read_ns, run_temp=None, check_t
     control += "op\n" + OPERATING_POINT + 'set vdd_level = "$&supply"\ndestroy all\n'
     if check_temp is not None and run_temp is not None:
         control += f"option temp={run_temp:g}\n"
-    for bit, level in enumerate(code_bits(code)):
-        if level:
-            control += f"alter vtrim{bit} dc = $vdd_level\n"
-    control += bisection_control(window_mv, steps, read_ns)
+    control += code_control(code) + balance_control("balance")
+    control += f"let seed = $balance + {latch_share_mv / 1000!r}\nset seed = \"$&seed\"\n"
+    control += bisection_control(window_mv, steps, read_ns, margin_mv)
     return _deck("trim static trip point of cmp_core", setting, TESTER_PINS, control)
 
 
@@ -306,7 +388,7 @@ def one_value(text, key):
 
 
 def trials(text):
-    """(TP - TN in V, DEC level in V) of every bisection trial, in order."""
+    """(TP - TN in V, DEC level in V) of every simulated bisection trial, in order."""
     found = [(float(diff), float(level))
              for diff, level in re.findall(rf"(?m)^trial\s+({NUMBER})\s+({NUMBER})\s*$", text)]
     if len(found) != len(re.findall(r"(?m)^trial\b", text)):
@@ -314,28 +396,46 @@ def trials(text):
     return found
 
 
-def trip_point(found, supply, steps):
-    """Trip point of TP - TN in V, the middle of the last bracket.
+def inferred(text):
+    """(TP - TN in V, True for high) of every trial decided from the seed."""
+    found = [(float(diff), side == "high")
+             for diff, side in re.findall(rf"(?m)^inferred\s+({NUMBER})\s+(high|low)\s*$", text)]
+    if len(found) != len(re.findall(r"(?m)^inferred\b", text)):
+        raise BenchError("an inferred trial line could not be read")
+    return found
 
-    Every trial must give a settled level, every high decision must lie above
-    every low one, and both must occur, or the window held no trip point.
+
+def trip_point(found, supply, steps, decided=()):
+    """Trip point of TP - TN in V, the middle of the bisection's last bracket.
+
+    A trial decides high above half the supply. Both decisions must occur
+    among the simulated trials, or the window about the seed held no trip
+    point. The trials decided from the seed make up the full count of steps.
     """
-    if len(found) != steps:
-        raise BenchError(f"{len(found)} trials in the log, expected {steps}")
-    highs, lows = [], []
-    for diff, level in found:
-        if level > (1 - RAIL_MARGIN) * supply:
-            highs.append(diff)
-        elif level < RAIL_MARGIN * supply:
-            lows.append(diff)
-        else:
-            raise BenchError(f"DEC at {level:.3f} V, not settled, at TP - TN = {diff * 1000:.4f} mV")
+    if len(found) + len(decided) != steps:
+        raise BenchError(f"{len(found) + len(decided)} trials in the log, expected {steps}")
+    highs = [diff for diff, level in found if level > supply / 2]
+    lows = [diff for diff, level in found if level <= supply / 2]
     if not highs or not lows:
         side = "above" if not highs else "below"
         raise BenchError(f"the trip point lies {side} the window: every trial decided alike")
-    if max(lows) >= min(highs):
+
+    # The bisection closes in on the trip point, so its last bracket is set
+    # by the last simulated trial of each decision.
+    trip = (lows[-1] + highs[-1]) / 2
+
+    # A trial within the noise band may decide either way, or leave DEC short
+    # of a rail at the read. Anything beyond it is a fault of the run.
+    band = NOISE_BAND_MV / 1000
+    for diff, level in found:
+        settled = level > (1 - RAIL_MARGIN) * supply or level < RAIL_MARGIN * supply
+        if not settled and abs(diff - trip) > band:
+            raise BenchError(f"DEC at {level:.3f} V, not settled, at TP - TN = {diff * 1000:.4f} mV")
+    lows += [diff for diff, high in decided if not high]
+    highs += [diff for diff, high in decided if high]
+    if max(lows) - min(highs) > band:
         raise BenchError("the decisions are not monotonic in TP - TN")
-    return (max(lows) + min(highs)) / 2
+    return trip
 
 
 def search_code(text):

@@ -24,8 +24,8 @@ def measure(setting, options):
 
     # fused code at the corner's temperature, sample check at 25 C first
     text = common.run_deck(setting, "fused", common.static_deck(
-        setting, code, options.window_mv, options.steps, options.read_ns,
-        run_temp=setting.temp, check_temp=SEARCH_TEMP))
+        setting, code, options.window_mv, options.steps, options.read_ns, common.FUSED_MARGIN_MV,
+        common.LATCH_SHARE_MV, run_temp=setting.temp, check_temp=SEARCH_TEMP))
     temperatures = common.analysis_temperatures(text)
     if not temperatures or abs(temperatures[0] - SEARCH_TEMP) > 0.01:
         raise common.BenchError(f"fused: the check point ran at {temperatures[:1]} C, not {SEARCH_TEMP:g} C")
@@ -33,7 +33,7 @@ def measure(setting, options):
         f"Doing analysis at TEMP = {value}" for value in temperatures[1:]), setting.temp)
     checks["fused"] = common.one_value(text, "preamp_op_mv")
     supply = common.one_value(text, "supply_v")
-    offset = common.trip_point(common.trials(text), supply, options.steps)
+    offset = common.trip_point(common.trials(text), supply, options.steps, common.inferred(text))
 
     common.same_sample(checks)
     return offset * 1000, code, checks
@@ -41,8 +41,8 @@ def measure(setting, options):
 
 def arguments(argv):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--window-mv", type=float, default=6.4)
-    parser.add_argument("--steps", type=int, default=8)
+    parser.add_argument("--window-mv", type=float, default=common.TRIM_WINDOW_MV)
+    parser.add_argument("--steps", type=int, default=common.TRIM_STEPS)
     parser.add_argument("--read-ns", type=float, default=common.READ_NS)
     parser.add_argument("--settle-cycles", type=int, default=2)
     return parser.parse_args(argv)

@@ -68,35 +68,56 @@ rtemp      temp_probe    0 1meg
 * Fused-code procedure
 * ----------------------------------------------------------------------------
 
-* The code is searched at 25 C as in trim_search (SEARCH high, TP = TN, sign
-* bit first, a bit kept while DOUT is high), then held with SEARCH low while
-* the offset is found at the corner's own temperature. The temperature is
-* changed with the temp option between analyses, which keeps the sample's
-* mismatch, and read back from btemp before each part.
-* The offset is found by bisection on TP - TN from -6.4 to +6.4 mV, eight
-* halvings (0.05 mV), each step two clock cycles with DOUT read 12 ns after
-* the second rising edge. A bisection that ends within one step of either end
-* has not bracketed the trip point, and then no figure is printed.
+* The code is searched at 25 C as in trim_search (SEARCH high, TP = TN, the
+* code that a sign-first search keeping a bit while DOUT is high would give),
+* then held with SEARCH low while the offset is found at the corner's own
+* temperature. The temperature is changed with the temp option between
+* analyses, which keeps the sample's mismatch, and read back from btemp
+* before each part.
+* Operating points are taken with CLK low and the latch in reset, so
+* outp - outn gives the preamplifier's balance. The latch adds its own share
+* to the trip point, -3.7 to +1.4 mV over 20 samples at tt and ss_cold with
+* the shielded trim columns and down to -4.9 mV at ff_hot before them, and
+* -1.75 mV is taken for it. The code is predicted where the balance at
+* TP - TN = +1.75 mV crosses zero between the ends of the code range, and
+* walked one code a trial until the trial code decides high and the next one
+* low, which is the search's own result for decisions monotonic in the code.
+* The offset at the corner is seeded with the balance point there, found by
+* a secant over three operating points on TP, less 1.75 mV. It is the full
+* bisection on TP - TN from -6.4 to +6.4 mV in eight halvings (0.05 mV), but
+* only the trials within 4.5 mV of the seed are simulated and the others are
+* decided by their side of the seed. The decisions are not monotonic within
+* about 0.15 mV of the trip point, so a narrower bisection could settle on
+* another crossing, while this one gives the full search's.
+* Every trial runs two clock cycles from its operating point and reads DOUT
+* 12 ns after the second rising edge. One cycle moved the trip point by 0.06
+* to 0.12 mV. A trial decides at half the supply, because one within 0.1 mV
+* of the trip point can leave the latch short of a rail at the read. A
+* bisection with no simulated high or no simulated low decision has not
+* bracketed its trip point within its window, and then no figure is printed.
 * The step is held to 20 ps. The latch splits within about 50 ps of the
 * edge, and at 0.1 ns steps its decision followed numerical error, not the
 * input, for inputs within a few millivolts of the trip point.
 
 .control
 set num_threads=1
-save v(dout) v(vdd_source) v(temp_probe)
+save v(dout) v(vdd_source) v(temp_probe) v(xdut.outp) v(xdut.outn)
 set failed = 0
 
 * corner temperature and supply
 op
 let supply = v(vdd_source)
 set vdd_level = "$&supply"
-let half = supply / 2
-set vdd_half = "$&half"
+let half_supply = supply / 2
+set half_supply = "$&half_supply"
 let corner_temp = v(temp_probe)
 set corner_temp = "$&corner_temp"
 destroy all
 
-* code search at 25 C
+* ----------------------------------------------------------------------------
+* Code search at 25 C
+* ----------------------------------------------------------------------------
+
 option temp=25
 op
 let search_temp = v(temp_probe)
@@ -104,13 +125,62 @@ if abs(search_temp - 25) > 0.01
   set failed = 1
 end
 destroy all
+
+* prediction from the balance at both ends of the code range
 alter vsearch dc = $vdd_level
+alter vtp dc = 0.20175
+alter vtrim0 dc = 0
+alter vtrim1 dc = 0
+alter vtrim2 dc = 0
+alter vtrim3 dc = 0
+alter vtrim4 dc = 0
+alter vtrim5 dc = $vdd_level
+op
+let balance = v(xdut.outp) - v(xdut.outn)
+set balance_bottom = "$&balance"
+destroy all
+alter vtrim0 dc = $vdd_level
+alter vtrim1 dc = $vdd_level
+alter vtrim2 dc = $vdd_level
+alter vtrim3 dc = $vdd_level
+alter vtrim4 dc = $vdd_level
+alter vtrim5 dc = 0
+op
+let balance = v(xdut.outp) - v(xdut.outn)
+let crossing = 63 * $balance_bottom / ($balance_bottom - balance)
+let predicted = floor(crossing)
+if predicted < 0
+  let predicted = 0
+end
+if predicted > 63
+  let predicted = 63
+end
+set found = "$&predicted"
+set predicted = "$&predicted"
+destroy all
 alter vtp dc = 0.2
-set found = 0
-let weight = 32
-while weight >= 1
-  * trial code in offset binary, then onto the pins in two's complement
-  let trial = $found + weight
+
+* walk from the prediction, offset binary
+set up_known = 0
+if $found = 63
+  set up_known = 1
+end
+set here_known = 0
+if $found = 0
+  set here_known = 1
+end
+set walk_trials = 0
+let walk = 0
+while walk < 66
+  let known = $up_known + $here_known
+  if known > 1
+    break
+  end
+  if $up_known = 0
+    let trial = $found + 1
+  else
+    let trial = $found
+  end
   let unsigned = trial
   let bit = 0
   while bit < 6
@@ -126,14 +196,51 @@ while weight >= 1
     alter vtrim$bit_index dc = $pin_level
     let bit = bit + 1
   end
+  set trial = "$&trial"
+  let walk = walk + 1
+  set walk_trials = "$&walk"
   tran 0.1n 34n 0 20p
   let decision = v(dout)[length(time) - 1]
-  if decision > $vdd_half
-    let trial = $found + weight
-    set found = "$&trial"
+  echo "trial code $trial $&decision"
+  set decided = 0
+  if decision > $half_supply
+    set decided = 1
+  else
+    if decision < $half_supply
+      set decided = -1
+    else
+      set failed = 1
+    end
   end
   destroy all
-  let weight = weight / 2
+  if $up_known = 0
+    if $decided = 1
+      set found = $trial
+      set here_known = 1
+      if $found = 63
+        set up_known = 1
+      end
+    else
+      set up_known = 1
+    end
+  else
+    if $decided = 1
+      set here_known = 1
+    else
+      let lower = $found - 1
+      set found = "$&lower"
+      if $found = 0
+        set here_known = 1
+      end
+    end
+  end
+  if $decided = 0
+    break
+  end
+end
+let known = $up_known + $here_known
+if known < 2
+  set failed = 1
 end
 
 * found code onto the pins
@@ -156,7 +263,10 @@ let fused_code = $found - 32
 set fused_code = "$&fused_code"
 alter vsearch dc = 0
 
-* offset at the corner's temperature
+* ----------------------------------------------------------------------------
+* Offset at the corner's temperature
+* ----------------------------------------------------------------------------
+
 option temp=$corner_temp
 op
 let measure_temp = v(temp_probe)
@@ -165,38 +275,103 @@ if abs(measure_temp - $corner_temp) > 0.01
 end
 set measure_temp = "$&measure_temp"
 destroy all
+
+* seed, the balance point at the corner less the latch's usual share
+alter vtp dc = 0.2
+op
+let balance = v(xdut.outp) - v(xdut.outn)
+set balance_old = "$&balance"
+destroy all
+set offset_old = 0
+set offset_new = 0.001
+let pass = 0
+while pass < 2
+  let tp_level = 0.2 + $offset_new
+  set tp_value = "$&tp_level"
+  alter vtp dc = $tp_value
+  op
+  let balance = v(xdut.outp) - v(xdut.outn)
+  let offset_next = $offset_new - balance * ($offset_new - $offset_old) / (balance - $balance_old)
+  set offset_old = $offset_new
+  set balance_old = "$&balance"
+  set offset_new = "$&offset_next"
+  destroy all
+  let pass = pass + 1
+end
+let seed_fused = $offset_new - 0.00175
+set seed_fused = "$&seed_fused"
+
+* full bisection, trials beyond 4.5 mV of the seed decided from it
+let window_low = $seed_fused - 0.0045
+set window_low = "$&window_low"
+let window_high = $seed_fused + 0.0045
+set window_high = "$&window_high"
 set low = -0.0064
 set high = 0.0064
+set highs = 0
+set lows = 0
 let step = 0
 while step < 8
   let middle = ($low + $high) / 2
-  let tp_level = 0.2 + middle
-  set tp_value = "$&tp_level"
-  alter vtp dc = $tp_value
-  tran 0.1n 34n 0 20p
-  let decision = v(dout)[length(time) - 1]
-  let middle = ($low + $high) / 2
-  if decision > $vdd_half
-    set high = "$&middle"
-  else
-    set low = "$&middle"
+  set middle = "$&middle"
+  set decided = 0
+  if middle > $window_high
+    set decided = 1
   end
-  destroy all
+  if middle < $window_low
+    set decided = -1
+  end
+  if $decided = 0
+    let tp_level = 0.2 + $middle
+    set tp_value = "$&tp_level"
+    alter vtp dc = $tp_value
+    tran 0.1n 34n 0 20p
+    let decision = v(dout)[length(time) - 1]
+    echo "trial fused $middle $&decision"
+    if decision > $half_supply
+      set decided = 1
+      let count = $highs + 1
+      set highs = "$&count"
+    end
+    if decision < $half_supply
+      set decided = -1
+      let count = $lows + 1
+      set lows = "$&count"
+    end
+    destroy all
+  end
+  if $decided = 0
+    set failed = 1
+  end
+  if $decided = 1
+    set high = $middle
+  else
+    set low = $middle
+  end
   let step = step + 1
 end
-let offset_fused = ($low + $high) / 2
-if abs(offset_fused) > 0.00635
+if $highs = 0
   set failed = 1
 end
+if $lows = 0
+  set failed = 1
+end
+let offset_fused = ($low + $high) / 2
 let offset_fused = offset_fused * 1000
 set offset_fused_mv = "$&offset_fused"
+
+* seed and walk, for sizing the window
+let seed_fused = $seed_fused * 1000
+let predicted_code = $predicted - 32
+echo "seed fused_mv $&seed_fused"
+echo "walk predicted $&predicted_code trials $walk_trials"
 
 if $failed = 0
   echo "offset_fused_mv = $offset_fused_mv"
   echo "fused_code = $fused_code"
   echo "measure_temp_c = $measure_temp"
 else
-  echo "trim_fused: a trip point lies outside its window, or a temperature did not take"
+  echo "trim_fused: a trip point lies outside its window, a decision did not settle, or a temperature did not take"
 end
 .endc
 

@@ -15,11 +15,13 @@ def measure(setting, options):
 
     # raw offset
     text = common.run_deck(setting, "raw", common.static_deck(
-        setting, 0, options.raw_window_mv, options.raw_steps, options.read_ns))
+        setting, 0, options.raw_window_mv, options.raw_steps, options.read_ns, common.RAW_MARGIN_MV,
+        common.LATCH_SHARE_MV))
     common.check_temperatures("raw", text, setting.temp)
     supply = common.one_value(text, "supply_v")
     checks["raw"] = common.one_value(text, "preamp_op_mv")
-    offset_before = common.trip_point(common.trials(text), supply, options.raw_steps)
+    offset_before = common.trip_point(common.trials(text), supply, options.raw_steps, common.inferred(text))
+    latch_share_mv = offset_before * 1000 - common.one_value(text, "balance_mv")
 
     # SAR search
     common.link_image(setting)
@@ -30,10 +32,11 @@ def measure(setting, options):
 
     # offset at the SAR's code
     text = common.run_deck(setting, "trimmed", common.static_deck(
-        setting, code, options.trim_window_mv, options.trim_steps, options.read_ns))
+        setting, code, options.trim_window_mv, options.trim_steps, options.read_ns, common.TRIM_MARGIN_MV,
+        latch_share_mv))
     common.check_temperatures("trimmed", text, setting.temp)
     checks["trimmed"] = common.one_value(text, "preamp_op_mv")
-    offset_after = common.trip_point(common.trials(text), supply, options.trim_steps)
+    offset_after = common.trip_point(common.trials(text), supply, options.trim_steps, common.inferred(text))
 
     common.same_sample(checks)
     return offset_before * 1000, offset_after * 1000, code, checks
@@ -41,10 +44,10 @@ def measure(setting, options):
 
 def arguments(argv):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--raw-window-mv", type=float, default=25.6)
-    parser.add_argument("--raw-steps", type=int, default=9)
-    parser.add_argument("--trim-window-mv", type=float, default=6.4)
-    parser.add_argument("--trim-steps", type=int, default=8)
+    parser.add_argument("--raw-window-mv", type=float, default=common.RAW_WINDOW_MV)
+    parser.add_argument("--raw-steps", type=int, default=common.RAW_STEPS)
+    parser.add_argument("--trim-window-mv", type=float, default=common.TRIM_WINDOW_MV)
+    parser.add_argument("--trim-steps", type=int, default=common.TRIM_STEPS)
     parser.add_argument("--read-ns", type=float, default=common.READ_NS)
     parser.add_argument("--settle-cycles", type=int, default=2)
     return parser.parse_args(argv)

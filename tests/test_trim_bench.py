@@ -16,14 +16,18 @@ import trim_common as common  # noqa: E402
 SUPPLY = 1.8
 
 
-def bisection_log(trip_v, window_mv, steps, supply=SUPPLY):
+def bisection_log(trip_v, window_mv, steps, supply=SUPPLY, seed_mv=None, margin_mv=None):
     """The trial lines that the deck's bisection would echo for a trip point."""
     low, high = -window_mv / 1000, window_mv / 1000
     lines = [f"supply_v {supply}", "preamp_op_mv 14.2528"]
     for _ in range(steps):
         middle = (low + high) / 2
         level = supply if middle > trip_v else 0.0
-        lines.append(f"trial {middle!r} {level!r}")
+        if seed_mv is not None and abs(middle * 1000 - seed_mv) > margin_mv:
+            level = supply if middle * 1000 > seed_mv else 0.0
+            lines.append(f"inferred {middle!r} {'high' if level else 'low'}")
+        else:
+            lines.append(f"trial {middle!r} {level!r}")
         if level > supply / 2:
             high = middle
         else:
@@ -70,6 +74,22 @@ def test_unsettled_decision_fails():
         common.trip_point(common.trials(text), SUPPLY, 7)
 
 
+def test_unsettled_decision_at_trip_point_counts_by_half_supply():
+    text = bisection_log(0.00002, 3.2, 7)
+    last = text.strip().split("\n")[-1]
+    assert last.startswith("trial ")
+    diff = last.split()[1]
+    text = text.replace(last, f"trial {diff} 1.18")
+    found = common.trip_point(common.trials(text), SUPPLY, 7)
+    assert found * 1000 == pytest.approx(0.0, abs=0.051)
+
+
+def test_non_monotonic_within_noise_band_is_accepted():
+    found = [(0.0, SUPPLY), (-0.0016, 0.0), (-0.0008, 0.0), (-0.0004, 0.0), (-0.0002, SUPPLY),
+             (-0.0003, SUPPLY), (-0.00035, 0.0), (-0.00025, 0.0)]
+    assert common.trip_point(found, SUPPLY, 8) * 1000 == pytest.approx(-0.275, abs=1e-9)
+
+
 def test_non_monotonic_decisions_fail():
     found = [(0.0, SUPPLY), (-0.0016, 0.0), (-0.0008, SUPPLY), (0.0008, 0.0)]
     with pytest.raises(common.BenchError, match="monotonic"):
@@ -85,6 +105,79 @@ def test_missing_or_garbled_trials_fail():
         common.trials(text.replace("trial 0.0 ", "trial 0.0x "))
     with pytest.raises(common.BenchError):
         common.one_value("", "supply_v")
+
+
+# ----------------------------------------------------------------------------
+# Seeded bisection
+# ----------------------------------------------------------------------------
+
+def seeded_trip(text, steps):
+    return common.trip_point(common.trials(text), SUPPLY, steps, common.inferred(text))
+
+
+@pytest.mark.parametrize("trip_mv, seed_mv", [(-5.4053, -5.7), (-3.0412, -4.2), (-2.2, -3.9), (-6.1, -3.9)])
+def test_seeded_raw_matches_full_bisection(trip_mv, seed_mv):
+    full = common.trip_point(common.trials(bisection_log(trip_mv / 1000, 25.6, 9)), SUPPLY, 9)
+    text = bisection_log(trip_mv / 1000, common.RAW_WINDOW_MV, common.RAW_STEPS,
+                         seed_mv=seed_mv, margin_mv=common.RAW_MARGIN_MV)
+    assert len(common.trials(text)) < common.RAW_STEPS
+    assert seeded_trip(text, common.RAW_STEPS) == pytest.approx(full, abs=1e-12)
+    assert seeded_trip(text, common.RAW_STEPS) * 1000 == pytest.approx(trip_mv, abs=0.051)
+
+
+def test_seeded_trim_matches_full_bisection():
+    full = common.trip_point(common.trials(bisection_log(0.0004871, 6.4, 8)), SUPPLY, 8)
+    text = bisection_log(0.0004871, common.TRIM_WINDOW_MV, common.TRIM_STEPS,
+                         seed_mv=0.3, margin_mv=common.TRIM_MARGIN_MV)
+    assert len(common.trials(text)) < common.TRIM_STEPS
+    assert seeded_trip(text, common.TRIM_STEPS) == pytest.approx(full, abs=1e-12)
+
+
+def test_non_monotonic_band_gives_full_search_crossing():
+    # decisions low at -0.35, high at -0.3 and -0.25, low at -0.2, high above
+    def level(middle_mv):
+        return SUPPLY if middle_mv > -0.325 and not -0.225 < middle_mv < -0.175 else 0.0
+    low, high, lines = -6.4, 6.4, []
+    for _ in range(8):
+        middle = (low + high) / 2
+        if abs(middle - 0.1) > common.TRIM_MARGIN_MV:
+            decided = middle > 0.1
+            lines.append(f"inferred {middle / 1000!r} {'high' if decided else 'low'}")
+        else:
+            decided = level(middle) > 0
+            lines.append(f"trial {middle / 1000!r} {SUPPLY if decided else 0.0!r}")
+        low, high = (low, middle) if decided else (middle, high)
+    assert seeded_trip("\n".join(lines) + "\n", 8) * 1000 == pytest.approx(-0.175, abs=1e-9)
+
+
+@pytest.mark.parametrize("trip_mv", [-9.5, 1.5])
+def test_trip_outside_seed_margin_fails(trip_mv):
+    text = bisection_log(trip_mv / 1000, common.RAW_WINDOW_MV, common.RAW_STEPS,
+                         seed_mv=-3.9, margin_mv=common.RAW_MARGIN_MV)
+    with pytest.raises(common.BenchError, match="window"):
+        seeded_trip(text, common.RAW_STEPS)
+
+
+def test_garbled_or_missing_inferred_trials_fail():
+    text = bisection_log(-0.0041, common.RAW_WINDOW_MV, common.RAW_STEPS, seed_mv=-3.9, margin_mv=3.2)
+    with pytest.raises(common.BenchError, match="inferred"):
+        common.inferred(text.replace(" high\n", " hihg\n", 1))
+    cut = "\n".join(line for line in text.split("\n") if not line.startswith("inferred")) + "\n"
+    with pytest.raises(common.BenchError, match="trials in the log"):
+        seeded_trip(cut, common.RAW_STEPS)
+
+
+def test_static_deck_seed_and_margin(tmp_path):
+    setting = common.Setting(tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice", 27.0)
+    deck = common.static_deck(setting, -7, common.RAW_WINDOW_MV, common.RAW_STEPS, common.READ_NS,
+                              common.RAW_MARGIN_MV, -3.3)
+    assert "let seed = $balance + -0.0033" in deck
+    assert "let window_low = $seed - 0.0045" in deck
+    assert "let window_high = $seed + 0.0045" in deck
+    assert "set low = -0.0256" in deck and "set high = 0.0256" in deck
+    assert "while step < 9" in deck
+    for bit, level in enumerate(common.code_bits(-7)):
+        assert f"alter vtrim{bit} dc = {'$vdd_level' if level else '0'}" in deck
 
 
 # ----------------------------------------------------------------------------

@@ -163,7 +163,9 @@ The kit's cell netlists have no junction areas, so a flip-flop's storage node ho
 
 loop_open starts at BIAS = 9.9 V regulating at M = 60 and opens APD2 at 0.8 us with a bench switch. It prints the peak bias, the trip (BIAS where OVP rises after a whole clock period low) and the overshoot above it, with the stress figures. power_down holds EN low for four cycles, regulates at M = 40 from BIAS = 9.1 V until the clock stops after 20 cycles, and ramps VDD and VDD3 to zero in 1 us while BIAS holds its charge. It prints the largest voltage across two terminals of any thin-oxide device, or two pins of any standard cell, from the start of the ramp (thin_v_max_v), the same over the whole run (thin_v_max_run_v), the A2 peak and the hv figures, judged by pd_vds, pd_vdb and pd_vgs, and ctrl_mismatch_cycles over the cycles before the ramp. Standard cells are taken at their pins, because the kit's cell netlists carry no junction areas and their inner stack nodes float in simulation.
 
-The offset rows run 20 fixed-seed mismatch samples at each corner. trim_search is the tester's procedure over TP, TN and DOUT: a bisection of TP for the raw offset, a six-bit search of the code with SEARCH high, and a bisection at the found code. trim_fused searches the code the same way at 25 C at the corner's process and supply, then holds it with SEARCH low and measures the offset at the corner's own temperature. trim_dac prints the preamplifier gain (about 8 at every corner) beside the trim figures. Both trim benches load IBO with ovp's NMOS diode, as on chip. pump_unit prints the start stress (vgs_start_v, mim_start_v), the substrate share and the charge removed by BLEED_EN pulses of one, two and three cycles.
+The offset rows run 20 fixed-seed mismatch samples at each corner. trim_search (benches/trim_search.py) follows the macro's own search sequence. It bisects TP with TRIM at 0 and SAR_GO low for the raw offset, runs the SAR of davgate_ctrl (its d_cosim view) bit after bit in one transient with TEST and SAR_GO high, reads SAR_CODE, and bisects TP again with that code on TRIM and SAR_GO low, as a tester checks a fused part. Each of the three is an ngspice process of its own, and the bench fails unless all three hold the same mismatch sample (the preamplifier output at TP = TN and code 0 within 0.01 mV). trim_fused (benches/trim_fused.sp) still searches the code statically, each trial from an operating point with SEARCH driven from the bench, at 25 C at the corner's process and supply, and measures the offset of that code at the corner's own temperature. Its version on the SAR's sequence, benches/trim_fused.py, misses at one sample (signoff/pending, trim_sar). Each bisection is seeded from the preamplifier's balance point, found by the secant rule on operating points with the latch in reset, plus the latch's own share (-1.75 mV until the raw trip point has measured it). Only the trials within 4.5 mV (raw and fused) or 0.8 mV (after trim) of the seed are simulated, and the others take their side of the seed, so the figure is that of the full bisection (±25.6 mV in nine halvings, ±6.4 mV in eight). A bisection without a simulated decision on each side prints no figure. A trial decides at half the supply, because one within 0.1 mV of the trip point can leave DEC short of a rail at the read, and trim_search accepts such a level, or a decision out of order, only within 0.2 mV of the trip point. trim_dac prints the preamplifier gain (about 8 at every corner) beside the trim figures. Both trim benches load IBO with ovp's NMOS diode, as on chip.
+
+pump_unit prints the strength and substrate share of chain 0 and the charge removed by BLEED_EN pulses of one, two and three cycles. pump_stress runs all chains at 8.0 and 10.5 V and pump_start starts them into the bias capacitor and from the widest rest state, and both print the stress over the whole run (vgs_start_v, mim_start_v). Each case has rails of its own, because in one deck the other cases' pump current moved the shared 0.5 ohm rails and with them chain 0's substrate share (0.20 % against 0.17 % at tt).
 
 The logic has three command benches with no corner. ctrl_bench (benches/ctrl_bench.sv) runs davgate_ctrl in Icarus around a model of the comparator with an input offset, the half unit while SEARCH is high, and a trim that settles with 5.7 ns. It searches offsets across the trim range, past both ends, and 0.3 and 0.7 LSB from a code, with the comparator stuck high and stuck low, and drops SAR_GO, TEST and EN in the middle of a search. Every cycle it checks the code select, SEARCH, the two-edge hold of each trial and the pump and bleed enables in test mode, and a copy of the logic that reads each trial one cycle early must miss codes. It prints failures. ctrl_reset (benches/ctrl_reset.sv) runs the RTL and the mapped netlist with the kit's cell models and prints unknown_outputs, the output bits that are ever x or z after EN. ctrl_flow (scripts/ctrl_flow.py, flow/davgate_ctrl/) takes davgate_ctrl through the stock sky130hd OpenROAD flow on a 70 by 70 um die with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and a 5 % derate, and prints the worst setup and hold slack of the two corners and the router's violation count. The planted logic fault (tests/faults/sar_early_read.patch) reads each trial one cycle early, which ctrl_bench must catch.
 
