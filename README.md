@@ -19,43 +19,45 @@ davgate is an avalanche-photodiode bias and gain-control macro for SKY130 optica
 
 ## 1 Results
 
-The table below gives every row of the specification and of the project's own configuration, from the closing CI run of this work (`.ci/run` on a clean clone of commit aeac57d with an empty HOME, which ran `signoff run signoff/cmp_core.toml` and `signoff run signoff/davgate.toml` at once). Rows that use the comparator come from its extracted layout (capacitance only), and every other block from its schematic with estimated wire loads. Offset and ovp rows hold over 20 fixed-seed mismatch samples at each corner. signoff/cmp_core.toml ended SIGNOFF PASS and signoff/davgate.toml SIGNOFF OPEN, with model_agree the only row that failed, as it stands in signoff/pending.
+The table below gives every row of the specification and of the project's own configuration, from the closing CI run of this work (`.ci/run` on a clean clone of commit 7be2923 with an empty HOME, which ran `signoff run signoff/cmp_core.toml` and `signoff run signoff/davgate.toml` at once). Rows that use the comparator come from its extracted layout (capacitance only), and every other block from its schematic with estimated wire loads. Offset and ovp rows hold over 20 fixed-seed mismatch samples at each corner. signoff/cmp_core.toml ended SIGNOFF PASS and signoff/davgate.toml SIGNOFF OPEN, with 52 of 53 items passed and model_agree the only row that failed, as it stands in signoff/pending.
 
 | Row              | Limit              | tt       | ss_cold  | ff_hot   | Netlist    | Status              |
 |------------------|--------------------|----------|----------|----------|------------|---------------------|
-| function_tt      | ±2.5 %             | 0.61 %   |          |          | extracted core | met             |
-| gain_m10         | ±2.5 %             | 0.37 %   | -0.14 %  | 1.20 %   | extracted core | met             |
-| gain_m40         | ±2.5 %             | 0.61 %   | 0.02 %   | 1.46 %   | extracted core | met             |
-| gain_m60         | ±2.5 % (stretch)   | 0.89 %   | 0.27 %   | 1.83 %   | extracted core | met             |
-| ripple_m10       | at most 60 mV      | 31.1     | 27.6     | 32.8     | extracted core | met             |
-| ripple_m40       | at most 60 mV      | 36.9     | 34.3     | 38.6     | extracted core | met             |
-| ripple at M = 60 | printed            | 77.2     | 70.3     | 75.9     | extracted core | no row          |
+| function_tt      | ±2.5 %             | 0.34 %   |          |          | extracted core | met             |
+| gain_m10         | ±2.5 %             | 0.28 %   | -0.30 %  | 0.80 %   | extracted core | met             |
+| gain_m40         | ±2.5 %             | 0.34 %   | -0.05 %  | 1.01 %   | extracted core | met             |
+| gain_m60         | ±2.5 % (stretch)   | 0.78 %   | 0.13 %   | 1.55 %   | extracted core | met             |
+| ripple_m10       | at most 60 mV      | 30.9     | 27.6     | 32.8     | extracted core | met             |
+| ripple_m40       | at most 60 mV      | 41.5     | 33.7     | 42.2     | extracted core | met             |
+| ripple at M = 60 | printed            | 76.9     | 70.6     | 76.5     | extracted core | no row          |
 | vds_m10/40/60    | at most 10.5 V     | 9.83 (worst of the three benches, ff_hot) | | | extracted core | met |
 | vgs_m10/40/60    | at most 5.5 V      | 4.72     |          |          | extracted core | met (worst at tt) |
 | mim_m10/40/60    | at most 5.0 V      | 4.08 (worst, ff_hot) | | | extracted core | met          |
-| current_tt       | at most 1000 uA    | 556      |          |          | extracted core | met             |
-| offset_trimmed   | ±1.5 mV            | -0.68 to 0.53 | -0.53 to 0.58 | -0.73 to 0.43 | extracted core | met |
-| offset_untrimmed | reported           | -5.5 to 0.1 | -4.1 to 1.5 | -6.4 to -1.5 | extracted core | no limit     |
-| trim_fused       | ±1.5 mV            | -0.68 to 0.53 | -1.13 to 0.58 | -0.73 to 1.08 | extracted core | met |
-| trim_range_pos   | at least 25 mV     | 37.9     | 38.7     | 36.5     | extracted core | met             |
-| trim_range_neg   | at most -25 mV     | -39.3    | -39.8    | -38.0    | extracted core | met             |
-| trim_lsb         | 0.8 to 1.5 mV      | 1.22     | 1.25     | 1.18     | extracted core | met (both configurations) |
-| preamp_gain      | printed            | 7.85     | 7.43     | 7.93     | extracted core | no row          |
-| bias_start       | at most 2.0 us     | 0.55 to 1.33 over the corners | | | schematic | met            |
-| bandgap_pm       | at least 45 deg    | 54.4 to 59.0 over the corners | | | schematic | met            |
-| pump_substrate   | at most 10 %       | 4.36 (worst, ss_cold) | | | schematic  | met                 |
-| pump_start_vgs   | at most 5.5 V      | 5.41 (worst, ss_cold) | | | schematic  | met                 |
-| pump_start_mim   | at most 5.0 V      | 4.56 (worst, ff_hot) | | | schematic  | met                 |
-| ovp_trip         | 10.0 to 10.35 V    | 10.036 to 10.247 over 60 samples | | | schematic | met        |
-| ovp_pre_swing    | at most 1.98 V     | 1.83 (worst, ff_hot) | | | schematic  | met                 |
-| open_bias        | at most 10.5 V     | 10.25    | 10.23    | 10.21    | extracted core | met             |
+| current_tt       | at most 1000 uA    | 569      |          |          | extracted core | met             |
+| offset_trimmed   | ±1.5 mV            | -1.13 to 0.63 | -0.88 to 0.58 | -1.03 to 0.33 | extracted core, SAR sequence | met |
+| offset_untrimmed | reported           | -4.6 to 8.0 | -3.5 to 9.2 | -5.5 to 6.4 | extracted core | no limit     |
+| trim_fused       | ±1.5 mV            | -0.78 to 0.58 | -1.08 to 0.58 | -0.63 to 0.88 | extracted core, static search | met |
+| trim_range_pos   | at least 25 mV     | 37.9     | 38.6     | 36.5     | extracted core | met             |
+| trim_range_neg   | at most -25 mV     | -39.3    | -40.0    | -38.1    | extracted core | met             |
+| trim_lsb         | 0.8 to 1.5 mV      | 1.23     | 1.25     | 1.18     | extracted core | met (both configurations) |
+| preamp_gain      | printed            | 7.85     | 7.44     | 7.93     | extracted core | no row          |
+| bias_start       | at most 2.0 us     | 0.84     | 1.33     | 0.55     | schematic  | met                 |
+| bandgap_pm       | at least 45 deg    | 54.4     | 59.0     | 54.8     | schematic  | met                 |
+| pump_substrate   | at most 10 %       | 0.17     | 4.34     | 0.01     | schematic  | met                 |
+| pump_start_vgs   | at most 5.5 V      | 5.03     | 5.38     | 5.41     | schematic  | met                 |
+| pump_stress_vgs  | at most 5.5 V      | 4.78     | 5.42     | 4.54     | schematic  | met                 |
+| pump_start_mim   | at most 5.0 V      | 4.22     | 4.06     | 4.41     | schematic  | met                 |
+| pump_stress_mim  | at most 5.0 V      | 4.22     | 4.06     | 4.56     | schematic  | met                 |
+| ovp_trip         | 10.0 to 10.35 V    | 10.036 to 10.249 over 60 samples | | | schematic | met        |
+| ovp_pre_swing    | at most 1.98 V     | 1.63     | 1.41     | 1.84     | schematic  | met                 |
+| open_bias        | at most 10.5 V     | 10.27    | 10.23    | 10.23    | extracted core | met             |
 | open_overshoot   | at most 150 mV     | 40       | 22       | 37       | extracted core | met             |
-| open_vds, open_vdb | at most 10.5 V   | 10.27 (worst, tt) | | | extracted core | met          |
-| open_vgs         | at most 5.5 V      | 4.81     | 4.80     | 4.48     | extracted core | met             |
-| open_mim         | at most 5.0 V      | 4.09     | 3.92     | 4.23     | extracted core | met             |
+| open_vds, open_vdb | at most 10.5 V   | 10.27 (worst, tt and ff_hot) | | | extracted core | met  |
+| open_vgs         | at most 5.5 V      | 4.80     | 4.81     | 4.49     | extracted core | met             |
+| open_mim         | at most 5.0 V      | 4.10     | 3.92     | 4.23     | extracted core | met             |
 | power_down_thin  | at most 1.98 V     | 1.80     | 1.62     | 1.98     | extracted core | met             |
-| pd_vds, pd_vdb   | at most 10.5 V     | 9.34     | 9.21     | 9.50     | extracted core | met             |
-| pd_vgs           | at most 5.5 V      | 4.80     | 4.79     | 4.49     | extracted core | met             |
+| pd_vds, pd_vdb   | at most 10.5 V     | 9.34     | 9.20     | 9.50     | extracted core | met             |
+| pd_vgs           | at most 5.5 V      | 4.81     | 4.79     | 4.49     | extracted core | met             |
 | ctrl_m10, ctrl_m40, ctrl_m60, ctrl_open, ctrl_pd | at most 0 cycles | 0 | 0 | 0 | extracted core | met |
 | ctrl_bench       | 0 failures         | 0        |          |          | RTL        | met                 |
 | ctrl_reset       | 0 unknown outputs  | 0        |          |          | RTL and mapped netlist | met     |
@@ -64,9 +66,9 @@ The table below gives every row of the specification and of the project's own co
 | ctrl_route       | 0 violations       | 0        |          |          | routed     | met                 |
 | model_agree      | ±1 %               |          |          |          |            | not built, pending  |
 
-The three planted faults were caught: ovp_divider_skip by ovp_trip, sar_early_read by ctrl_bench (239 failures) and mim_plate_via by LVS of the drawn core. The stress rows of the loop benches give the worst of the three gain settings. The ripple at M = 60 is printed and has no row, as the specification binds ripple in regulation at M = 10 and 40 only. ctrl_mismatch_cycles, the cycles in which PUMP_EN or BLEED_EN leave the cycle model of loop_ctrl fed the run's own decisions, is 0 in all fifteen whole-circuit runs, with the logic as cells and Gear integration in loop_m40 and power_down and as XSPICE gates in the others (section 6). power_down gives up to 2.22 V over the whole run at ff_hot, on the ovp latch input (thin_v_max_run_v), which stands open as ovp_kickback. power_down_thin, from the start of the supply ramp, is met.
+The three planted faults were caught: ovp_divider_skip by ovp_trip (at its late trip 5 of the 60 runs find no trip on the slow ramp and print no trip_v), sar_early_read by ctrl_bench (239 failures) and mim_plate_via by LVS of the drawn core. The stress rows of the loop benches give the worst of the three gain settings. The ripple at M = 60 is printed and has no row, as the specification binds ripple in regulation at M = 10 and 40 only. ctrl_mismatch_cycles, the cycles in which PUMP_EN or BLEED_EN leave the cycle model of loop_ctrl fed the run's own decisions, is 0 in all fifteen whole-circuit runs, with the logic as cells and Gear integration in loop_m40 and power_down and as XSPICE gates in the others (section 6). power_down gives up to 2.22 V over the whole run at ff_hot, on the ovp latch input (thin_v_max_run_v), which stands open as ovp_kickback. power_down_thin, from the start of the supply ramp, is met.
 
-The trim rows still come from the static decks (trim_search and trim_fused), whose tester searches each trial from an operating point with SEARCH driven from the bench. On the extracted core the on-chip SAR, run bit after bit in one transient (benches/trim_search.py), lands up to 4 codes from the static code, because each code change disturbs the cascode bias and, through the channel wiring, the trim group nodes. That stands open as trim_sar in signoff/pending (doc/design_failures.md, section 3, items 11 and 12). Every row that is missed or not built, and each part not yet built (the model and the fault that must move its figure), stands in signoff/pending with its reason. The crossings are recorded in doc/crossings.md.
+offset_trimmed comes from the macro's own search sequence (benches/trim_search.py, the SAR of davgate_ctrl bit after bit in one transient on the extracted core). trim_fused still comes from the static deck, whose search takes each trial from an operating point with SEARCH driven from the bench. On the SAR's sequence (benches/trim_fused.py, 60 samples in a separate `signoff sim` run of 7be2923's core) it gave -1.725 mV at ss_cold sample 10, because the SAR still lands one code below the nearest one on some samples. That stands open as trim_sar in signoff/pending (Design failures, section 3, items 11 to 13). Every row that is missed or not built, and each part not yet built (the model and the fault that must move its figure), stands in signoff/pending with its reason. The crossings are recorded in doc/crossings.md.
 
 ## 2 Blocks
 
@@ -92,7 +94,7 @@ No pump device takes its gate from a neighbouring chain node. The first restore 
 
 ## 3 Drawn core
 
-cmp_core is drawn by one gdstk script, layout/cmp_core.py, which `make layout` runs into build/gds/cmp_core.gds. The script takes the connections from spice/cmp_core.spice and holds every device size in a table that it checks against the schematic before it draws. The input pair is a common centroid on its own well, the load resistors are a common centroid with both outputs at the centre, and the 63 trim units with the fixed, half and cascode-bias units form a 4 by 22 array whose bits are paired about the centre, with shorted dummies at the row ends. The latch halves are mirrored, and the comparator's nets run between VSS shield tracks, in equal lengths for each pair, on a metal4 spine ordered as a mirror about latch_p and latch_n. Other nets share metal3 tracks in the channels above and below each row. The core measures 196 by 372 um (73,002 um2), most of it wiring.
+cmp_core is drawn by one gdstk script, layout/cmp_core.py, which `make layout` runs into build/gds/cmp_core.gds. The script takes the connections from spice/cmp_core.spice and holds every device size in a table that it checks against the schematic before it draws. The input pair is a common centroid on its own well, the load resistors are a common centroid with both outputs at the centre, and the 63 trim units with the fixed, half and cascode-bias units form a 4 by 22 array whose bits are paired about the centre, with shorted dummies at the row ends. The latch halves are mirrored, and the comparator's nets run between VSS shield tracks, in equal lengths for each pair, on a metal4 spine ordered as a mirror about latch_p and latch_n. The metal4 column of every trim group net runs between two shield columns on VDD, shared by neighbouring groups, because a gate column 0.4 um away coupled up to 14 fF into a group and moved the on-chip search by several codes (Design failures, section 3, item 13). Other nets share metal3 tracks in the channels above and below each row. The core measures 196 by 375 um (about 73,500 um2), most of it wiring.
 
 ![drawn comparator core](doc/cmp_core_layout.png)
 
@@ -186,16 +188,16 @@ A whole-circuit run spends its time in device evaluation, and the logic's cells 
 
 Every variant took the same pump and bleed enables in all 39 cycles of the cut, and the mean of BIAS over its last 10 cycles agreed within 1.1 mV. Gear costs 40 to 60 % here, because the cells need it (DR27). KLU took the same time points as SPARSE and cut the transient by a third, so the cell benches (loop_m40, power_down) use Gear with KLU. The benches whose rows need no cells (loop_m10, loop_m60, loop_open) run the gate view with trapezoidal integration and trtol 7. Full runs: loop_m40 at tt with cells, Gear and SPARSE took 53 min 29 s beside six other runs, and loop_m10 with the gate view 7 min 25 s at tt, 6 min 45 s at ff_hot and 6 min 4 s at ss_cold. `make` runs loop_m40 at tt, with cells, Gear and KLU.
 
-A trim trial (two clock cycles from an operating point at a 20 ps step, on the extracted core) takes about 5 s, 0.4 s of it the operating point. trim_dac takes its rows from clocked trip points at codes -32, 0 and +31 only, each bisected over 10 mV either side of the static crossing, and its steps from the static preamplifier at every code, found by the secant rule on operating points (4 min 15 s at tt, against about 10 min). The trim decks bisect the raw offset in nine halvings over ±25.6 mV and the trimmed offset in eight over ±6.4 mV, 23 trials in trim_search and 14 in trim_fused, against 30 and 18.
+A trim trial (two clock cycles from an operating point at a 20 ps step, on the extracted core) takes about 5 s, 0.4 s of it the operating point. trim_dac takes its rows from clocked trip points at codes -32, 0 and +31 only, each bisected over 10 mV either side of the static crossing, and its steps from the static preamplifier at every code, found by the secant rule on operating points (4 min 15 s at tt, against about 10 min). The trim benches seed each bisection from operating points and simulate only the trials near the seed (section 6), which took trim_search's static version from 121 to about 80 s a sample on the same samples with the same figures. trim_search now runs the SAR's own search, a 293 ns transient, between its two bisections, at 91 to 135 s a sample. pump_unit was one deck of seven cases at 1,088 to 1,307 s a corner, 210 s of it in parsing and subcircuit expansion. Split into pump_unit, pump_stress and pump_start, its longest run takes 244 s. ovp_trip ends 1.5 us after the drop that follows the slow-ramp trip, rather than at a fixed 8 us, and takes 16 to 27 s a run against about 35 s. signoff starts the benches in the order of their first rows, and the specification's rows come first, so the project rows of power_down and the pump benches lead the project's own.
 
-The following table gives the wall time of each CI stage in the closing run (`.ci/run` on a clean clone of commit aeac57d, eight cores, with an empty HOME). The two configurations run at once.
+The following table gives the wall time of each CI stage in the closing run (`.ci/run` on a clean clone of commit 7be2923, eight cores, with an empty HOME). The two configurations run at once, signoff/cmp_core.toml with two jobs and signoff/davgate.toml with eight.
 
 | Stage                         | Wall time      |
 |-------------------------------|----------------|
 | tool check                    | 0 s            |
-| build, with the Python environment | 83 s      |
-| pytest (129 tests)            | 79 s           |
-| signoff run, both at once     | 88 min 8 s     |
-| whole .ci/run                 | 90 min 50 s    |
+| build, with the Python environment | 58 s      |
+| pytest (141 tests)            | 54 s           |
+| signoff run, both at once     | 60 min 6 s     |
+| whole .ci/run                 | 61 min 58 s    |
 
-signoff/cmp_core.toml took its first 10 minutes on two cores. In signoff/davgate.toml the benches took about 30,200 run-seconds (the sum of each run's wall time, from its run folder) and the faults 12 minutes. The five longest runs were loop_m40 at ss_cold (2,035 s), tt (1,884 s) and ff_hot (1,878 s), all three with the logic as cells, and pump_unit at tt (1,307 s) and ss_cold (1,296 s). The trim benches took 12,600 run-seconds over their 120 samples (about 117 s a trim_search sample and 93 s a trim_fused one), against 14,500 in the run of 34dfc89, loop_m10 and loop_m60 with the gate view 416 to 588 s each, and power_down, which started last, 7 to 8 minutes each with few other runs beside it. The run is over the 70 minutes set for it and stands in signoff/pending as run_cost, with the next levers: signoff starts the benches in the order of the rows rather than of the configuration, so power_down and pump_unit, whose rows are the project's and come last, ran at the end; and the trim samples, where a trial costs about 5 s of 20 ps steps. The main job, `make`, runs loop_m40 at tt with the cells, which took 31 min in this run beside the other simulations.
+signoff/cmp_core.toml ended after 11 minutes. In signoff/davgate.toml the benches took about 22,900 run-seconds (the sum of each run's wall time, from its run folder) and ended 53 minutes in, and the two faults 7 min 51 s. The five longest runs were loop_m40 at ss_cold (2,160 s), tt (1,961 s) and ff_hot (1,848 s), all three with the logic as cells, and loop_m60 at ss_cold (658 s) and tt (623 s) with the gate view. trim_search took 6,400 run-seconds over its 60 samples (91 to 135 s each), trim_fused 3,550 (44 to 75 s) and ovp_trip 1,340 over 63 runs. The last minutes are the fault ovp_divider_skip, which reruns ovp_trip's 60 samples at four jobs. The main job, `make`, runs loop_m40 at tt with the cells, which took 33 min in this run beside the other simulations.

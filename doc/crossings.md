@@ -58,4 +58,4 @@ The following table gives the runs behind the figures. Each is `signoff sim cros
 
 One case is open, and it stands in signoff/pending.
 
-pump_unit puts more than the 5.5 V of pump_start_vgs across one gate oxide at two crossings (crossing_pump_start): 5.62 V at ss_cold_rc_low, from the start with BIAS held at 10.5 V (5.54 V from the widest rest state), and 5.84 V at ff_hot_rc_high, from the widest rest state. ss_cold_rc_low differs from the design corner ss_cold only in its resistors and capacitors. mim_start_v meets its 5.0 V at every crossing. The cause is analysed in doc/design_failures.md, section 6. bias_start took 2.39 us at ss_hot in run A, because the bandgap drove the 2 pF of the ovp reference filter through only 100 kohm (doc/design_failures.md, section 6). With the filter at 1 Mohm and 1 pF it settles within 1.01 us at every crossing (run C).
+pump_unit puts more than the 5.5 V of pump_start_vgs across one gate oxide at two crossings (crossing_pump_start): 5.62 V at ss_cold_rc_low, from the start with BIAS held at 10.5 V (5.54 V from the widest rest state), and 5.84 V at ff_hot_rc_high, from the widest rest state. ss_cold_rc_low differs from the design corner ss_cold only in its resistors and capacitors. mim_start_v meets its 5.0 V at every crossing. The cause is analysed in Design failures, section 6. bias_start took 2.39 us at ss_hot in run A, because the bandgap drove the 2 pF of the ovp reference filter through only 100 kohm (Design failures, section 6). With the filter at 1 Mohm and 1 pF it settles within 1.01 us at every crossing (run C).
