@@ -188,7 +188,7 @@ A whole-circuit run spends its time in device evaluation, and the logic's cells 
 
 Every variant took the same pump and bleed enables in all 39 cycles of the cut, and the mean of BIAS over its last 10 cycles agreed within 1.1 mV. Gear costs 40 to 60 % here, because the cells need it (DR27). KLU took the same time points as SPARSE and cut the transient by a third, so the cell benches (loop_m40, power_down) use Gear with KLU. The benches whose rows need no cells (loop_m10, loop_m60, loop_open) run the gate view with trapezoidal integration and trtol 7. Full runs: loop_m40 at tt with cells, Gear and SPARSE took 53 min 29 s beside six other runs, and loop_m10 with the gate view 7 min 25 s at tt, 6 min 45 s at ff_hot and 6 min 4 s at ss_cold. `make` runs loop_m40 at tt, with cells, Gear and KLU.
 
-A trim trial (two clock cycles from an operating point at a 20 ps step, on the extracted core) takes about 5 s, 0.4 s of it the operating point. trim_dac takes its rows from clocked trip points at codes -32, 0 and +31 only, each bisected over 10 mV either side of the static crossing, and its steps from the static preamplifier at every code, found by the secant rule on operating points (4 min 15 s at tt, against about 10 min). The trim benches seed each bisection from operating points and simulate only the trials near the seed (section 6), which took trim_search's static version from 121 to about 80 s a sample on the same samples with the same figures. trim_search now runs the SAR's own search, a 293 ns transient, between its two bisections, at 91 to 135 s a sample. pump_unit was one deck of seven cases at 1,088 to 1,307 s a corner, 210 s of it in parsing and subcircuit expansion. Split into pump_unit, pump_stress and pump_start, its longest run takes 244 s. ovp_trip ends 1.5 us after the drop that follows the slow-ramp trip, rather than at a fixed 8 us, and takes 16 to 27 s a run against about 35 s. signoff starts the benches in the order of their first rows, and the specification's rows come first, so the project rows of power_down and the pump benches lead the project's own.
+A trim trial (two clock cycles from an operating point at a 20 ps step, on the extracted core) takes about 5 s, 0.4 s of it the operating point. trim_dac takes its rows from clocked trip points at codes -32, 0 and +31 only, each bisected over 10 mV either side of the static crossing, and its steps from the static preamplifier at every code, found by the secant rule on operating points (4 min 15 s at tt, against about 10 min). The trim benches seed each bisection from operating points and simulate only the trials near the seed (section 6), which took trim_search's static version from 121 to about 80 s a sample with the same figures (`signoff sim` of 3 samples at tt and ff_hot on the core of 5e2b311). trim_search now runs the SAR's own search, a 293 ns transient, between its two bisections, at 91 to 135 s a sample in the closing CI run of 7be2923. pump_unit was one deck of seven cases at 1,088 to 1,307 s a corner in the closing CI run of aeac57d, 210 s of it in parsing and subcircuit expansion (a run at tt alone). Split into pump_unit, pump_stress and pump_start, its longest run took 244 s (ss_cold, `signoff sim` beside one other run). ovp_trip ends 1.5 us after the drop that follows the slow-ramp trip, rather than at a fixed 8 us, and takes 16 to 27 s a run in the closing CI run of 7be2923, against about 35 s in that of aeac57d. signoff starts the benches in the order of their first rows, and the specification's rows come first, so the project rows of power_down and the pump benches lead the project's own.
 
 The following table gives the wall time of each CI stage in the closing run (`.ci/run` on a clean clone of commit 7be2923, eight cores, with an empty HOME). The two configurations run at once, signoff/cmp_core.toml with two jobs and signoff/davgate.toml with eight.
 
