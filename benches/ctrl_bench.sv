@@ -63,7 +63,7 @@ endmodule
 module ctrl_bench;
 
     localparam real PERIOD_NS      = 20.0;
-    localparam int  SETTLE_CYCLES  = 2;
+    localparam int  SETTLE_CYCLES  = 3;
     localparam int  SEARCH_CYCLES  = 6 * SETTLE_CYCLES;
     localparam int  TIMEOUT_CYCLES = 40;
 
@@ -210,7 +210,8 @@ module ctrl_bench;
     always @(posedge sar_done) done_rises++;
 
     // Trial timing: after each step the code and the half unit must hold for
-    // SETTLE_CYCLES falling edges. An abort leaves no SAR_DONE and is exempt.
+    // SETTLE_CYCLES falling edges. An abort leaves no SAR_DONE and is exempt,
+    // as is the edge on which the synchronised SAR_GO falls and TRIM returns.
     int         edges_held  = 0;
     logic [5:0] code_last   = '0;
     logic       search_last = 1'b0;
@@ -222,7 +223,7 @@ module ctrl_bench;
             if (search && !search_last) begin
                 edges_held = 0;
             end else if (search_last && (trim_code !== code_last || !search)) begin
-                if (search || sar_done)
+                if ((search || sar_done) && go)
                     check(edges_held >= SETTLE_CYCLES, "trial read before its code settled");
                 edges_held = 0;
             end

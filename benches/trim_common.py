@@ -5,8 +5,9 @@
 
 The static decks echo every bisection trial, simulated or decided from the
 seed, and the trip point is taken here from those trials, so a window that
-holds no trip point fails rather than giving its end. davgate_ctrl in its d_cosim view can simulate only one
-transient in an ngspice process, so the search is a deck of its own.
+holds no trip point fails rather than giving its end. davgate_ctrl in its
+d_cosim view can simulate only one transient in an ngspice process, so the
+search is a deck of its own.
 """
 
 import os
@@ -26,6 +27,9 @@ COSIM_IMAGE = ROOT / "build" / "ctrl" / "davgate_ctrl_cosim.vvp"
 # error rather than the input within a few millivolts of the trip point.
 PERIOD_NS     = 20.0
 FIRST_RISE_NS = 0.2
+
+# falling edges each SAR trial is held, as in trim_sar
+SETTLE_CYCLES = 3
 READ_NS       = 30.7
 MAX_STEP      = "20p"
 

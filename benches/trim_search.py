@@ -49,7 +49,7 @@ def arguments(argv):
     parser.add_argument("--trim-window-mv", type=float, default=common.TRIM_WINDOW_MV)
     parser.add_argument("--trim-steps", type=int, default=common.TRIM_STEPS)
     parser.add_argument("--read-ns", type=float, default=common.READ_NS)
-    parser.add_argument("--settle-cycles", type=int, default=2)
+    parser.add_argument("--settle-cycles", type=int, default=common.SETTLE_CYCLES)
     return parser.parse_args(argv)
 
 

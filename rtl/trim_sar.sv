@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------------
 
 module trim_sar #(
-    parameter int SETTLE_CYCLES = 2
+    parameter int SETTLE_CYCLES = 3
 ) (
     input  logic       CLK,
     input  logic       EN,
@@ -60,8 +60,9 @@ module trim_sar #(
                 SEARCH   <= 1'b0;
             end else if (SEARCH) begin
                 // Each trial is held SETTLE_CYCLES falling edges, so the
-                // decision read is the one taken 30 ns or more after the
-                // code changed and the preamplifier has settled.
+                // decision read is the one taken 50 ns after the code
+                // changed. Two edges (30 ns) left the extracted core one
+                // code low on some samples at ss_cold.
                 if (settle != 2'(SETTLE_CYCLES - 1)) begin
                     settle <= settle + 2'd1;
                 end else begin

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
 import subprocess
 import sys
 
@@ -292,6 +293,12 @@ def subckt_ports(path, name):
     raise AssertionError(f"no .subckt {name} in {path}")
 
 
+def test_settle_cycles_match_rtl():
+    rtl = open(os.path.join(ROOT, "rtl", "trim_sar.sv")).read()
+    found = re.search(r"parameter\s+int\s+SETTLE_CYCLES\s*=\s*(\d+)", rtl)
+    assert found and int(found.group(1)) == common.SETTLE_CYCLES
+
+
 def test_cosim_ports_match_cells():
     cells = subckt_ports(os.path.join(ROOT, "build", "spice", "davgate_ctrl.spice"), "davgate_ctrl")
     cosim = subckt_ports(os.path.join(ROOT, "benches", "ctrl_cosim.spice"), "davgate_ctrl_cosim")
@@ -324,7 +331,7 @@ xctrl vdd 0 clk en test dec ovp sar_go low trim1 low low low low pe0 pe1 pe2 ble
 + sc0 sc1 sc2 sc3 sc4 sc5 tc0 tc1 tc2 tc3 tc4 tc5 davgate_ctrl_cosim
 .control
 set num_threads=1
-tran 0.1n 300n
+tran 0.1n {stop}n
 let last = length(time) - 1
 let done = v(done)[last]
 echo "done_level $&done"
@@ -342,7 +349,8 @@ end
 @pytest.mark.parametrize("target, supply", [(-7, 1.8), (5, 1.62), (-32, 1.98), (31, 1.8)])
 def test_cosim_search_finds_target(tmp_path, target, supply):
     cosim_folder(tmp_path)
-    (tmp_path / "search.sp").write_text(COSIM_DECK.format(supply=supply, target=target))
+    (tmp_path / "search.sp").write_text(COSIM_DECK.format(
+        supply=supply, target=target, stop=common.search_stop_ns(common.SETTLE_CYCLES)))
     done = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     common.check_log("cosim", done.stdout, done.returncode)
     assert common.one_value(done.stdout, "done_level") == pytest.approx(supply, abs=0.01)

@@ -36,6 +36,10 @@ def cycle(en=1, test=0, dec=0, ovp=0, go=0, trim=0, target=None):
     return dict(en=en, test=test, dec=dec, ovp=ovp, go=go, trim=trim, target=target)
 
 
+# SAR_GO's synchroniser, the start, six trials of three cycles and SAR_DONE
+SEARCH_LENGTH = 3 + 6 * 3 + 3
+
+
 def sequence():
     cycles = [cycle(en=0, dec=bit, trim=0b101101) for bit in (1, 0, 1, 1)]
 
@@ -46,15 +50,15 @@ def sequence():
     cycles += [cycle(dec=1, test=1), cycle(dec=0, test=1), cycle(dec=1)]
 
     # Searches at +12.5 and -9.5 codes, then an abort and a reset
-    for target, length in ((25, 18), (-19, 18)):
-        cycles += [cycle(test=1, go=1, trim=0b000111, target=target)] * length
+    for target in (25, -19):
+        cycles += [cycle(test=1, go=1, trim=0b000111, target=target)] * SEARCH_LENGTH
         cycles += [cycle(test=1, go=0, trim=0b111000, target=target)] * 3
     cycles += [cycle(test=1, go=1, trim=0b000001, target=7)] * 8
     cycles += [cycle(test=0, go=1, trim=0b000001, target=7)] * 2
     cycles += [cycle(test=1, go=0, target=7)] * 2
     cycles += [cycle(test=1, go=1, target=-3)] * 10
     cycles += [cycle(en=0, test=1, go=1, target=-3)] * 2
-    cycles += [cycle(test=1, go=1, target=-3)] * 18
+    cycles += [cycle(test=1, go=1, target=-3)] * SEARCH_LENGTH
     cycles += [cycle(dec=1, trim=0b100000)] * 2
     return cycles
 

@@ -34,9 +34,9 @@ The table below gives every row of the specification and of the project's own co
 | vgs_m10/40/60    | at most 5.5 V      | 4.72     |          |          | extracted core | met (worst at tt) |
 | mim_m10/40/60    | at most 5.0 V      | 4.08 (worst, ff_hot) | | | extracted core | met          |
 | current_tt       | at most 1000 uA    | 569      |          |          | extracted core | met             |
-| offset_trimmed   | ±1.5 mV            | -1.13 to 0.63 | -0.88 to 0.58 | -1.03 to 0.33 | extracted core, SAR sequence | met |
-| offset_untrimmed | reported           | -4.6 to 8.0 | -3.5 to 9.2 | -5.5 to 6.4 | extracted core | no limit     |
-| trim_fused       | ±1.5 mV            | -0.78 to 0.58 | -1.08 to 0.58 | -0.63 to 0.88 | extracted core, static search | met |
+| offset_trimmed   | ±1.5 mV            | -0.78 to 0.78 | -0.88 to 0.73 | -0.93 to 0.68 | extracted core, SAR sequence (run T) | met |
+| offset_untrimmed | reported           | -4.6 to 8.0 | -3.5 to 9.2 | -5.5 to 6.4 | extracted core (run T) | no limit     |
+| trim_fused       | ±1.5 mV            | -0.78 to 0.78 | -0.88 to 1.03 | -0.63 to 1.13 | extracted core, SAR sequence (run T) | met |
 | trim_range_pos   | at least 25 mV     | 37.9     | 38.6     | 36.5     | extracted core | met             |
 | trim_range_neg   | at most -25 mV     | -39.3    | -40.0    | -38.1    | extracted core | met             |
 | trim_lsb         | 0.8 to 1.5 mV      | 1.23     | 1.25     | 1.18     | extracted core | met (both configurations) |
@@ -68,11 +68,11 @@ The table below gives every row of the specification and of the project's own co
 
 The three planted faults were caught: ovp_divider_skip by ovp_trip (at its late trip 5 of the 60 runs find no trip on the slow ramp and print no trip_v), sar_early_read by ctrl_bench (239 failures) and mim_plate_via by LVS of the drawn core. The stress rows of the loop benches give the worst of the three gain settings. The ripple at M = 60 is printed and has no row, as the specification binds ripple in regulation at M = 10 and 40 only. ctrl_mismatch_cycles, the cycles in which PUMP_EN or BLEED_EN leave the cycle model of loop_ctrl fed the run's own decisions, is 0 in all fifteen whole-circuit runs, with the logic as cells and Gear integration in loop_m40 and power_down and as XSPICE gates in the others (section 6). power_down gives up to 2.22 V over the whole run at ff_hot, on the ovp latch input (thin_v_max_run_v), which stands open as ovp_kickback. power_down_thin, from the start of the supply ramp, is met.
 
-offset_trimmed comes from the macro's own search sequence (benches/trim_search.py, the SAR of davgate_ctrl bit after bit in one transient on the extracted core). trim_fused still comes from the static deck, whose search takes each trial from an operating point with SEARCH driven from the bench. On the SAR's sequence (benches/trim_fused.py, 60 samples in a separate `signoff sim` run of 7be2923's core) it gave -1.725 mV at ss_cold sample 10, because the SAR still lands one code below the nearest one on some samples. That stands open as trim_sar in signoff/pending (Design failures, section 3, items 11 to 13). Every row that is missed or not built, and each part not yet built (the model and the fault that must move its figure), stands in signoff/pending with its reason. The crossings are recorded in doc/crossings.md.
+offset_trimmed and trim_fused come from the macro's own search sequence (benches/trim_search.py and trim_fused.py, the SAR of davgate_ctrl bit after bit in one transient on the extracted core). The rows marked run T are from `signoff sim signoff/davgate.toml trim_search trim_fused --corner tt,ss_cold,ff_hot -j 8` with 20 samples a corner, on the SAR with three settle cycles a bit, before the closing CI run. With two settle cycles trim_fused gave -1.725 mV at ss_cold sample 10 (Design failures, section 3, items 11 to 15). Every row that is missed or not built, and each part not yet built (the model and the fault that must move its figure), stands in signoff/pending with its reason. The crossings are recorded in doc/crossings.md.
 
 ## 2 Blocks
 
-Every block is a hand-written SPICE subcircuit under spice/, except the digital top davgate_ctrl, which is SystemVerilog (rtl/davgate_ctrl.sv with rtl/loop_ctrl.sv and rtl/trim_sar.sv) that Yosys maps to 117 sky130_fd_sc_hd cells at build time. cmp_core is also drawn (section 3), and every bench that uses it simulates its extracted netlist. The following table gives each block and its bench.
+Every block is a hand-written SPICE subcircuit under spice/, except the digital top davgate_ctrl, which is SystemVerilog (rtl/davgate_ctrl.sv with rtl/loop_ctrl.sv and rtl/trim_sar.sv) that Yosys maps to 125 sky130_fd_sc_hd cells at build time. cmp_core is also drawn (section 3), and every bench that uses it simulates its extracted netlist. The following table gives each block and its bench.
 
 | Block       | Rail      | Contents                                                                                   | Bench                         |
 |-------------|-----------|--------------------------------------------------------------------------------------------|-------------------------------|
@@ -122,7 +122,7 @@ The macro has the following pins.
 | BIAS       | HV output | 8-10.5 V    | pump output to the APD2 cathode, 100 pF on the bench                 |
 | A1, A2     | analog    | about 0.2 V | APD1 and APD2 anodes                                                 |
 
-The offset-trim search runs on chip (trim_sar in davgate_ctrl). With EN and TEST high, a rising SAR_GO, taken through a two-flop synchroniser on the falling clock edge, starts it. SEARCH then moves the half-weight trim unit to the other preamplifier output, so the search lands on the nearest code. The search runs sign bit first, and each trial code is held for two falling edges, so the decision that keeps or clears a bit was taken 30 ns after the code changed (DR28 of the design review). A full search takes 12 cycles after the synchroniser. The trim DAC takes the search's code while the synchronised SAR_GO is high and the TRIM pins otherwise (DR29), so a tester can measure the fused code through TP, TN and DOUT with SAR_GO low. The following table gives the behaviour of the search at each event.
+The offset-trim search runs on chip (trim_sar in davgate_ctrl). With EN and TEST high, a rising SAR_GO, taken through a two-flop synchroniser on the falling clock edge, starts it. SEARCH then moves the half-weight trim unit to the other preamplifier output, so the search lands on the nearest code. The search runs sign bit first, and each trial code is held for three falling edges, so the decision that keeps or clears a bit was taken 50 ns after the code changed (DR28 of the design review allows three where a corner needs them, and the extracted core at ss_cold did). A full search takes 18 cycles after the synchroniser. The trim DAC takes the search's code while the synchronised SAR_GO is high and the TRIM pins otherwise (DR29), so a tester can measure the fused code through TP, TN and DOUT with SAR_GO low. The following table gives the behaviour of the search at each event.
 
 | Event                                   | SEARCH | SAR_DONE | SAR_CODE                  | Trim DAC   |
 |-----------------------------------------|--------|----------|---------------------------|------------|
@@ -165,7 +165,7 @@ The kit's cell netlists have no junction areas, so a flip-flop's storage node ho
 
 loop_open starts at BIAS = 9.9 V regulating at M = 60 and opens APD2 at 0.8 us with a bench switch. It prints the peak bias, the trip (BIAS where OVP rises after a whole clock period low) and the overshoot above it, with the stress figures. power_down holds EN low for four cycles, regulates at M = 40 from BIAS = 9.1 V until the clock stops after 20 cycles, and ramps VDD and VDD3 to zero in 1 us while BIAS holds its charge. It prints the largest voltage across two terminals of any thin-oxide device, or two pins of any standard cell, from the start of the ramp (thin_v_max_v), the same over the whole run (thin_v_max_run_v), the A2 peak and the hv figures, judged by pd_vds, pd_vdb and pd_vgs, and ctrl_mismatch_cycles over the cycles before the ramp. Standard cells are taken at their pins, because the kit's cell netlists carry no junction areas and their inner stack nodes float in simulation.
 
-The offset rows run 20 fixed-seed mismatch samples at each corner. trim_search (benches/trim_search.py) follows the macro's own search sequence. It bisects TP with TRIM at 0 and SAR_GO low for the raw offset, runs the SAR of davgate_ctrl (its d_cosim view) bit after bit in one transient with TEST and SAR_GO high, reads SAR_CODE, and bisects TP again with that code on TRIM and SAR_GO low, as a tester checks a fused part. Each of the three is an ngspice process of its own, and the bench fails unless all three hold the same mismatch sample (the preamplifier output at TP = TN and code 0 within 0.01 mV). trim_fused (benches/trim_fused.sp) still searches the code statically, each trial from an operating point with SEARCH driven from the bench, at 25 C at the corner's process and supply, and measures the offset of that code at the corner's own temperature. Its version on the SAR's sequence, benches/trim_fused.py, misses at one sample (signoff/pending, trim_sar). Each bisection is seeded from the preamplifier's balance point, found by the secant rule on operating points with the latch in reset, plus the latch's own share (-1.75 mV until the raw trip point has measured it). Only the trials within 4.5 mV (raw and fused) or 0.8 mV (after trim) of the seed are simulated, and the others take their side of the seed, so the figure is that of the full bisection (±25.6 mV in nine halvings, ±6.4 mV in eight). A bisection without a simulated decision on each side prints no figure. A trial decides at half the supply, because one within 0.1 mV of the trip point can leave DEC short of a rail at the read, and trim_search accepts such a level, or a decision out of order, only within 0.2 mV of the trip point. trim_dac prints the preamplifier gain (about 8 at every corner) beside the trim figures. Both trim benches load IBO with ovp's NMOS diode, as on chip.
+The offset rows run 20 fixed-seed mismatch samples at each corner. trim_search (benches/trim_search.py) follows the macro's own search sequence. It bisects TP with TRIM at 0 and SAR_GO low for the raw offset, runs the SAR of davgate_ctrl (its d_cosim view) bit after bit in one transient with TEST and SAR_GO high, reads SAR_CODE, and bisects TP again with that code on TRIM and SAR_GO low, as a tester checks a fused part. Each of the three is an ngspice process of its own, and the bench fails unless all three hold the same mismatch sample (the preamplifier output at TP = TN and code 0 within 0.01 mV). trim_fused (benches/trim_fused.py) runs the SAR's search the same way at 25 C at the corner's process and supply, then bisects TP with that code on TRIM at the corner's own temperature, after a check point at 25 C that shows the same mismatch sample. Each bisection is seeded from the preamplifier's balance point, found by the secant rule on operating points with the latch in reset, plus the latch's own share (-1.75 mV until the raw trip point has measured it). Only the trials within 4.5 mV (raw and fused) or 0.8 mV (after trim) of the seed are simulated, and the others take their side of the seed, so the figure is that of the full bisection (±25.6 mV in nine halvings, ±6.4 mV in eight). A bisection without a simulated decision on each side prints no figure. A trial decides at half the supply, because one within 0.1 mV of the trip point can leave DEC short of a rail at the read, and trim_search accepts such a level, or a decision out of order, only within 0.2 mV of the trip point. trim_dac prints the preamplifier gain (about 8 at every corner) beside the trim figures. Both trim benches load IBO with ovp's NMOS diode, as on chip.
 
 pump_unit prints the strength and substrate share of chain 0 and the charge removed by BLEED_EN pulses of one, two and three cycles. pump_stress runs all chains at 8.0 and 10.5 V and pump_start starts them into the bias capacitor and from the widest rest state, and both print the stress over the whole run (vgs_start_v, mim_start_v). Each case has rails of its own, because in one deck the other cases' pump current moved the shared 0.5 ohm rails and with them chain 0's substrate share (0.20 % against 0.17 % at tt).
 

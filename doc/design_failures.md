@@ -40,6 +40,7 @@ Each note gives what failed, its cause and the fix, in the order met.
 12. Attempt 1 on item 11, kept in attempt 2 (item 13): a scratch copy of the core fed cas from two more mirror devices on IBP (8 uA in all) into a 32/4 diode in two 16/4 halves (one 32 um device broke LU.2), and made the drivers' pull-downs nfet_01v8_lvt 0.84/0.15, because the standard device, with its source at cas and its body at VSS, took over 40 ns to pull a drawn gate net of about 65 fF down at ss_cold. cas then sat 2 to 9 mV above its static value at each decision on the extracted core, against 63 to 296 mV before, and the drawn copy passed DRC and LVS, with trim_dac at tt still at 1.225 mV a code and +37.9 and -39.3 mV of range. On the schematic the SAR found the static code in every run that finished (3 samples at tt, 1 at ss_cold; two stopped on ngspice's gmin-stepping warning, which the bench now accepts). On the extracted copy it still landed 0 to 3 codes low at every corner (offset after trim -3.53 to -1.08 mV at tt, -2.63 to -0.38 mV at ff_hot, 3 samples, `signoff sim` of a scratch configuration with both benches). With cas and IBT held by ideal sources, tt sample 1 still landed on -1 against 2. The second cause is the wiring: the gate nets couple 6 to 14 fF into the group nets on shared metal3 tracks (gate_p3 to group3 14.2 fF, gate_ph to group2 12.5 fF), so a falling gate pulls up to 15 fC from a group of a few units, which its own current needs about 70 ns to restore. Raising SEARCH moved the preamplifier output by about -17 mV where +4 mV was due. The next attempt is to run the group nets between VSS shields, or beside both of their own gate nets so that the two edges cancel, together with the cas fix, and to rerun the extracted SAR bench at every corner.
 13. Attempt 2 on item 11 kept the cas fix of item 12 and found that the coupling into the group nets came from the metal4 jumper columns, not from the metal3 tracks. Over the whole trim array the column of each group net stood 0.4 um from that of a gate net (group3 beside gate_p3, group2 beside gate_ph, group_fixed beside gate_n4). Fix: the column of every group net (group0 to group5, group_fixed, group_half, half_mid) runs between two metal4 shield columns on VDD, the one rail that every trim channel carries, and neighbouring groups share a shield. The largest coupling from a gate net into a group net fell from 14.2 to 0.5 fF, and the sum over all gate nets into one group to at most 5.1 fF (group5, from gate columns that cross its metal3 tracks), while each group gained 6 to 22 fF to the shields (`signoff extract`). The drawn core stays DRC and LVS clean, and trim_dac gives 1.225, 1.249 and 1.184 mV a code at tt, ss_cold and ff_hot. In a scratch configuration with the SAR benches, trim_search.py gave offsets after trim of -1.125 to 0.625 mV at tt and -0.875 to 0.575 mV at ss_cold over 20 samples, and -0.625 to 0.125 mV at ff_hot over 3. One ss_cold sample stopped because a raw-bisection trial 0.1 mV from the trip point left DEC at 1.18 V at the read, so benches/trim_common.py now takes a trial's decision at half the supply and accepts an unsettled level, or a decision against the order of the others, within 0.2 mV of the trip point only. The SAR still lands one code below the nearest one on some samples (code 1 against 2 at tt sample 3, -2 against -1 at ss_cold sample 2), inside the rows' limits. At those deciding trials the preamplifier output was 0.3 to 0.6 mV (input-referred) from its static value, because it relaxes with a time constant of about 17 ns at ss_cold, and cas still jumps 68 to 116 mV at each code change and is back within 8 mV at each decision. The share of each in that error was not separated.
 14. The seeded bisections first took the latch's share of the trip point as -3.3 mV with a 3.2 mV margin, from nine samples of the core before the shields. On the shielded core the share spans -3.7 to +1.4 mV, and 8 of the first 36 samples of trim_search.py found every simulated trial low and printed no figure. Fix: the seed takes -1.75 mV and the raw and fused margins 4.5 mV, and all 60 samples bracketed in the closing CI run of 7be2923.
+15. Attempt 3 on item 11: the SAR holds each trial three falling edges (50 ns) rather than two. On the SAR's own sequence, trim_fused (benches/trim_fused.py, search at 25 C, the code on TRIM at the corner's temperature) then gave -0.875 to 1.125 mV over 60 samples, and ss_cold sample 10 moved from code 1 (-1.725 mV) to code 2 (-0.325 mV). offset_trimmed gave -0.925 to 0.775 mV over the same samples (`signoff sim` of trim_search and trim_fused at tt, ss_cold and ff_hot with 20 samples, the shielded core of item 13). The search now takes 413 ns against 293 ns, about 55 s a run on an idle core, and the static deck benches/trim_fused.sp is gone.
 
 ## 4 Pump start
 
