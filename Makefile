@@ -14,7 +14,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 # Bench scripts run as python3 under signoff, so the environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv tables ctrl gates cosim probes layout main test pytest signoff-all crossings clean
+.PHONY: all build venv tables ctrl gates cosim probes layout main test pytest signoff-all crossings records plots clean
 
 all: main
 
@@ -124,6 +124,42 @@ crossings:
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) \
 	  --corner $(CROSSING_CORNERS) --samples 0 -j $(CROSSING_JOBS) \
 	  --out build/signoff/crossings
+
+# ----------------------------------------------------------------------------
+# Model records and datasheet plots, outside CI
+# ----------------------------------------------------------------------------
+
+RECORDS      := build/records
+RECORD_JOBS  := 2
+PLOT_VENV    := $(VENV)/matplotlib
+TRIM_LOG     := $(RECORDS)/trim_dac/spec/trim_dac/tt/run.log
+
+# The transistor start-up curve is a run of benches/model_circuit.py with
+# --bias-start 0 --cycles 400 at tt, which no configuration in signoff/
+# holds, so its cycle file and the run that wrote it are given here.
+START_CSV    ?= $(RECORDS)/start_circuit/spec/model_circuit/tt/circuit_cycles.csv
+START_RUN    ?= benches/model_circuit.py --bias-start 0 --cycles 400 at tt, $(START_CSV)
+
+records: build
+	$(SIGNOFF) sim signoff/davgate.toml model_codes --corner tt --at temp=-20,25,85 -j $(RECORD_JOBS) --out $(RECORDS)/codes
+	$(SIGNOFF) sim signoff/davgate.toml model_codes --corner tt,ss_cold,ff_hot -j $(RECORD_JOBS) --out $(RECORDS)/corners
+	$(PYTHON) scripts/model_records.py --temperatures $(RECORDS)/codes --corners $(RECORDS)/corners \
+	  --out $(RECORDS) --doc doc/records.md --jobs $(RECORD_JOBS)
+
+$(PLOT_VENV): $(VENV)/installed
+	$(VENV)/bin/pip install -q --disable-pip-version-check matplotlib
+	touch $@
+
+$(TRIM_LOG): | build
+	$(SIGNOFF) sim signoff/davgate.toml trim_dac --corner tt --out $(RECORDS)/trim_dac
+
+plots: $(PLOT_VENV) $(TRIM_LOG)
+	$(PYTHON) scripts/plot_datasheet.py gain-codes $(RECORDS)/gain_codes.csv --out doc/gain_codes.png \
+	  --run "make records, model_codes at tt and -20, 25, 85 C, $(RECORDS)/gain_codes.csv"
+	$(PYTHON) scripts/plot_datasheet.py start $(RECORDS)/start_traces/tt_code6.csv $(START_CSV) \
+	  --out doc/start_bias.png --run "model: make records, $(RECORDS)/start_traces/tt_code6.csv; transistors: $(START_RUN)"
+	$(PYTHON) scripts/plot_datasheet.py trim $(TRIM_LOG) --out doc/trim_transfer.png \
+	  --run "signoff sim signoff/davgate.toml trim_dac --corner tt, $(TRIM_LOG)"
 
 clean:
 	rm -rf build

@@ -38,11 +38,14 @@ DECK_NAME    = "circuit"
 RAW_NAME     = "loop.raw"
 CYCLES_NAME  = "circuit_cycles.csv"
 MINUTES      = 40
+EN_CYCLES    = 4
 
 TITLE      = "model_m40 whole circuit at M = 40, davgate_ctrl as XSPICE gates"
 INCLUDE    = re.compile(r"""^[ \t]*\.inc\w*[ \t]+["']?([^"'\s]+)["']?[ \t]*$""", re.I)
 LOGIC_VIEW = re.compile(r"""^[ \t]*\.inc\w*[ \t]+["']?ctrl_\w+\.spice["']?[ \t]*$""", re.I | re.M)
 TRAN       = re.compile(r"^[ \t]*\.tran[ \t]+\S+[ \t]+([\d.]+)(u|n)s?\b", re.I | re.M)
+TRAN_CARD  = re.compile(r"^([ \t]*\.tran[ \t]+\S+[ \t]+)[\d.]+(?:u|n)s?[ \t]*$", re.I | re.M)
+BIAS_START = re.compile(r"^[ \t]*\.param[ \t]+bias_start[ \t]*=[ \t]*\S+[ \t]*$", re.I | re.M)
 
 
 # ----------------------------------------------------------------------------
@@ -91,7 +94,24 @@ def expand(text, folder, replace, parents=()):
     return "\n".join(lines)
 
 
-def circuit_deck(header, netlist, root=ROOT):
+def restart(deck, bias_start=None, cycles=None):
+    """The deck started from bias_start volts and run for cycles after EN rises."""
+    if bias_start is not None:
+        found = BIAS_START.findall(deck)
+        if len(found) != 1:
+            raise BenchError(f"the deck holds {len(found)} bias_start parameters, expected one")
+        deck = BIAS_START.sub(f".param bias_start={bias_start:g}", deck)
+    if cycles is not None:
+        if cycles < MEAN_CYCLES:
+            raise BenchError(f"{cycles} cycles is fewer than the {MEAN_CYCLES} that the means take")
+        if len(TRAN_CARD.findall(deck)) != 1:
+            raise BenchError("the deck holds no single .tran card to lengthen")
+        stop_ns = (EN_CYCLES + cycles) * PERIOD * 1e9
+        deck = TRAN_CARD.sub(lambda match: f"{match[1]}{stop_ns:g}n", deck)
+    return deck
+
+
+def circuit_deck(header, netlist, root=ROOT, bias_start=None, cycles=None):
     """loop_m40.sp with loop_m10's gate view, the netlist and the header."""
     benches = root / "benches"
     top = (benches / "loop_m40.sp").read_text()
@@ -111,7 +131,7 @@ def circuit_deck(header, netlist, root=ROOT):
         (root / "spice" / "cmp_core.spice").resolve(): f"* cmp_core from {netlist}\n{core}",
         probes.resolve(): "* stress probes left out",
     }
-    deck = expand(body, benches, replace)
+    deck = restart(expand(body, benches, replace), bias_start, cycles)
     if f"write {RAW_NAME}" not in deck:
         raise BenchError(f"the deck no longer writes {RAW_NAME}")
     return f"{TITLE}\n.include \"{header}\"\n{deck}\n"
@@ -206,7 +226,8 @@ def circuit_figures(folder, stop, ladder_units=LADDER_UNITS):
 # Run
 # ----------------------------------------------------------------------------
 
-def run_circuit(folder, header, netlist, temp, root=ROOT, minutes=MINUTES):
+def run_circuit(folder, header, netlist, temp, root=ROOT, minutes=MINUTES, bias_start=None,
+                cycles=None):
     """Writes and runs the deck in folder, and returns its figures.
 
     Raises BenchError, MeasureError or RawFileError where the run or its
@@ -216,7 +237,7 @@ def run_circuit(folder, header, netlist, temp, root=ROOT, minutes=MINUTES):
     (folder / RAW_NAME).unlink(missing_ok=True)
     setting = Setting(folder, Path(header), Path(netlist), float(temp))
     started = time.monotonic()
-    deck = circuit_deck(header, netlist, root)
+    deck = circuit_deck(header, netlist, root, bias_start, cycles)
     stop = run_stop(deck)
     log = run_deck(setting, DECK_NAME, deck, minutes)
     check_temperatures(DECK_NAME, log, setting.temp)
@@ -228,11 +249,16 @@ def run_circuit(folder, header, netlist, temp, root=ROOT, minutes=MINUTES):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--minutes", type=float, default=MINUTES)
+    parser.add_argument("--bias-start", type=float, default=None,
+                        help="BIAS at the start in V (default: the deck's 8.0 V)")
+    parser.add_argument("--cycles", type=int, default=None,
+                        help="cycles after EN rises (default: the deck's stop time)")
     args = parser.parse_args(argv)
     try:
         setting = setting_from_environment()
         figures = run_circuit(setting.folder, setting.header, setting.netlist, setting.temp,
-                              minutes=args.minutes)
+                              minutes=args.minutes, bias_start=args.bias_start,
+                              cycles=args.cycles)
     except (OSError, BenchError, MeasureError, RawFileError) as error:
         sys.exit(f"model_circuit: {error}")
 
