@@ -14,7 +14,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 # Bench scripts run as python3 under signoff, so the environment goes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build venv tables ctrl gates cosim probes layout main test pytest signoff-all crossings records plots clean
+.PHONY: all build venv tables ctrl gates cosim probes layout main test pytest signoff-all crossings records plots noise clean
 
 all: main
 
@@ -160,6 +160,30 @@ plots: $(PLOT_VENV) $(TRIM_LOG)
 	  --out doc/start_bias.png --run "model: make records, $(RECORDS)/start_traces/tt_code6.csv; transistors: $(START_RUN)"
 	$(PYTHON) scripts/plot_datasheet.py trim $(TRIM_LOG) --out doc/trim_transfer.png \
 	  --run "signoff sim signoff/davgate.toml trim_dac --corner tt, $(TRIM_LOG)"
+
+# ----------------------------------------------------------------------------
+# Comparator noise estimate, outside CI
+# ----------------------------------------------------------------------------
+
+# No configuration holds this deck, so its tt header is written here with
+# the kit's includes that signoff puts at the top of every tt run.
+NOISE        := build/noise
+KIT_MODELS   := $(PDK_ROOT)/sky130A/libs.tech/combined
+
+noise:
+	mkdir -p $(NOISE)
+	{ echo "* run at tt, 1.8 V, 25 C"; \
+	  echo ".param MC_MM_SWITCH=0"; echo ".param MC_PR_SWITCH=0"; \
+	  echo ".param corner_factor=1"; echo ".param process_mc_factor=1"; echo ".param mismatch_factor=1"; \
+	  for file in continuous/parameters_fet_tt continuous/parameters_res_nom continuous/parameters_cap_nom \
+	    continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
+	    continuous/models_resistors continuous/models_capacitors corners/tt corners/tt/specialized_cells \
+	    rescap/res_typical__cap_typical rescap/res_typical__cap_typical__lin; do \
+	    echo ".include $(KIT_MODELS)/$$file.spice"; done; \
+	  echo ".temp 25"; echo ".param vdd=1.8"; echo ".param vdd_pump=3.3"; } > $(NOISE)/header.spice
+	cd $(NOISE) && timeout 900 ngspice -b ../../benches/cmp_noise.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	@grep -E '^(preamp_gain|band_hz|noise_|output_noise|input_|preamp_corner)' $(NOISE)/run.log
+	@grep -q '^noise_bad_points = 0$$' $(NOISE)/run.log || { echo 'cmp_noise: a noise density is not positive and finite'; exit 1; }
 
 clean:
 	rm -rf build

@@ -5,8 +5,10 @@
 """Whole-circuit run at M = 40 of the model_m40 bench, with its figures.
 
 The deck is loop_m40.sp with the logic view of loop_m10.sp, so davgate_ctrl
-runs as XSPICE gates. $SIGNOFF_NETLIST takes the place of
-spice/cmp_core.spice, and every other file is read in as it stands.
+runs as XSPICE gates, and without the stress probes. $SIGNOFF_NETLIST takes
+the place of spice/cmp_core.spice, and every other file is read in as it
+stands. loop_m40.py builds its deck here too, with either logic view and
+with the probes.
 """
 
 import argparse
@@ -34,6 +36,7 @@ LADDER_UNITS = 3
 PERIOD       = 20e-9
 MEAN_CYCLES  = 100
 SETTLE_PCT   = 2.5
+START_WINDOW = 10
 DECK_NAME    = "circuit"
 RAW_NAME     = "loop.raw"
 CYCLES_NAME  = "circuit_cycles.csv"
@@ -46,6 +49,9 @@ LOGIC_VIEW = re.compile(r"""^[ \t]*\.inc\w*[ \t]+["']?ctrl_\w+\.spice["']?[ \t]*
 TRAN       = re.compile(r"^[ \t]*\.tran[ \t]+\S+[ \t]+([\d.]+)(u|n)s?\b", re.I | re.M)
 TRAN_CARD  = re.compile(r"^([ \t]*\.tran[ \t]+\S+[ \t]+)[\d.]+(?:u|n)s?[ \t]*$", re.I | re.M)
 BIAS_START = re.compile(r"^[ \t]*\.param[ \t]+bias_start[ \t]*=[ \t]*\S+[ \t]*$", re.I | re.M)
+
+# bench whose include line gives each view of davgate_ctrl
+VIEW_BENCHES = {"cells": "loop_m40.sp", "gates": "loop_m10.sp"}
 
 
 # ----------------------------------------------------------------------------
@@ -111,30 +117,36 @@ def restart(deck, bias_start=None, cycles=None):
     return deck
 
 
-def circuit_deck(header, netlist, root=ROOT, bias_start=None, cycles=None):
-    """loop_m40.sp with loop_m10's gate view, the netlist and the header."""
+def circuit_deck(header, netlist, root=ROOT, bias_start=None, cycles=None, *, view="gates",
+                 probes=False, title=TITLE):
+    """loop_m40.sp with the netlist and the header.
+
+    view is "gates" (loop_m10's include line) or "cells" (loop_m40's own),
+    and probes keeps the stress probes of build/hv/davgate_probes.spice.
+    """
+    if view not in VIEW_BENCHES:
+        raise BenchError(f"no logic view {view!r}, expected one of {', '.join(VIEW_BENCHES)}")
     benches = root / "benches"
     top = (benches / "loop_m40.sp").read_text()
-    cells_view = logic_view_line(benches / "loop_m40.sp")
-    gates_view = logic_view_line(benches / "loop_m10.sp")
-    if "gates" not in gates_view:
-        raise BenchError(f"loop_m10.sp no longer runs the gate view: {gates_view.strip()}")
-    top = top.replace(cells_view, gates_view, 1)
+    own_view = logic_view_line(benches / "loop_m40.sp")
+    chosen_view = logic_view_line(benches / VIEW_BENCHES[view])
+    if view not in chosen_view:
+        raise BenchError(f"{VIEW_BENCHES[view]} no longer runs the {view} view: {chosen_view.strip()}")
+    top = top.replace(own_view, chosen_view, 1)
 
-    title, _, body = top.partition("\n")
-    probes = root / "build" / "hv" / "davgate_probes.spice"
-    probe_file_saves_only(probes)
+    _, _, body = top.partition("\n")
+    probe_file = root / "build" / "hv" / "davgate_probes.spice"
+    probe_file_saves_only(probe_file)
     core = Path(netlist).read_text()
     if len(re.findall(r"(?im)^\s*\.subckt\s+cmp_core\s", core)) != 1:
         raise BenchError(f"{netlist} does not define cmp_core exactly once")
-    replace = {
-        (root / "spice" / "cmp_core.spice").resolve(): f"* cmp_core from {netlist}\n{core}",
-        probes.resolve(): "* stress probes left out",
-    }
+    replace = {(root / "spice" / "cmp_core.spice").resolve(): f"* cmp_core from {netlist}\n{core}"}
+    if not probes:
+        replace[probe_file.resolve()] = "* stress probes left out"
     deck = restart(expand(body, benches, replace), bias_start, cycles)
     if f"write {RAW_NAME}" not in deck:
         raise BenchError(f"the deck no longer writes {RAW_NAME}")
-    return f"{TITLE}\n.include \"{header}\"\n{deck}\n"
+    return f"{title}\n.include \"{header}\"\n{deck}\n"
 
 
 def run_stop(deck):
@@ -185,17 +197,26 @@ def cycle_series(vectors, ladder_units, period=PERIOD):
     return {name: np.array(values) for name, values in rows.items()}
 
 
-def startup_us(series, band_pct=SETTLE_PCT):
-    """Start of the first cycle from which the gain error stays within the band."""
+def startup_us(series, band_pct=SETTLE_PCT, window_cycles=START_WINDOW):
+    """Start of the first cycle from which the gain over every later window
+    of window_cycles cycles stays within the band, as the model takes it.
+
+    A window spans about two limit cycles, whose single cycles swing by up
+    to 3 % at M = 40.
+    """
     error = np.asarray(series["gain_err_pct"])
     if len(error) == 0 or len(error) != len(series["start_us"]):
         raise MeasureError("the cycle series is empty or uneven")
     if not np.all(np.isfinite(error)):
         raise MeasureError("a cycle's gain error is not finite")
-    outside = np.nonzero(np.abs(error) > band_pct)[0]
+    if len(error) < window_cycles:
+        raise MeasureError(f"fewer than {window_cycles} cycles in the series")
+    gain = 1.0 + np.asarray(error) / 100.0
+    windows = np.convolve(gain, np.ones(window_cycles) / window_cycles, mode="valid")
+    outside = np.nonzero(np.abs(windows - 1.0) * 100.0 > band_pct)[0]
     first = outside[-1] + 1 if len(outside) else 0
-    if first == len(error):
-        raise MeasureError(f"the gain error of the last cycle is outside +-{band_pct:g} %")
+    if first == len(windows):
+        raise MeasureError(f"the gain of the last {window_cycles} cycles is outside +-{band_pct:g} %")
     return float(series["start_us"][first])
 
 
@@ -208,12 +229,16 @@ def write_cycles(path, series):
                              f"{series['gain'][index]:.6f}", f"{series['gain_err_pct'][index]:.4f}"])
 
 
-def circuit_figures(folder, stop, ladder_units=LADDER_UNITS):
-    """Figures of the run's raw file, and the cycle means written beside it."""
-    vectors = read_raw(Path(folder) / RAW_NAME)
+def check_run_end(vectors, stop):
     end = vector(vectors, "time")[-1]
     if abs(end - stop) > 1e-6 * stop:
         raise MeasureError(f"the raw file ends at {end * 1e6:.4f} us, not at {stop * 1e6:.4f} us")
+
+
+def circuit_figures(folder, stop, ladder_units=LADDER_UNITS):
+    """Figures of the run's raw file, and the cycle means written beside it."""
+    vectors = read_raw(Path(folder) / RAW_NAME)
+    check_run_end(vectors, stop)
     figures = loop_figures(vectors, ladder_units, PERIOD, MEAN_CYCLES)
     series = cycle_series(vectors, ladder_units)
     figures["startup_us"] = startup_us(series)

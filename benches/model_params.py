@@ -31,7 +31,7 @@ LADDER_CODE_M40 = 6
 PARAMETERS = (
     ["temp_c", "vdd_v", "vdd3_v",
      "pump_open_v", "pump_rout_ohm", "pump_off_a",
-     "cmp_trip_v",
+     "cmp_trip_v", "cmp_kick_v1_v", "cmp_kick_v2_v",
      "ladder_rl1_ohm"]
     + [f"ladder_sense_ohm_{code}" for code in range(8)]
     + [f"ladder_a2_ohm_{code}" for code in range(8)]
@@ -61,6 +61,8 @@ A2_STEP_A        = 0.4e-6
 A2_STEP_NS       = 10.0
 A2_STOP_NS       = 80.0
 A2_SETTLE_SHARE  = 0.005
+SENSE_EDGES      = range(60, 70)
+SENSE_STOP_NS    = 1405
 OVP_RAMP_START_V = 9.9
 OVP_RAMP_STOP_V  = 10.4
 
@@ -228,6 +230,56 @@ def comparator_deck(setting):
             raise common.BenchError(f"the static deck of trim_common.py has no line '{old}'")
         text = text.replace(old, new)
     return text
+
+
+# Sense nodes with their own sources, the clock running
+SENSE_SOURCES = """\
+xbias      vdd 0 ibp ibt ibb ibo vbg bias_gen
+xload_ibo  ibo ibo 0 0 sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* APD1 and APD2 as their photocurrents and capacitances at regulation
+ia1        0 a1 dc {photo!r}
+ca1        vdd3 a1 1p
+ia2        0 a2 dc {multiplied!r}
+ca2        bias a2 1p
+vbias      bias 0 9.2
+"""
+
+
+def sense_deck(setting):
+    """V1 and V2 at every rising edge against their operating points.
+
+    The comparator's kickback leaves V1, which sees RL1 and APD1's 1 pF,
+    displaced at the moment of decision, where the static trip point holds
+    V1 on a source. The displacement settles with RL1 times 1 pF, about
+    200 ns, so the edges read are those after 1.2 us.
+    """
+    pins = LADDER_PINS.replace("vclk       clk           0 0",
+                               "vclk       clk_source    0 pulse(0 {vdd} 5n 150p 150p 9.85n 20n)\n"
+                               "rclk       clk_source    clk 50")
+    if pins == LADDER_PINS:
+        raise common.BenchError("LADDER_PINS holds no idle clock to replace")
+    body = SUPPLY + SENSE_SOURCES.format(photo=LADDER_A1_A,
+                                         multiplied=LADDER_A1_A * 120 / LADDER_TAPS[LADDER_CODE_M40]) + pins
+    control = f"""\
+op
+let supply = v(vdd_source)
+set vdd_level = "$&supply"
+destroy all
+{code_control(LADDER_CODE_M40)}op
+let v1_op = v(v1)
+let v2_op = v(v2)
+echo "sense_op $&v1_op $&v2_op"
+destroy all
+save v(v1) v(v2)
+tran 0.5n {SENSE_STOP_NS:g}n
+"""
+    for edge in SENSE_EDGES:
+        at = 5 + 20 * edge
+        control += (f"meas tran v1_{edge} find v(v1) at={at:g}n\nmeas tran v2_{edge} find v(v2) at={at:g}n\n"
+                    f'echo "sense_edge $&v1_{edge} $&v2_{edge}"\n')
+    return deck("model sense nodes at the comparator's decision", setting, ["bias_gen", "gain_ladder"],
+                body, control, netlist=True)
 
 
 LADDER_PINS = """\
@@ -471,6 +523,16 @@ def bias_values(text):
     return {"bias_c_f": capacitance}
 
 
+def sense_values(text):
+    v1_op, v2_op = numbers(text, "sense_op", 2)
+    edges = re.findall(rf"(?m)^sense_edge\s+({common.NUMBER})\s+({common.NUMBER})\s*$", text)
+    if len(edges) != len(SENSE_EDGES):
+        raise common.BenchError(f"expected {len(SENSE_EDGES)} 'sense_edge' lines, found {len(edges)}")
+    v1 = sum(float(first) for first, _ in edges) / len(edges)
+    v2 = sum(float(second) for _, second in edges) / len(edges)
+    return {"cmp_kick_v1_v": v1 - v1_op, "cmp_kick_v2_v": v2 - v2_op}
+
+
 def comparator_values(text):
     supply = common.one_value(text, "supply_v")
     trip = common.trip_point(common.trials(text), supply, common.RAW_STEPS, common.inferred(text))
@@ -485,6 +547,7 @@ def comparator_values(text):
 BLOCKS = (
     ("pump",       pump_deck,       pump_values,       10),
     ("comparator", comparator_deck, comparator_values, 10),
+    ("sense",      sense_deck,      sense_values,      10),
     ("ladder",     ladder_deck,     ladder_values,     5),
     ("a2",         a2_deck,         a2_values,         5),
     ("bleed",      bleed_deck,      bleed_values,      5),

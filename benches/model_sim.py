@@ -15,7 +15,7 @@ SOURCES = [ROOT / "model" / "davgate_run.sv", ROOT / "model" / "davgate.sv",
            ROOT / "rtl" / "loop_ctrl.sv"]
 IMAGE = "davgate_model.vvp"
 
-FIGURES = ("gain", "gain_err_pct", "ripple_mv", "bias_mean_v", "start_us", "cycles")
+FIGURES = ("gain", "gain_err_pct", "ripple_mv", "bias_mean_v", "start_settled", "cycles")
 PROBE_FIGURES = ("apd_current_a", "apd_slope_s")
 
 COMPILE_SECONDS = 60
@@ -49,7 +49,7 @@ def _run(command, seconds, cwd):
 
 def compile_model(folder):
     """Compile the model and its bench top into folder, returning the image."""
-    folder = pathlib.Path(folder)
+    folder = pathlib.Path(folder).resolve()
     for source in SOURCES:
         if not source.is_file():
             raise ModelError(f"missing source {source}")
@@ -111,7 +111,9 @@ def run_model(image, params, gain_code, photo=1e-6, capacitance=1e-12, shift=0.0
     if csv is not None:
         command.append(f"+csv={pathlib.Path(csv).resolve()}")
     seconds = RUN_SECONDS_BASE + RUN_SECONDS_PER_CYCLE * (en_cycles + cycles)
-    figures = parse_figures(_run(command, seconds, image.parent), FIGURES)
+    text = _run(command, seconds, image.parent)
+    figures = parse_figures(text, FIGURES)
+    figures["start_us"] = parse_figures(text, ("start_us",))["start_us"] if figures["start_settled"] else None
     if int(figures["cycles"]) != cycles:
         raise ModelError(f"the model ran {figures['cycles']:g} cycles, not {cycles}")
     return figures
@@ -154,8 +156,9 @@ def main(argv=None):
                             average=args.average, csv=args.csv)
     except ModelError as error:
         sys.exit(f"model_sim: {error}")
-    for name in FIGURES:
-        print(f"{name} = {figures[name]:.6g}")
+    for name in FIGURES + ("start_us",):
+        if figures[name] is not None:
+            print(f"{name} = {figures[name]:.6g}")
 
 
 if __name__ == "__main__":

@@ -21,6 +21,7 @@ module davgate (
 
     localparam real BENCH_BIAS_C_F = 100e-12;
     localparam int  RL1_UNITS      = 120;
+    localparam int  START_WINDOW   = 10;
 
     // bench APD pair
     localparam real APD_IS         = 1e-14;
@@ -64,7 +65,7 @@ module davgate (
     // Parameter file
     // ------------------------------------------------------------------------
 
-    localparam int PARAMETERS = 31;
+    localparam int PARAMETERS = 33;
 
     string names  [0:PARAMETERS-1];
     real   values [0:PARAMETERS-1];
@@ -72,7 +73,7 @@ module davgate (
 
     real temp_c, vdd_v, vdd3_v;
     real pump_open_v, pump_rout_ohm, pump_off_a;
-    real cmp_trip_v;
+    real cmp_trip_v, cmp_kick_v1_v, cmp_kick_v2_v;
     real ladder_rl1_ohm, ladder_a2_c_f, a2_tau_s;
     real ladder_sense_ohm [0:7];
     real ladder_a2_ohm    [0:7];
@@ -102,7 +103,7 @@ module davgate (
         int    fd, count, index, number, cut;
 
         names = '{"temp_c", "vdd_v", "vdd3_v", "pump_open_v", "pump_rout_ohm", "pump_off_a",
-                  "cmp_trip_v", "ladder_rl1_ohm",
+                  "cmp_trip_v", "cmp_kick_v1_v", "cmp_kick_v2_v", "ladder_rl1_ohm",
                   "ladder_sense_ohm_0", "ladder_sense_ohm_1", "ladder_sense_ohm_2",
                   "ladder_sense_ohm_3", "ladder_sense_ohm_4", "ladder_sense_ohm_5",
                   "ladder_sense_ohm_6", "ladder_sense_ohm_7",
@@ -156,6 +157,8 @@ module davgate (
         pump_rout_ohm  = value_of("pump_rout_ohm");
         pump_off_a     = value_of("pump_off_a");
         cmp_trip_v     = value_of("cmp_trip_v");
+        cmp_kick_v1_v  = value_of("cmp_kick_v1_v");
+        cmp_kick_v2_v  = value_of("cmp_kick_v2_v");
         ladder_rl1_ohm = value_of("ladder_rl1_ohm");
         ladder_a2_c_f  = value_of("ladder_a2_c_f");
         bleed_a        = value_of("bleed_a");
@@ -472,7 +475,9 @@ module davgate (
         charge_apd1 = 0.0;
         charge_apd2 = 0.0;
 
-        DEC = (v1_v - v2_v) > cmp_trip_v;
+        // The kickback leaves each sense node displaced from its DC level at
+        // the decision, most of all V1 behind RL1 and APD1's capacitance.
+        DEC = (v1_v + cmp_kick_v1_v) - (v2_v + cmp_kick_v2_v) > cmp_trip_v;
         OVP = bias_v > ovp_trip_v;
 
         // loop_ctrl's outputs are unknown until its first falling edge with EN low
@@ -515,8 +520,8 @@ module davgate (
                            output real gain, output real gain_err_pct, output real ripple_mv,
                            output real bias_mean_v, output real start_us);
         real stop_s, first_s, target, area_apd1, area_apd2, bias_sum, bias_max, bias_min;
-        real cycle_gain, cycle_err;
-        int  first, samples, settled;
+        real window_apd1, window_apd2, cycle_err;
+        int  first, samples;
 
         stop_s = trace_time[trace_count - 1];
         first_s = stop_s - window_s;
@@ -553,23 +558,27 @@ module davgate (
         ripple_mv    = 1e3 * (bias_max - bias_min);
         bias_mean_v  = bias_sum / samples;
 
-        // Start-up: first whole cycle after EN from which every cycle's own
-        // gain stays in the band
+        // Start-up: first cycle after EN from which the gain over every
+        // later window of START_WINDOW cycles stays in the band. A window
+        // spans about two limit cycles, whose single cycles swing by up to
+        // 3 % at M = 40.
         if (enable_ns < 0.0)
             $fatal(1, "error: EN never rose");
-        settled = -1;
-        for (int k = cycle_count - 1; k >= 1; k--) begin
+        start_us = -1.0;
+        for (int k = cycle_count - START_WINDOW; k >= 1; k--) begin
             if (cycle_start[k] < enable_ns * 1e-9)
                 break;
-            cycle_gain = cycle_apd2[k] / cycle_apd1[k];
-            cycle_err  = 100.0 * (cycle_gain / target - 1.0);
+            window_apd1 = 0.0;
+            window_apd2 = 0.0;
+            for (int j = k; j < k + START_WINDOW; j++) begin
+                window_apd1 += cycle_apd1[j];
+                window_apd2 += cycle_apd2[j];
+            end
+            cycle_err = 100.0 * (window_apd2 / window_apd1 / target - 1.0);
             if (cycle_err > band_pct || cycle_err < -band_pct)
                 break;
-            settled = k;
+            start_us = (cycle_start[k] - enable_ns * 1e-9) * 1e6;
         end
-        if (settled < 0)
-            $fatal(1, "error: the last cycle is outside the +-%g %% band, no start-up time", band_pct);
-        start_us = (cycle_start[settled] - enable_ns * 1e-9) * 1e6;
     endtask
 
 endmodule

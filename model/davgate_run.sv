@@ -118,7 +118,10 @@ module davgate_run;
         $display("gain_err_pct = %.6g", gain_err_pct);
         $display("ripple_mv = %.6g", ripple_mv);
         $display("bias_mean_v = %.6g", bias_mean_v);
-        $display("start_us = %.6g", start_us);
+        // a run that never settles prints no start-up time
+        if (start_us >= 0.0)
+            $display("start_us = %.6g", start_us);
+        $display("start_settled = %0d", start_us >= 0.0);
         $display("cycles = %0d", cycles);
         $finish(0);
     end

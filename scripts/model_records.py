@@ -71,6 +71,8 @@ class Result:
 
     @property
     def holds(self):
+        if self.case.record == "start" and self.figures.get("start_us") is None:
+            return False
         return bool(self.figures) and abs(self.figures["gain_err_pct"]) <= BAND_PCT
 
 
@@ -209,7 +211,7 @@ def write_csv(path, results):
             row = [case.params.label, relative(case.params.path), f"{case.params.temp_c:g}",
                    case.code, GAIN_M[case.code], f"{case.photo_ua:g}", f"{case.bias_start:g}",
                    case.cycles]
-            row += [f"{figures[name]:.6g}" if figures else ""
+            row += [f"{figures[name]:.6g}" if figures and figures[name] is not None else ""
                     for name in ("gain", "gain_err_pct", "ripple_mv", "bias_mean_v", "start_us")]
             row += [int(result.holds), result.note]
             writer.writerow(row)
@@ -347,7 +349,8 @@ def document(temperatures, corners, results, seconds, jobs, command):
         row = [code, GAIN_M[code]]
         for params in corners:
             result = pick(start, params, code)[0]
-            row += [f"{result.figures['start_us']:.3f}" if result.figures else "none",
+            settled = result.figures and result.figures["start_us"] is not None
+            row += [f"{result.figures['start_us']:.3f}" if settled else "none",
                     error_cell(result)]
         rows.append(row)
     lines += [table(header, rows), ""]

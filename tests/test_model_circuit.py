@@ -91,20 +91,28 @@ def test_deck_refuses_probes_that_do_more_than_save(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_startup_of_a_known_series():
-    errors = [-60.0, -20.0, 3.0, 1.0, -2.6, 2.0, -1.0, 2.4, -2.4]
+    # cycles 0 to 2 far low, then a limit cycle of +-2.4 % about +0.5 %
+    errors = [-60.0, -40.0, -20.0] + [2.9, -1.9] * 10
     series = {"start_us": 0.02 * np.arange(len(errors)), "gain_err_pct": errors}
-    assert model_circuit.startup_us(series) == pytest.approx(0.10)
-    assert model_circuit.startup_us(series, band_pct=5.0) == pytest.approx(0.04)
-    assert model_circuit.startup_us({"start_us": [0.0, 0.02], "gain_err_pct": [0.5, -0.5]}) == 0.0
+
+    # the window from cycle 2 holds one low cycle (-1.6 % in all), the one
+    # from cycle 1 two (-5.6 %), and single cycles leave the band to the end
+    assert model_circuit.startup_us(series) == pytest.approx(0.04)
+    assert model_circuit.startup_us(series, band_pct=6.0) == pytest.approx(0.02)
+    assert model_circuit.startup_us(series, window_cycles=1) == pytest.approx(0.44)
+    flat = {"start_us": 0.02 * np.arange(10), "gain_err_pct": [0.5] * 10}
+    assert model_circuit.startup_us(flat) == 0.0
 
 
 def test_startup_fails_outside_the_band_at_the_end():
     with pytest.raises(MeasureError):
-        model_circuit.startup_us({"start_us": [0.0, 0.02, 0.04], "gain_err_pct": [-30.0, 1.0, 2.6]})
+        model_circuit.startup_us({"start_us": 0.02 * np.arange(12), "gain_err_pct": [1.0] * 9 + [-30.0] * 3})
     with pytest.raises(MeasureError):
         model_circuit.startup_us({"start_us": [], "gain_err_pct": []})
     with pytest.raises(MeasureError):
-        model_circuit.startup_us({"start_us": [0.0, 0.02], "gain_err_pct": [1.0, float("nan")]})
+        model_circuit.startup_us({"start_us": 0.02 * np.arange(10), "gain_err_pct": [1.0] * 9 + [float("nan")]})
+    with pytest.raises(MeasureError):
+        model_circuit.startup_us({"start_us": [0.0, 0.02], "gain_err_pct": [0.5, -0.5]})
 
 
 # ----------------------------------------------------------------------------
@@ -143,8 +151,9 @@ def test_figures_of_a_written_run(tmp_path):
     assert figures["ripple_mv"] == pytest.approx(40.0, rel=0.01)
 
     # EN rises at 82.075 ns and CLK at 5.075 ns + k 20 ns, so the first cycle
-    # wholly after 1.5 us starts at 1505.075 ns
-    assert figures["startup_us"] == pytest.approx(1.423, abs=1e-4)
+    # wholly after 1.5 us starts at 1505.075 ns. The ten-cycle window one
+    # cycle before it holds a single low cycle, -1.1 % in all.
+    assert figures["startup_us"] == pytest.approx(1.403, abs=1e-4)
     lines = (tmp_path / model_circuit.CYCLES_NAME).read_text().splitlines()
     assert lines[0] == "cycle,start_us,bias_v,gain,gain_err_pct"
     assert len(lines) == 1 + 199 == 1 + figures["cycles"]

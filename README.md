@@ -21,6 +21,8 @@ davgate is an avalanche-photodiode bias and gain-control macro for SKY130 optica
 
 The table below gives every row of the specification and of the project's own configuration, from the closing CI run of this work (`.ci/run` on a clean clone of commit 7be2923 with an empty HOME, which ran `signoff run signoff/cmp_core.toml` and `signoff run signoff/davgate.toml` at once). Rows that use the comparator come from its extracted layout (capacitance only), and every other block from its schematic with estimated wire loads. Offset and ovp rows hold over 20 fixed-seed mismatch samples at each corner. signoff/cmp_core.toml ended SIGNOFF PASS and signoff/davgate.toml SIGNOFF OPEN, with 52 of 53 items passed and model_agree the only row that failed, as it stands in signoff/pending.
 
+The davgate datasheet ([doc/datasheet.md](doc/datasheet.md)) sets these figures out by corner with their runs, beside the pins, gain codes, start-up, comparator noise estimate and tester procedure.
+
 | Row              | Limit              | tt       | ss_cold  | ff_hot   | Netlist    | Status              |
 |------------------|--------------------|----------|----------|----------|------------|---------------------|
 | function_tt      | ±2.5 %             | 0.34 %   |          |          | extracted core | met             |
@@ -143,6 +145,9 @@ The main commands are:
     make test         # all of CI: build from source, project tests, signoff run on each configuration
     make layout       # draws the comparator core into build/gds/cmp_core.gds
     make crossings    # each block's shortest bench at the crossings, outside CI (doc/crossings.md)
+    make records      # the model's records over codes, temperature, photocurrent and start-up (doc/records.md)
+    make plots        # the datasheet's plots from the recorded runs (installs matplotlib into build/venv)
+    make noise        # the comparator's input-referred noise estimate from .noise, at tt
 
 .ci/run checks the system tools and calls `make test`. The Makefile makes its own Python environment (build/venv, with NumPy, pytest and gdstk) as the first step of the build, so `make` and `make test` do all the set-up on a clean clone. A block bench can be run alone while designing, for example `signoff sim signoff/davgate.toml trim_dac --corner ss_cold`. Two runs of the same bench at once need separate `--out` folders.
 
@@ -156,10 +161,13 @@ davgate_ctrl has two views with the same ports, and each whole-circuit bench run
 
 | Bench                | Logic view                        | Integration, solver        | Reason                                            |
 |----------------------|-----------------------------------|----------------------------|---------------------------------------------------|
-| loop_m40             | cells (benches/ctrl_cells.spice)  | Gear, KLU                  | current_tt reads the logic's supply current        |
+| loop_m40 at tt       | cells (benches/ctrl_cells.spice)  | Gear, KLU                  | current_tt reads the logic's supply current        |
+| loop_m40 at ss_cold, ff_hot | XSPICE gates               | trapezoidal, trtol 7       | rows read neither the logic's current nor its stress |
 | power_down           | cells                             | Gear, KLU                  | thin-oxide stress of the cells during the ramp     |
 | loop_m10, loop_m60   | XSPICE gates (benches/ctrl_gates.spice) | trapezoidal, trtol 7 | rows read neither the logic's current nor its stress |
 | loop_open            | XSPICE gates                      | trapezoidal, trtol 7       | as above                                          |
+
+loop_m40 is a command bench (benches/loop_m40.py) that builds its deck from benches/loop_m40.sp with benches/model_circuit.py and prints the figures of benches/loop_post.py. It runs the cells at tt, where current_tt reads the logic's supply current, and the gates at ss_cold and ff_hot, where none of its rows reads the logic's current or stress.
 
 The kit's cell netlists have no junction areas, so a flip-flop's storage node holds about 3 fC, under ngspice's default charge tolerance, and with trapezoidal steps a register upset between clock edges (DR27 of the design review). The cell benches therefore use Gear integration. The gate view is made at build time from the same RTL: Yosys maps it to generic gates and falling-edge flip-flops with a low reset (scripts/synth_gates.tcl), and scripts/xspice_view.py writes them as 208 XSPICE digital primitives with 50 ps gate delays, inputs read at half of the view's own supply and each output driven through 2 kohm with 100 ps edges. ngspice cuts trtol to 1 for the whole circuit once it holds an XSPICE device, so the benches that use the view set xtrtol back to 7. A d_cosim view that runs the RTL in Icarus (benches/ctrl_cosim.spice) serves the trim benches' search, but in a whole-circuit run it once left PUMP_EN1 low for 23 cycles while the RTL drove it high, and the same deck cut to 0.7 us did not, so the whole-circuit benches do not use it.
 
@@ -173,7 +181,38 @@ The logic has three command benches with no corner. ctrl_bench (benches/ctrl_ben
 
 The crossings (ss and 85 C, ff and -20 C, ff and 85 C at 1.62 V and 3.0 V, and the passives against the transistors) run outside CI from crossings/crossings.toml, and doc/crossings.md records every result, failures too.
 
-## 7 Run time
+## 7 Model
+
+model/davgate.sv is a real-number SystemVerilog model of the macro, one clock cycle a step, that runs in Icarus around loop_ctrl's own RTL. Each pump chain is a Thevenin source per unit (open voltage and output resistance) that delivers its charge in the CLK-high half of a cycle in which its enable is high. The comparator decides on the rising edge, with its trip point and the displacement that its kickback leaves on each sense node. A2 carries the APD's 1 pF from BIAS and the ladder's capacitance to VSS, and its resistance to VSS at the code, so its pole follows from R and C. The ladder ratio of each code, the bleed, the ovp divider and trip, the 100 pF on BIAS with the macro's own capacitance, and the APD pair with the equations of benches/apd_pair.spice complete it. Every run starts from BIAS at 8.0 V with EN low for four cycles, as the whole-circuit benches do, or from BIAS at 0 V.
+
+benches/model_params.py takes the parameters from short block simulations at the corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in about four minutes. The following table gives each parameter and its block run.
+
+| Parameters                          | Block run                                                                 |
+|-------------------------------------|---------------------------------------------------------------------------|
+| pump_open_v, pump_rout_ohm          | pump_drv and pump, chain 0 at BIAS held at 8.5 and 10.0 V, 16 cycles       |
+| pump_off_a                          | every enable low, BIAS at 9 V                                              |
+| cmp_trip_v                          | static trip point of the extracted core at code 0, V1 and V2 on 1 kohm sources |
+| cmp_kick_v1_v, cmp_kick_v2_v        | V1 and V2 at the rising edges with the clock running, 1 uA into RL1 and 40 uA into the ladder at M = 40, against their operating points |
+| ladder_rl1_ohm, ladder_sense_ohm_N, ladder_a2_ohm_N | operating point of gain_ladder at every code               |
+| ladder_a2_c_f, a2_tau_s             | AC at A2, and a current step into A2 with the APD pair near regulation     |
+| bleed_a, bleed_off_a                | bias_gen and bleed at BIAS = 9 V                                           |
+| ovp_trip_v, ovp_div_ohm             | slow BIAS ramp from 9.9 to 10.4 V, and the divider at DC                    |
+| bias_c_f                            | AC at BIAS with the pump gated off, at 10 MHz                              |
+
+model_m40 runs the parameter script, the model at M = 40 and the whole circuit at M = 40 with the logic as XSPICE gates (benches/model_circuit.py), and prints both gain errors and agree_pct, the model's less the transistors'. model_codes runs the parameter script and the model at every code, and from BIAS at 0 V at M = 40, and its rows hold the model's gain error within ±2.5 % at every code. The planted fault rl2_unit_width draws one unit of the RL2 string at half width, and model_codes_low catches it (-19.6 % at M = 30 and tt in a scratch run).
+
+The model leaves out the following effects. Their sizes come from the whole-circuit run of benches/model_circuit.py at tt with V1 and V2 saved, and from the model's runs against it.
+
+| Effect left out                                                    | Size                                                        |
+|--------------------------------------------------------------------|-------------------------------------------------------------|
+| BIAS dip of about 6 mV in the first 3 ns of a running chain's transfer | ripple 25.6 mV in the model against 41.3 mV at tt; the decision is taken before it |
+| VDD3 ripple through APD1's 1 pF, which lifts the transistors' mean I(A1) | 0.15 % of gain at tt, 0.24 % at ff_hot                      |
+| the kickback displacement of V2 at codes other than M = 40          | not measured; V1's, which is the larger (-1.75 mV at tt), does not depend on the code |
+| the comparator's decision time and any memory of its last decision | no split between decisions after a high and after a low one was seen at tt (0.15 mV) |
+| the pump's diodes from VDD3 while BIAS is below VDD3                | start-up from 0 V only                                      |
+| a chain's larger first step from its rest state                     | start-up only                                               |
+
+## 8 Run time
 
 A whole-circuit run spends its time in device evaluation, and the logic's cells dominate it. With davgate_ctrl as cells the macro has 2,262 MOSFETs, 1,429 of them the logic's, and 13,382 circuit equations, against 5,832 with the logic as XSPICE gates or in d_cosim. The following table gives a 40-cycle cut of loop_m40 at tt (0.88 us, the deck of e6d605f with `rusage all`, one thread, two runs at once on a machine at a load of 3 to 7). Single figures vary by 10 to 15 % between repeats.
 
@@ -186,7 +225,7 @@ A whole-circuit run spends its time in device evaluation, and the logic's cells 
 | d_cosim, Gear, trtol 7          | 166 s     | 152 s     | 7,574 (2,264)          | 68 / 19 / 5 %         |
 | d_cosim, trapezoidal, trtol 7   | 123 s     | 105 s     | 5,327 (1,174)          | 68 / 19 / 5 %         |
 
-Every variant took the same pump and bleed enables in all 39 cycles of the cut, and the mean of BIAS over its last 10 cycles agreed within 1.1 mV. Gear costs 40 to 60 % here, because the cells need it (DR27). KLU took the same time points as SPARSE and cut the transient by a third, so the cell benches (loop_m40, power_down) use Gear with KLU. The benches whose rows need no cells (loop_m10, loop_m60, loop_open) run the gate view with trapezoidal integration and trtol 7. Full runs: loop_m40 at tt with cells, Gear and SPARSE took 53 min 29 s beside six other runs, and loop_m10 with the gate view 7 min 25 s at tt, 6 min 45 s at ff_hot and 6 min 4 s at ss_cold. `make` runs loop_m40 at tt, with cells, Gear and KLU.
+Every variant took the same pump and bleed enables in all 39 cycles of the cut, and the mean of BIAS over its last 10 cycles agreed within 1.1 mV. Gear costs 40 to 60 % here, because the cells need it (DR27). KLU took the same time points as SPARSE and cut the transient by a third, so the runs with cells (loop_m40 at tt, power_down) use Gear with KLU. The runs whose rows need no cells (loop_m10, loop_m60, loop_open, loop_m40 at ss_cold and ff_hot) run the gate view with trapezoidal integration and trtol 7. Full runs: loop_m40 at tt with cells, Gear and SPARSE took 53 min 29 s beside six other runs, and loop_m10 with the gate view 7 min 25 s at tt, 6 min 45 s at ff_hot and 6 min 4 s at ss_cold. `make` runs loop_m40 at tt, with cells, Gear and KLU.
 
 A trim trial (two clock cycles from an operating point at a 20 ps step, on the extracted core) takes about 5 s, 0.4 s of it the operating point. trim_dac takes its rows from clocked trip points at codes -32, 0 and +31 only, each bisected over 10 mV either side of the static crossing, and its steps from the static preamplifier at every code, found by the secant rule on operating points (4 min 15 s at tt, against about 10 min). The trim benches seed each bisection from operating points and simulate only the trials near the seed (section 6), which took trim_search's static version from 121 to about 80 s a sample with the same figures (`signoff sim` of 3 samples at tt and ff_hot on the core of 5e2b311). trim_search now runs the SAR's own search, a 293 ns transient, between its two bisections, at 91 to 135 s a sample in the closing CI run of 7be2923. pump_unit was one deck of seven cases at 1,088 to 1,307 s a corner in the closing CI run of aeac57d, 210 s of it in parsing and subcircuit expansion (a run at tt alone). Split into pump_unit, pump_stress and pump_start, its longest run took 244 s (ss_cold, `signoff sim` beside one other run). ovp_trip ends 1.5 us after the drop that follows the slow-ramp trip, rather than at a fixed 8 us, and takes 16 to 27 s a run in the closing CI run of 7be2923, against about 35 s in that of aeac57d. signoff starts the benches in the order of their first rows, and the specification's rows come first, so the project rows of power_down and the pump benches lead the project's own.
 

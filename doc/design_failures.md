@@ -122,3 +122,7 @@ loop_open on the 86cc7fa netlists (`timeout 2400 signoff sim signoff/davgate.tom
 3. The upset of item 2 is removed by Gear integration in the benches that run the kit's cells (DR27 of the design review). Junction areas written into the mapped netlist never reach a run, because signoff supplies the kit's cell netlists. loop_m40 at tt with the whole of davgate_ctrl as cells and Gear integration gives ctrl_mismatch_cycles 0, a gain error of 0.61 %, 36.9 mV of ripple and 556 uA (`signoff sim signoff/davgate.toml loop_m40 --corner tt` at e6d605f, with the chains started evenly spaced, 53 min 29 s beside six other runs). loop_m40 and power_down run the cells (benches/ctrl_cells.spice), and loop_m10, loop_m60 and loop_open run an XSPICE gate view of the same RTL (benches/ctrl_gates.spice, item 5), which has no storage nodes to upset. Each of these benches prints ctrl_mismatch_cycles, judged by the rows ctrl_m10, ctrl_m40, ctrl_m60, ctrl_open and ctrl_pd (at most 0).
 4. power_down gave ctrl_mismatch_cycles = 20 at ff_hot, one in every cycle (`signoff sim signoff/davgate.toml power_down --corner ff_hot` at e6d605f). EN was tied to the core rail from the start, so the logic never saw a reset and began from the operating point's register states, with strength 0, which the logic can never reach. Fix: EN is held low for the first four cycles, as in the loop benches. The same run then gives 0.
 5. With davgate_ctrl in its d_cosim view (the RTL in Icarus), loop_m10 at tt gave ctrl_mismatch_cycles = 23 (`signoff sim signoff/davgate.toml loop_m10 --corner tt` at 64349e5, 8 min 41 s). PUMP_EN1 missed its first rising edge and stayed low for 23 cycles while the RTL held the strength at 7, and PUMP_EN0 and PUMP_EN2 rose on time. The same deck cut to 0.7 us, run three times, gave the edge every time, so the loss depends on the run and was not traced inside d_cosim. Fix: loop_m10, loop_m60 and loop_open run an XSPICE gate view made from the same RTL (benches/ctrl_gates.spice), which ngspice's own event scheduler simulates. The same tt deck with that view gives 0 (7 min 25 s), and copies at ff_hot and ss_cold give 0 too (6 min 45 s and 6 min 4 s).
+
+## 8 Model
+
+1. The model's first comparator decided on V1 - V2 against the static trip point of the extracted core (-1.85 mV at tt, V1 and V2 held on 1 kohm sources), and gave a gain error of 1.41 % at M = 40 and tt against 0.47 % for the transistors with the logic as gates (benches/model_circuit.py at tt), so the two stood 0.94 points apart. A run of the same circuit with V1 and V2 saved showed that the comparator's kickback leaves V1, behind RL1 and APD1's 1 pF, 1.63 mV below its DC level at every rising edge, while the model held V1 at its DC level. The decisions in that run split at V1 - V2 = -1.57 mV at the edge, close to the static trip. Fix: the parameter script measures the displacement of both sense nodes at the edges with the clock running (the sense block of benches/model_params.py, -1.75 and -0.25 mV at tt), and the model's comparator takes it. A first-order lag of 5.7 ns on the comparator input was also tried in a scratch copy, and it moved the gain error by only 0.1 points, so it was not kept. A bench of the ladder and core with a slow ramp of the APD2 current put the split at -2.9 mV at the edge, 1.3 mV from the whole circuit's, for a reason that was not found, so that bench does not give the trip point.
