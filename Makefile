@@ -134,11 +134,10 @@ RECORD_JOBS  := 2
 PLOT_VENV    := $(VENV)/matplotlib
 TRIM_LOG     := $(RECORDS)/trim_dac/spec/trim_dac/tt/run.log
 
-# The transistor start-up curve is a run of benches/model_circuit.py with
-# --bias-start 0 --cycles 400 at tt, which no configuration in signoff/
-# holds, so its cycle file and the run that wrote it are given here.
-START_CSV    ?= $(RECORDS)/start_circuit/spec/model_circuit/tt/circuit_cycles.csv
-START_RUN    ?= benches/model_circuit.py --bias-start 0 --cycles 400 at tt, $(START_CSV)
+# The transistor start-up curve is the bench model_start of
+# records/records.toml, outside CI because it runs about 17 minutes.
+START_CSV    := $(RECORDS)/start_circuit/spec/model_start/tt/circuit_cycles.csv
+START_RUN    := signoff sim records/records.toml model_start --corner tt, $(START_CSV)
 
 records: build
 	$(SIGNOFF) sim signoff/davgate.toml model_codes --corner tt --at temp=-20,25,85 -j $(RECORD_JOBS) --out $(RECORDS)/codes
@@ -153,7 +152,10 @@ $(PLOT_VENV): $(VENV)/installed
 $(TRIM_LOG): | build
 	$(SIGNOFF) sim signoff/davgate.toml trim_dac --corner tt --out $(RECORDS)/trim_dac
 
-plots: $(PLOT_VENV) $(TRIM_LOG)
+$(START_CSV): | build
+	$(SIGNOFF) sim records/records.toml model_start --corner tt --out $(RECORDS)/start_circuit
+
+plots: $(PLOT_VENV) $(TRIM_LOG) $(START_CSV)
 	$(PYTHON) scripts/plot_datasheet.py gain-codes $(RECORDS)/gain_codes.csv --out doc/gain_codes.png \
 	  --run "make records, model_codes at tt and -20, 25, 85 C, $(RECORDS)/gain_codes.csv"
 	$(PYTHON) scripts/plot_datasheet.py start $(RECORDS)/start_traces/tt_code6.csv $(START_CSV) \

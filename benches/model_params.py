@@ -44,9 +44,12 @@ PARAMETERS = (
 PUMP_BIAS_LOW_V  = 8.5
 PUMP_BIAS_HIGH_V = 10.0
 PUMP_OFF_BIAS_V  = 9.0
-PUMP_STOP_NS     = 605
+PUMP_STOP_NS     = 445
 PUMP_FROM_NS     = 285
 
+# Eight cycles are averaged. Over 285 to 445 ns the means came within 0.1 %
+# of those over sixteen cycles to 605 ns at tt, ss_cold and ff_hot.
+#
 # The means of both halves of the averaging window must agree this closely,
 # or the chain had not settled from its rest state. Each half must span whole
 # clock cycles from a rising edge, because a half cycle more or less moved a

@@ -189,7 +189,7 @@ benches/model_params.py takes the parameters from short block simulations at the
 
 | Parameters                          | Block run                                                                 |
 |-------------------------------------|---------------------------------------------------------------------------|
-| pump_open_v, pump_rout_ohm          | pump_drv and pump, chain 0 at BIAS held at 8.5 and 10.0 V, 16 cycles       |
+| pump_open_v, pump_rout_ohm          | pump_drv and pump, chain 0 at BIAS held at 8.5 and 10.0 V, 8 cycles        |
 | pump_off_a                          | every enable low, BIAS at 9 V                                              |
 | cmp_trip_v                          | static trip point of the extracted core at code 0, V1 and V2 on 1 kohm sources |
 | cmp_kick_v1_v, cmp_kick_v2_v        | V1 and V2 at the rising edges with the clock running, 1 uA into RL1 and 40 uA into the ladder at M = 40, against their operating points |
