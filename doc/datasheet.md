@@ -139,26 +139,39 @@ The ripple at M = 60 has no limit, because the specification binds ripple in reg
 
 The GAIN code closes one force switch from A2 to a tap of the RL2 string and one sense switch from the same tap to the comparator. The sense switch carries no DC current, so neither switch enters the ratio and M = 120/k for a tap k units above VSS. A2 is also tied to the top of the string, which gives the anode a return while VDD is absent and leaves the ratio unchanged. The following table gives the eight codes.
 
-| GAIN[2:0] | M  | RL2 tap (Ru) | RL2 at tt (kΩ) | Gain error, transistors, tt (run C) | Gain error, model at -20, 25 and 85 C |
-|-----------|----|--------------|----------------|-------------------------------------|---------------------------------------|
-| 0         | 10 | 12           | 20.0           | 0.28 %                              | to be filled by `make records`        |
-| 1         | 12 | 10           | 16.7           | not run                             | to be filled by `make records`        |
-| 2         | 15 | 8            | 13.3           | not run                             | to be filled by `make records`        |
-| 3         | 20 | 6            | 10.0           | not run                             | to be filled by `make records`        |
-| 4         | 24 | 5            | 8.33           | not run                             | to be filled by `make records`        |
-| 5         | 30 | 4            | 6.67           | not run                             | to be filled by `make records`        |
-| 6         | 40 | 3            | 5.00           | 0.34 %                              | to be filled by `make records`        |
-| 7         | 60 | 2            | 3.33           | 0.78 %                              | to be filled by `make records`        |
+| GAIN[2:0] | M  | RL2 tap (Ru) | RL2 at tt (kΩ) | Gain error, transistors, tt (run C) | Gain error, model, -20 / 25 / 85 C (run R) |
+|-----------|----|--------------|----------------|-------------------------------------|--------------------------------------------|
+| 0         | 10 | 12           | 20.0           | 0.28 %                              | 0.59 / 0.29 / -0.25 %                     |
+| 1         | 12 | 10           | 16.7           | not run                             | 0.40 / 0.06 / -0.26 %                     |
+| 2         | 15 | 8            | 13.3           | not run                             | 0.04 / -0.08 / -0.40 %                     |
+| 3         | 20 | 6            | 10.0           | not run                             | 0.50 / 0.21 / 0.13 %                     |
+| 4         | 24 | 5            | 8.33           | not run                             | 0.73 / 0.83 / 0.53 %                     |
+| 5         | 30 | 4            | 6.67           | not run                             | 0.95 / 0.85 / 0.67 %                     |
+| 6         | 40 | 3            | 5.00           | 0.34 %                              | 0.65 / 0.65 / 0.45 %                     |
+| 7         | 60 | 2            | 3.33           | 0.78 %                              | 0.74 / 1.25 / 0.74 %                     |
 
-The model column will come from the record of `make records` (davgate model records, section 2), which runs model_codes at tt and -20, 25 and 85 C with 1 uA of photocurrent. That record has not been made yet. The model column is therefore empty, and codes 1 to 5 have no gain error yet.
+Run R is `make records` on commit efef33e (davgate model records, section 2): model_codes at tt and -20, 25 and 85 C with 1 uA of photocurrent, each code from BIAS = 8.0 V for 200 cycles, on parameters from block simulations of the extracted core and the schematics. Every code holds ±2.5 % on the model, and the widest spread is -0.40 to 1.25 %. Codes 1 to 5 have no transistor run.
 
 ## 6 Photocurrent range
 
-The transistor runs of this datasheet all use 1 uA of primary photocurrent in each APD. The range over which each code holds ±2.5 % will come from the record of `make records` (davgate model records, section 3). It sweeps the photocurrent of both APDs over 0.1 to 3.0 uA at every code on the model, with the parameters of tt, ss_cold and ff_hot, and gives the widest span of neighbouring sweep points at which the code holds. That record has not been made yet, so no photocurrent range is stated.
+The transistor runs of this datasheet all use 1 uA of primary photocurrent in each APD. The following table gives the photocurrent range over which each code holds ±2.5 % on the model, the widest span of neighbouring points of a sweep over 0.1, 0.15, 0.2, 0.3, 0.5, 0.7, 1, 1.5, 2 and 3 uA in both APDs (run R, davgate model records, section 3).
+
+| GAIN[2:0] | M  | tt (uA)    | ss_cold (uA) | ff_hot (uA) |
+|-----------|----|------------|--------------|-------------|
+| 0         | 10 | 0.3 to 3   | 0.2 to 3     | 0.5 to 3    |
+| 1         | 12 | 0.3 to 3   | 0.2 to 3     | 0.5 to 3    |
+| 2         | 15 | 0.3 to 3   | 0.2 to 3     | 0.5 to 3    |
+| 3         | 20 | 0.3 to 3   | 0.15 to 3    | 0.5 to 3    |
+| 4         | 24 | 0.3 to 3   | 0.15 to 3    | 0.5 to 2    |
+| 5         | 30 | 0.3 to 2   | 0.15 to 2    | 0.3 to 2    |
+| 6         | 40 | 0.2 to 2   | 0.15 to 2    | 0.5 to 1.5  |
+| 7         | 60 | 0.15 to 1  | 0.1 to 1.5   | 0.5 to 1    |
+
+At low photocurrent the gain error rises above +2.5 %, up to 16 % at 0.1 uA and ff_hot, because V1 falls with the photocurrent (20 mV at 0.1 uA) while the comparator's offset, its kickback on V1 and the limit cycle's steps stay at millivolts. At high photocurrent and high M it falls below -2.5 %, down to -37 % at M = 40, 3 uA and ff_hot, where the bias that the gain needs lies above the overvoltage trip and BIAS is held near 10.1 V. Every missed point is listed in the record. The range of 0.5 to 1.5 uA at M = 40 and ff_hot is the narrowest, so 1 uA is the design point and the range is a characterisation, not a guarantee.
 
 ## 7 Start-up
 
-After EN rises, the strength register starts at 7, so every pump chain runs until the first "above" decision. Run Z started the whole circuit with BIAS at 0 V at tt and M = 40, with the comparator core extracted and davgate_ctrl as XSPICE gates, for 400 cycles after EN rose. Its start-up time was 3.283 us from EN rising, taken as the start of the first cycle from which the gain of every later window of 10 cycles stays within ±2.5 %. Over its last 100 cycles the gain was 40.197 (0.49 %) with a mean BIAS of 9.274 V and 41.2 mV of ripple. The following table gives the mean BIAS of a few cycles of that run.
+After EN rises, the strength register starts at 7, so every pump chain runs until the first "above" decision. Run Z started the whole circuit with BIAS at 0 V at tt and M = 40, with the comparator core extracted and davgate_ctrl as XSPICE gates, for 400 cycles after EN rose (`signoff sim records/records.toml model_start --corner tt` on efef33e). Its start-up time was 2.843 us from EN rising, taken as the start of the first cycle from which the gain of every later window of 10 cycles stays within ±2.5 %. Over its last 100 cycles the gain error was 0.49 % with a mean BIAS of 9.274 V and 41.2 mV of ripple. The following table gives the mean BIAS of a few cycles of that run.
 
 | Time from EN rising (us) | BIAS (V) |
 |--------------------------|----------|
@@ -166,12 +179,25 @@ After EN rises, the strength register starts at 7, so every pump chain runs unti
 | 1.003                    | 4.822    |
 | 2.003                    | 7.907    |
 | 2.403                    | 8.889    |
-| 2.823                    | 9.336    |
-| 3.283                    | 9.294    |
+| 2.803                    | 9.332    |
+| 3.303                    | 9.285    |
 | 4.003                    | 9.272    |
 | 7.963                    | 9.268    |
 
-BIAS passed 8.0 V at 2.04 us and peaked at 9.336 V at 2.82 us, 62 mV above its final mean. The reference itself settles within 0.55 to 1.33 us of a 1 us VDD ramp over the corners (section 4). The model's start-up from BIAS at 0 V at every code and corner will come from `make records`, and the start-up plot of section 11 will set it beside run Z.
+BIAS passed 8.0 V at 2.04 us and peaked at 9.336 V at 2.82 us, 68 mV above its final mean. The reference itself settles within 0.55 to 1.33 us of a 1 us VDD ramp over the corners (section 4). The following table gives the model's start-up time from BIAS at 0 V at every code (run R, davgate model records, section 4), on the same rule.
+
+| GAIN[2:0] | M  | tt (us) | ss_cold (us) | ff_hot (us) |
+|-----------|----|---------|--------------|-------------|
+| 0         | 10 | 2.763   | 2.543        | 2.903       |
+| 1         | 12 | 2.783   | 2.583        | 2.883       |
+| 2         | 15 | 2.743   | 2.423        | 2.863       |
+| 3         | 20 | 2.723   | 2.623        | 2.923       |
+| 4         | 24 | 2.783   | 2.543        | 2.983       |
+| 5         | 30 | 2.743   | 2.543        | 2.863       |
+| 6         | 40 | 2.763   | 2.563        | 2.903       |
+| 7         | 60 | 2.743   | 2.503        | 2.923       |
+
+At M = 40 and tt the model starts in 2.763 us against 2.843 us for run Z. The model leaves out the pump's diodes from VDD3 while BIAS is below VDD3, and a chain's larger first step from rest.
 
 ## 8 Overvoltage stop
 
@@ -253,7 +279,7 @@ The static preamplifier offset against the trim code comes from a trim_dac run a
 
 ![static preamplifier offset against trim code, tt](trim_transfer.png)
 
-The gain error at every code and the start-up from BIAS at 0 V are drawn by `make plots` once `make records` has run. The gain plot comes from the model (model_codes at tt and -20, 25 and 85 C in `make records`). The start-up plot sets the model's trace from the same records beside run Z, which is on the extracted core. Neither record has been made, and these two figures do not exist yet.
+The gain error at every code comes from the model (run R). The start-up plot sets the model's trace from run R beside run Z, which is on the extracted core. Both are drawn by `make plots` (scripts/plot_datasheet.py).
 
 ![gain error against gain code, model](gain_codes.png)
 
