@@ -15,7 +15,6 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model_params  # noqa: E402
 import model_sim  # noqa: E402
-import trim_common as common  # noqa: E402
 
 CODES        = range(8)
 START_CODE   = 6
@@ -45,23 +44,8 @@ def measure(setting, corner, report):
     return figures
 
 
-def log(line):
-    print(f"model_codes: {line}", file=sys.stderr)
-
-
 def main():
-    try:
-        setting = common.setting_from_environment()
-        corner = os.environ.get("SIGNOFF_CORNER")
-        if not corner:
-            raise common.BenchError("not set: SIGNOFF_CORNER")
-        figures = measure(setting, corner, log)
-    except (common.BenchError, model_params.ParameterError, model_sim.ModelError, OSError) as problem:
-        log(str(problem))
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return model_params.run_command("model_codes", measure, (model_sim.ModelError, OSError), number="{:.6g}")
 
 
 if __name__ == "__main__":

@@ -574,23 +574,28 @@ def measure(setting, corner, report):
     return write_parameters(setting.folder, values, corner)
 
 
-def log(line):
-    print(f"model_params: {line}", file=sys.stderr)
+def run_command(tool, measure, errors=(), number="{:.6e}"):
+    """Runs measure(setting, corner, report) as a command bench of signoff and
+    prints its figures, or returns 1 with the reason on stderr."""
+    def report(line):
+        print(f"{tool}: {line}", file=sys.stderr)
 
-
-def main():
     try:
         setting = common.setting_from_environment()
         corner = os.environ.get("SIGNOFF_CORNER")
         if not corner:
             raise common.BenchError("not set: SIGNOFF_CORNER")
-        values = measure(setting, corner, log)
-    except (common.BenchError, ParameterError) as problem:
-        log(str(problem))
+        figures = measure(setting, corner, report)
+    except (common.BenchError, ParameterError, *errors) as problem:
+        report(str(problem))
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6e}")
+    for name, value in figures.items():
+        print(f"{name} = {number.format(value)}")
     return 0
+
+
+def main():
+    return run_command("model_params", measure)
 
 
 if __name__ == "__main__":
