@@ -19,15 +19,15 @@ davgate is an avalanche-photodiode bias and gain-control macro for SKY130 optica
 
 ## 1 Results
 
-The table below gives every row of the specification and of the project's own configuration, from the closing CI run of this work (`.ci/run` on a clean clone of commit 7be2923 with an empty HOME, which ran `signoff run signoff/cmp_core.toml` and `signoff run signoff/davgate.toml` at once). Rows that use the comparator come from its extracted layout (capacitance only), and every other block from its schematic with estimated wire loads. Offset and ovp rows hold over 20 fixed-seed mismatch samples at each corner. signoff/cmp_core.toml ended SIGNOFF PASS and signoff/davgate.toml SIGNOFF OPEN, with 52 of 53 items passed and model_agree the only row that failed, as it stands in signoff/pending.
+The table below gives every row of the specification and of the project's own configuration, from the closing CI run of this work (`.ci/run` on a clean clone of commit ed8f21e with an empty HOME, which ran `signoff run signoff/cmp_core.toml` and `signoff run signoff/davgate.toml` at once). Rows that use the comparator come from its extracted layout (capacitance only), and every other block from its schematic with estimated wire loads. Offset and ovp rows hold over 20 fixed-seed mismatch samples at each corner. Both configurations ended SIGNOFF PASS: signoff/cmp_core.toml with 5 checks passed, and signoff/davgate.toml with all 55 spec items and all three of its planted faults. signoff/pending still holds three of the project's own rows (crossing_pump_start, whole_circuit_time and ovp_kickback) and run_cost, the 75-minute budget of CI, which this run missed (section 8).
 
 The davgate datasheet ([doc/datasheet.md](doc/datasheet.md)) sets these figures out by corner with their runs, beside the pins, gain codes, start-up, comparator noise estimate and tester procedure.
 
 | Row              | Limit              | tt       | ss_cold  | ff_hot   | Netlist    | Status              |
 |------------------|--------------------|----------|----------|----------|------------|---------------------|
-| function_tt      | ±2.5 %             | 0.34 %   |          |          | extracted core | met             |
+| function_tt      | ±2.5 %             | 0.35 %   |          |          | extracted core | met             |
 | gain_m10         | ±2.5 %             | 0.28 %   | -0.30 %  | 0.80 %   | extracted core | met             |
-| gain_m40         | ±2.5 %             | 0.34 %   | -0.05 %  | 1.01 %   | extracted core | met             |
+| gain_m40         | ±2.5 %             | 0.35 %   | -0.12 %  | 1.09 %   | extracted core | met             |
 | gain_m60         | ±2.5 % (stretch)   | 0.78 %   | 0.13 %   | 1.55 %   | extracted core | met             |
 | ripple_m10       | at most 60 mV      | 30.9     | 27.6     | 32.8     | extracted core | met             |
 | ripple_m40       | at most 60 mV      | 41.5     | 33.7     | 42.2     | extracted core | met             |
@@ -36,9 +36,9 @@ The davgate datasheet ([doc/datasheet.md](doc/datasheet.md)) sets these figures 
 | vgs_m10/40/60    | at most 5.5 V      | 4.72     |          |          | extracted core | met (worst at tt) |
 | mim_m10/40/60    | at most 5.0 V      | 4.08 (worst, ff_hot) | | | extracted core | met          |
 | current_tt       | at most 1000 uA    | 569      |          |          | extracted core | met             |
-| offset_trimmed   | ±1.5 mV            | -0.78 to 0.78 | -0.88 to 0.73 | -0.93 to 0.68 | extracted core, SAR sequence (run T) | met |
-| offset_untrimmed | reported           | -4.6 to 8.0 | -3.5 to 9.2 | -5.5 to 6.4 | extracted core (run T) | no limit     |
-| trim_fused       | ±1.5 mV            | -0.78 to 0.78 | -0.88 to 1.03 | -0.63 to 1.13 | extracted core, SAR sequence (run T) | met |
+| offset_trimmed   | ±1.5 mV            | -0.78 to 0.78 | -0.88 to 0.73 | -0.93 to 0.68 | extracted core, SAR sequence | met |
+| offset_untrimmed | reported           | -4.6 to 8.0 | -3.5 to 9.2 | -5.5 to 6.4 | extracted core | no limit     |
+| trim_fused       | ±1.5 mV            | -0.78 to 0.78 | -0.88 to 1.03 | -0.63 to 1.13 | extracted core, SAR sequence | met |
 | trim_range_pos   | at least 25 mV     | 37.9     | 38.6     | 36.5     | extracted core | met             |
 | trim_range_neg   | at most -25 mV     | -39.3    | -40.0    | -38.1    | extracted core | met             |
 | trim_lsb         | 0.8 to 1.5 mV      | 1.23     | 1.25     | 1.18     | extracted core | met (both configurations) |
@@ -66,11 +66,12 @@ The davgate datasheet ([doc/datasheet.md](doc/datasheet.md)) sets these figures 
 | ctrl_setup_slack | at least 0 ns      | 2.67     |          |          | routed, slow and fast | met      |
 | ctrl_hold_slack  | at least 0 ns      | 0.12     |          |          | routed, slow and fast | met      |
 | ctrl_route       | 0 violations       | 0        |          |          | routed     | met                 |
-| model_agree      | ±1 %               |          |          |          |            | not built, pending  |
+| model_agree      | ±1 %               | 0.21     | 0.71     | 0.22     | model against extracted core | met  |
+| model_codes_low, model_codes_high | ±2.5 % at every code | -0.09 to 1.22 | -0.46 to 0.59 | 0.19 to 1.44 | model | met |
 
-The three planted faults were caught: ovp_divider_skip by ovp_trip (at its late trip 5 of the 60 runs find no trip on the slow ramp and print no trip_v), sar_early_read by ctrl_bench (239 failures) and mim_plate_via by LVS of the drawn core. The stress rows of the loop benches give the worst of the three gain settings. The ripple at M = 60 is printed and has no row, as the specification binds ripple in regulation at M = 10 and 40 only. ctrl_mismatch_cycles, the cycles in which PUMP_EN or BLEED_EN leave the cycle model of loop_ctrl fed the run's own decisions, is 0 in all fifteen whole-circuit runs, with the logic as cells and Gear integration in loop_m40 and power_down and as XSPICE gates in the others (section 6). power_down gives up to 2.22 V over the whole run at ff_hot, on the ovp latch input (thin_v_max_run_v), which stands open as ovp_kickback. power_down_thin, from the start of the supply ramp, is met.
+The four planted faults were caught: ovp_divider_skip by ovp_trip (at its late trip 5 of the 60 runs find no trip on the slow ramp and print no trip_v), sar_early_read by ctrl_bench (244 failures), rl2_unit_width by model_codes_low (-19.5 to -20.0 %) and mim_plate_via by LVS of the drawn core. The stress rows of the loop benches give the worst of the three gain settings. The ripple at M = 60 is printed and has no row, as the specification binds ripple in regulation at M = 10 and 40 only. ctrl_mismatch_cycles, the cycles in which PUMP_EN or BLEED_EN leave the cycle model of loop_ctrl fed the run's own decisions, is 0 in all fifteen whole-circuit runs, with the logic as cells and Gear integration in loop_m40 at tt and power_down and as XSPICE gates in the others (section 6). power_down gives up to 2.22 V over the whole run at ff_hot, on the ovp latch input (thin_v_max_run_v), which stands open as ovp_kickback. power_down_thin, from the start of the supply ramp, is met.
 
-offset_trimmed and trim_fused come from the macro's own search sequence (benches/trim_search.py and trim_fused.py, the SAR of davgate_ctrl bit after bit in one transient on the extracted core). The rows marked run T are from `signoff sim signoff/davgate.toml trim_search trim_fused --corner tt,ss_cold,ff_hot -j 8` with 20 samples a corner, on the SAR with three settle cycles a bit, before the closing CI run. With two settle cycles trim_fused gave -1.725 mV at ss_cold sample 10 (Design failures, section 3, items 11 to 15). Every row that is missed or not built, and each part not yet built (the model and the fault that must move its figure), stands in signoff/pending with its reason. The crossings are recorded in doc/crossings.md.
+offset_trimmed and trim_fused come from the macro's own search sequence (benches/trim_search.py and trim_fused.py, the SAR of davgate_ctrl bit after bit in one transient on the extracted core), with three settle cycles a bit. With two, trim_fused gave -1.725 mV at ss_cold sample 10 (Design failures, section 3, items 11 to 15). Every row of the project that is still open stands in signoff/pending with its reason. The crossings are recorded in doc/crossings.md.
 
 ## 2 Blocks
 
@@ -229,14 +230,33 @@ Every variant took the same pump and bleed enables in all 39 cycles of the cut, 
 
 A trim trial (two clock cycles from an operating point at a 20 ps step, on the extracted core) takes about 5 s, 0.4 s of it the operating point. trim_dac takes its rows from clocked trip points at codes -32, 0 and +31 only, each bisected over 10 mV either side of the static crossing, and its steps from the static preamplifier at every code, found by the secant rule on operating points (4 min 15 s at tt, against about 10 min). The trim benches seed each bisection from operating points and simulate only the trials near the seed (section 6), which took trim_search's static version from 121 to about 80 s a sample with the same figures (`signoff sim` of 3 samples at tt and ff_hot on the core of 5e2b311). trim_search now runs the SAR's own search, a 293 ns transient, between its two bisections, at 91 to 135 s a sample in the closing CI run of 7be2923. pump_unit was one deck of seven cases at 1,088 to 1,307 s a corner in the closing CI run of aeac57d, 210 s of it in parsing and subcircuit expansion (a run at tt alone). Split into pump_unit, pump_stress and pump_start, its longest run took 244 s (ss_cold, `signoff sim` beside one other run). ovp_trip ends 1.5 us after the drop that follows the slow-ramp trip, rather than at a fixed 8 us, and takes 16 to 27 s a run in the closing CI run of 7be2923, against about 35 s in that of aeac57d. signoff starts the benches in the order of their first rows, and the specification's rows come first, so the project rows of power_down and the pump benches lead the project's own.
 
-The following table gives the wall time of each CI stage in the closing run (`.ci/run` on a clean clone of commit 7be2923, eight cores, with an empty HOME). The two configurations run at once, signoff/cmp_core.toml with two jobs and signoff/davgate.toml with eight.
+The following table gives the wall time of each CI stage in the closing run (`.ci/run` on a clean clone of commit ed8f21e, eight cores, with an empty HOME). The two configurations run at once, signoff/cmp_core.toml with two jobs and signoff/davgate.toml with eight.
 
 | Stage                         | Wall time      |
 |-------------------------------|----------------|
-| tool check                    | 0 s            |
-| build, with the Python environment | 58 s      |
-| pytest (141 tests)            | 54 s           |
-| signoff run, both at once     | 60 min 6 s     |
-| whole .ci/run                 | 61 min 58 s    |
+| tool check                    | 1 s            |
+| build, with the Python environment | 71 s      |
+| pytest (221 tests)            | 64 s           |
+| signoff run, both at once     | 101 min 10 s   |
+| whole .ci/run                 | 103 min 26 s   |
 
-signoff/cmp_core.toml ended after 11 minutes. In signoff/davgate.toml the benches took about 22,900 run-seconds (the sum of each run's wall time, from its run folder) and ended 53 minutes in, and the two faults 7 min 51 s. The five longest runs were loop_m40 at ss_cold (2,160 s), tt (1,961 s) and ff_hot (1,848 s), all three with the logic as cells, and loop_m60 at ss_cold (658 s) and tt (623 s) with the gate view. trim_search took 6,400 run-seconds over its 60 samples (91 to 135 s each), trim_fused 3,550 (44 to 75 s) and ovp_trip 1,340 over 63 runs. The last minutes are the fault ovp_divider_skip, which reruns ovp_trip's 60 samples at four jobs. The main job, `make`, runs loop_m40 at tt with the cells, which took 33 min in this run beside the other simulations.
+This is over the 75-minute budget of CI, which stands open as run_cost in signoff/pending. signoff/cmp_core.toml ended after about 11 minutes. In signoff/davgate.toml the benches took 4,971 s and about 38,300 run-seconds (the sum of each run's wall time, from its run folder), and the three faults 1,098 s, all three at once after the benches. The following table gives the run-seconds of each bench.
+
+| Bench        | Runs | Run-seconds | Each run (s)  |
+|--------------|------|-------------|---------------|
+| trim_search  | 60   | 10,487      | 135 to 211    |
+| trim_fused   | 60   | 7,284       | 102 to 156    |
+| loop_m40     | 3    | 4,319       | 817 to 2,655  |
+| model_m40    | 3    | 2,859       | 911 to 1,027  |
+| loop_m10     | 3    | 2,399       | 772 to 826    |
+| loop_m60     | 3    | 2,334       | 687 to 848    |
+| ovp_trip     | 63   | 1,654       | 20 to 40      |
+| power_down   | 3    | 1,484       | 483 to 509    |
+| pump_unit    | 3    | 1,082       | 345 to 370    |
+| loop_open    | 3    | 1,016       | 309 to 378    |
+| trim_dac     | 3    | 961         | 283 to 382    |
+| model_codes  | 3    | 805         | 262 to 280    |
+| pump_stress, pump_start | 6 | 1,507  | 220 to 271    |
+| the rest     | 9    | 143         | up to 100     |
+
+The five longest runs were loop_m40 at tt with the cells (2,655 s), model_m40 at ss_cold, tt and ff_hot (1,027, 921 and 911 s) and loop_m60 at ss_cold (848 s). loop_m40 at ss_cold and ff_hot, now with the gate view, took 847 and 817 s against 2,160 and 1,848 s with the cells in the closing run of 7be2923. Against that run the CI grew by 41 minutes. The three settle cycles a bit of the SAR and trim_fused on the SAR's sequence added about 7,800 run-seconds to the trim benches, and model_m40 and model_codes about 3,660. Every other bench also ran 20 to 90 % longer than in that run on the same decks (pump_unit 1,082 against 572 run-seconds, loop_m10 2,399 against 1,831), with the machine at a load of 8, so part of the growth came from the machine rather than from the benches. The faults took 18 minutes against 8, because ovp_divider_skip's 60 runs (1,096 s) and rl2_unit_width's model_codes at three corners (626 s) now share the cores. The main job, `make`, runs loop_m40 at tt with the cells, which took 44 minutes in this run beside the other simulations.

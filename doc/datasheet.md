@@ -106,7 +106,7 @@ In every whole-circuit run the comparator core is its extracted layout (capacita
 | Parameter                                     | Limit             | Min     | Typ            | Max     | Unit | Run | View           |
 |-----------------------------------------------|-------------------|---------|----------------|---------|------|-----|----------------|
 | Gain error, M = 10                            | ±2.5              | -0.30   | 0.28           | 0.80    | %    | C   | extracted core |
-| Gain error, M = 40                            | ±2.5              | -0.05   | 0.34           | 1.01    | %    | C   | extracted core |
+| Gain error, M = 40                            | ±2.5              | -0.12   | 0.35           | 1.09    | %    | C2  | extracted core |
 | Gain error, M = 60 (stretch)                  | ±2.5              | 0.13    | 0.78           | 1.55    | %    | C   | extracted core |
 | BIAS ripple, peak to peak, M = 10             | at most 60        | 27.6    | 30.9           | 32.8    | mV   | C   | extracted core |
 | BIAS ripple, peak to peak, M = 40             | at most 60        | 33.7    | 41.5           | 42.2    | mV   | C   | extracted core |
@@ -128,12 +128,12 @@ In every whole-circuit run the comparator core is its extracted layout (capacita
 | Pump charge lost to the substrate             | at most 10        | 0.01    | 0.17           | 4.34    | %    | C   | schematic      |
 | Logic setup slack, slow and fast, 5 % derate  | at least 0        |         | 2.67           |         | ns   | C   | routed netlist |
 | Logic hold slack, slow and fast, 5 % derate   | at least 0        |         | 0.12           |         | ns   | C   | routed netlist |
-| Model against transistors, gain at M = 40     | ±1                | to be filled from the closing CI run | | | %  | model_m40 | model |
-| Start-up time, model, M = 40                  | none              | to be filled from the closing CI run | | | us | model_m40 | model |
-| Gain error at every code, model               | none              | to be filled from the closing CI run | | | %  | model_codes | model |
-| Start-up time from BIAS at 0 V, model         | none              | to be filled from the closing CI run | | | us | model_codes | model |
+| Model against transistors, gain at M = 40     | ±1                | 0.21 | 0.71 | 0.22 | points | model_m40, run C2 | model and extracted core |
+| Start-up time from BIAS at 8.0 V, model and transistors, M = 40 | none | 0.82 / 0.86 | 0.60 / 0.58 | 0.84 / 1.00 | us | model_m40, run C2 | model, extracted core |
+| Gain error at every code, model               | ±2.5              | -0.09 to 1.22 | -0.46 to 0.59 | 0.19 to 1.44 | %  | model_codes, run C2 | model |
+| Start-up time from BIAS at 0 V, model, M = 40 | none              | 2.76 | 2.48 | 3.10 | us | model_codes, run C2 | model |
 
-The ripple at M = 60 has no limit, because the specification binds ripple in regulation at M = 10 and 40 only. The model rows are open, because model_m40 and model_codes have not yet run in a closing CI run. The agreement of the model with the transistors (model_agree) is not yet met.
+The ripple at M = 60 has no limit, because the specification binds ripple in regulation at M = 10 and 40 only. Run C2 is the closing CI run of ed8f21e (`.ci/run` on a clean clone with an empty HOME), in which model_agree and the model_codes rows are met at every corner. The transistors of model_m40 run the logic as XSPICE gates.
 
 ## 5 Gain codes
 
@@ -147,7 +147,7 @@ The GAIN code closes one force switch from A2 to a tap of the RL2 string and one
 | 3         | 20 | 6            | 10.0           | not run                             | 0.50 / 0.21 / 0.13 %                     |
 | 4         | 24 | 5            | 8.33           | not run                             | 0.73 / 0.83 / 0.53 %                     |
 | 5         | 30 | 4            | 6.67           | not run                             | 0.95 / 0.85 / 0.67 %                     |
-| 6         | 40 | 3            | 5.00           | 0.34 %                              | 0.65 / 0.65 / 0.45 %                     |
+| 6         | 40 | 3            | 5.00           | 0.35 % (run C2)                     | 0.65 / 0.65 / 0.45 %                     |
 | 7         | 60 | 2            | 3.33           | 0.78 %                              | 0.74 / 1.25 / 0.74 %                     |
 
 Run R is `make records` on commit efef33e (davgate model records, section 2): model_codes at tt and -20, 25 and 85 C with 1 uA of photocurrent, each code from BIAS = 8.0 V for 200 cycles, on parameters from block simulations of the extracted core and the schematics. Every code holds ±2.5 % on the model, and the widest spread is -0.40 to 1.25 %. Codes 1 to 5 have no transistor run.
