@@ -97,8 +97,10 @@ Each figure names the run that made it. The following table gives the runs.
 | Run | Command                                                                                              |
 |-----|------------------------------------------------------------------------------------------------------|
 | C   | closing CI run of commit 7be2923 (`.ci/run` on a clean clone, `signoff run` on both configurations) |
+| C2  | closing CI run of commit ed8f21e, the same way; the rows marked C gave the same figures there to the digits shown |
+| R   | `make records` on commit efef33e (the model with parameters from block simulations) |
 | T   | `signoff sim signoff/davgate.toml trim_search trim_fused --corner tt,ss_cold,ff_hot`, 20 samples a corner, SAR holding each trial three falling edges |
-| Z   | benches/model_circuit.py with `--bias-start 0 --cycles 400` at tt, under a scratch configuration, logic as XSPICE gates |
+| Z   | `signoff sim records/records.toml model_start --corner tt` on efef33e (benches/model_circuit.py from BIAS at 0 V for 400 cycles, logic as XSPICE gates) |
 | N   | `make noise` (benches/cmp_noise.sp at tt)                                                            |
 
 In every whole-circuit run the comparator core is its extracted layout (capacitance only) and every other block its schematic with estimated wire loads. Those rows are marked extracted core below. Min and max are taken over the three corners and, where the row is sampled, over every sample. Typ is the tt figure, or the tt span for a sampled row. Gain error is the regulated M against RL1/RL2, from the mean anode currents over the last 100 of 200 cycles started at BIAS = 8.0 V. The following table gives the electrical characteristics.
@@ -109,7 +111,7 @@ In every whole-circuit run the comparator core is its extracted layout (capacita
 | Gain error, M = 40                            | ±2.5              | -0.12   | 0.35           | 1.09    | %    | C2  | extracted core |
 | Gain error, M = 60 (stretch)                  | ±2.5              | 0.13    | 0.78           | 1.55    | %    | C   | extracted core |
 | BIAS ripple, peak to peak, M = 10             | at most 60        | 27.6    | 30.9           | 32.8    | mV   | C   | extracted core |
-| BIAS ripple, peak to peak, M = 40             | at most 60        | 33.7    | 41.5           | 42.2    | mV   | C   | extracted core |
+| BIAS ripple, peak to peak, M = 40             | at most 60        | 33.7    | 41.5           | 42.0    | mV   | C2  | extracted core |
 | BIAS ripple, peak to peak, M = 60             | none              | 70.6    | 76.9           | 76.9    | mV   | C   | extracted core |
 | Total current of VDD and VDD3, M = 40         | at most 1000      |         | 569            |         | uA   | C   | extracted core |
 | Comparator offset before trim                 | none              | -5.5    | -4.6 to 8.0    | 9.2     | mV   | T   | extracted core |
@@ -126,12 +128,13 @@ In every whole-circuit run the comparator core is its extracted layout (capacita
 | Peak BIAS, APD2 opened while regulating       | at most 10.5      | 10.23   | 10.27          | 10.27   | V    | C   | extracted core |
 | BIAS overshoot above the trip, APD2 opened    | at most 150       | 22      | 40             | 40      | mV   | C   | extracted core |
 | Pump charge lost to the substrate             | at most 10        | 0.01    | 0.17           | 4.34    | %    | C   | schematic      |
-| Logic setup slack, slow and fast, 5 % derate  | at least 0        |         | 2.67           |         | ns   | C   | routed netlist |
-| Logic hold slack, slow and fast, 5 % derate   | at least 0        |         | 0.12           |         | ns   | C   | routed netlist |
-| Model against transistors, gain at M = 40     | ±1                | 0.21 | 0.71 | 0.22 | points | model_m40, run C2 | model and extracted core |
-| Start-up time from BIAS at 8.0 V, model and transistors, M = 40 | none | 0.82 / 0.86 | 0.60 / 0.58 | 0.84 / 1.00 | us | model_m40, run C2 | model, extracted core |
-| Gain error at every code, model               | ±2.5              | -0.09 to 1.22 | -0.46 to 0.59 | 0.19 to 1.44 | %  | model_codes, run C2 | model |
-| Start-up time from BIAS at 0 V, model, M = 40 | none              | 2.76 | 2.48 | 3.10 | us | model_codes, run C2 | model |
+| Logic setup slack, slow and fast, 5 % derate  | at least 0        |         | 2.83           |         | ns   | C2  | routed netlist |
+| Logic hold slack, slow and fast, 5 % derate   | at least 0        |         | 0.13           |         | ns   | C2  | routed netlist |
+| Model less transistors, gain error at M = 40  | ±1                | 0.21    | 0.21           | 0.71    | points | C2 | model, extracted core |
+| Start-up from BIAS at 8.0 V, M = 40, model    | none              | 0.60    | 0.82           | 0.84    | us   | C2  | model          |
+| Start-up from BIAS at 8.0 V, M = 40, transistors | none           | 0.58    | 0.86           | 1.00    | us   | C2  | extracted core |
+| Gain error at every code, model               | ±2.5              | -0.46   | -0.09 to 1.22  | 1.44    | %    | C2  | model          |
+| Start-up from BIAS at 0 V, M = 40, model      | none              | 2.48    | 2.76           | 3.10    | us   | C2  | model          |
 
 The ripple at M = 60 has no limit, because the specification binds ripple in regulation at M = 10 and 40 only. Run C2 is the closing CI run of ed8f21e (`.ci/run` on a clean clone with an empty HOME), in which model_agree and the model_codes rows are met at every corner. The transistors of model_m40 run the logic as XSPICE gates.
 
