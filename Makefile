@@ -101,11 +101,15 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run at once. The comparator core's takes two cores
-# for its DRC, LVS, extraction and trim_dac, the macro's the rest.
+# for its DRC, LVS, extraction and trim_dac, the macro's the rest. signoff
+# gives each of the macro's three planted faults an equal share of its jobs,
+# so with eight ovp_divider_skip ran its 63 ovp_trip runs two at a time for
+# over 19 minutes after the benches; twelve jobs give each fault four, and the
+# benches, all single-threaded, share the eight cores as twelve processes.
 signoff-all:
 	@mkdir -p build/ci; \
 	$(SIGNOFF) run signoff/cmp_core.toml -j 2 > build/ci/cmp_core.log 2>&1 & core=$$!; \
-	$(SIGNOFF) run signoff/davgate.toml -j 8 > build/ci/davgate.log 2>&1 & macro=$$!; \
+	$(SIGNOFF) run signoff/davgate.toml -j 12 > build/ci/davgate.log 2>&1 & macro=$$!; \
 	status=0; wait $$core || status=1; wait $$macro || status=1; \
 	for config in cmp_core davgate; do \
 	  echo "== signoff run signoff/$$config.toml"; cat build/ci/$$config.log; \

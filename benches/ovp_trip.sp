@@ -19,8 +19,12 @@ rclk     clk_source clk 50
 * Bias pin sequence
 * ----------------------------------------------------------------------------
 
-* Slow ramp at 2 mV per cycle after 1 us at 9.9 V
+* Slow ramp at 2 mV per cycle after 1 us at its start. vseek moves the whole
+* ramp: .control sets it from operating points so that the ramp starts 150
+* to 152 mV below the preamplifier's balance point, and the run spends less
+* time climbing from 9.9 V, or past the band where a trip is far above it.
 vslow    slow_ramp 0 pwl(0 9.9 1u 9.9 6.5u 10.45)
+vseek    seek 0 0
 
 * The sequencer samples OVP at every falling clock edge from 1 us on. Once it
 * has seen OVP high, or at 6.5 us without a trip, it starts the drop on the
@@ -65,7 +69,7 @@ aend         [seq_end] [finished] slope_step
 * Slow ramp until the drop, then 0.1 us down to 9.9 V to reset OVP, 0.4 us at
 * 9.9 V, 2.75 mV/ns (one full-strength step a cycle) to 10.5 V and a hold.
 * The last 0.5 us holds BIAS at 9.0 V, where the preamplifier is fully steered and pre_n idles.
-bbias    bias_source 0 v = (1 - v(drop)) * v(slow_ramp) + v(drop) * (9.9 + 0.6 * v(ramp) - 1.5 * v(fall))
+bbias    bias_source 0 v = (1 - v(drop)) * (v(slow_ramp) + v(seek)) + v(drop) * (9.9 + 0.6 * v(ramp) - 1.5 * v(fall))
 rbias    bias_source bias 10
 
 * ----------------------------------------------------------------------------
@@ -101,6 +105,41 @@ set num_threads=1
 * Any XSPICE device makes ngspice drop trtol from 7 to 1 for the whole circuit,
 * which moves the time steps of the slow ramp and with them trip_v.
 set xtrtol=7
+
+* Balance point of the preamplifier, BIAS where pre_n equals pre_p, by a
+* secant over operating points with CLK low and the latch in reset. The
+* clocked trip lay 13 to 19 mV above it (tt, nominal and two samples), and
+* the run checks that OVP is low at 0.99 us. A ramp from 80 mV below put the
+* trip one cycle (2 mV) early on both samples, and one from 140 mV below gave
+* the trips of the ramp from 9.9 V to the digit.
+set shift_old = 0.1
+alter vseek dc = 0.1
+op
+let balance = v(xovp.pre_n) - v(xovp.pre_p)
+set balance_old = "$&balance"
+destroy all
+set shift_new = 0.3
+let pass = 0
+while pass < 3
+  alter vseek dc = $shift_new
+  op
+  let balance = v(xovp.pre_n) - v(xovp.pre_p)
+  let shift_next = $shift_new - balance * ($shift_new - $shift_old) / (balance - $balance_old)
+  set shift_old = $shift_new
+  set balance_old = "$&balance"
+  set shift_new = "$&shift_next"
+  destroy all
+  let pass = pass + 1
+end
+let balance_bias = 9.9 + $shift_new
+echo "balance_bias_v = $&balance_bias"
+
+* The shift is a whole number of 2 mV steps, so the ramp meets every clock
+* edge at the same BIAS as the ramp from 9.9 V.
+let ramp_shift = 0.002 * floor(($shift_new - 0.15) / 0.002)
+set ramp_shift = "$&ramp_shift"
+alter vseek dc = $ramp_shift
+destroy all
 
 * The run pauses 1.5 us after the drop starts. ngspice then logs "Too many
 * iterations without convergence" for the pause, which is not a failure.

@@ -1,11 +1,12 @@
 # ----------------------------------------------------------------------------
 # trim_common.py    decks, runs and readout of the trim benches
 # ----------------------------------------------------------------------------
-"""Shared parts of trim_search.py and trim_fused.py.
+"""Decks, runs and readout of trim_search.py.
 
-The static decks echo every bisection trial, simulated or decided from the
-seed, and the trip point is taken here from those trials, so a window that
-holds no trip point fails rather than giving its end. davgate_ctrl in its
+The model and loop benches reuse its runs and checks. The static decks
+echo every bisection trial, simulated or decided from the seed, and the
+trip point is taken here from those trials, so a window that holds no trip
+point fails rather than giving its end. davgate_ctrl in its
 d_cosim view can simulate only one transient in an ngspice process, so the
 search is a deck of its own.
 """
@@ -23,15 +24,23 @@ COSIM_IMAGE = ROOT / "build" / "ctrl" / "davgate_ctrl_cosim.vvp"
 # Each trial runs two clock cycles from its operating point and reads DEC
 # after the second falling edge. A single cycle put the trip point 0.06 to
 # 0.12 mV higher on three samples, while a third cycle moved it by 0.03 mV.
-# The latch needs the 20 ps step: at 0.1 ns its decision followed numerical
-# error rather than the input within a few millivolts of the trip point.
+# The latch's decision needs a tight step: at the default trtol of 7 and a
+# 0.1 ns limit it followed numerical error rather than the input within a
+# few millivolts of the trip point. With trtol at 1 the truncation error
+# shortens the steps where the latch regenerates, and a 50 ps limit puts the
+# trip point within 0.01 mV of a 10 ps reference (ss_cold sample 2), where
+# 100 ps moved it by 0.15 mV (Design failures, section 3, item 16). KLU
+# takes the same time points as the default solver in a quarter less time in
+# the static decks. The search deck keeps the default solver, because with
+# KLU its operating point failed gmin stepping at 6 of 40 ss_cold samples.
 PERIOD_NS     = 20.0
 FIRST_RISE_NS = 0.2
 
 # falling edges each SAR trial is held, as in trim_sar
 SETTLE_CYCLES = 3
 READ_NS       = 30.7
-MAX_STEP      = "20p"
+MAX_STEP      = "50p"
+STEP_OPTIONS  = "option trtol=1\n"
 
 # Each offset is the full bisection, but only the trials within a margin of
 # the seed are simulated, and the others are decided by their side of it.
@@ -40,9 +49,10 @@ MAX_STEP      = "20p"
 # preamplifier's balance point plus the latch's share, taken as the middle
 # of its measured spread until the raw trip point has measured it. With the
 # shielded trim columns the share was -3.7 to +1.4 mV over 20 samples at tt
-# and ss_cold, and down to -4.9 mV at ff_hot before them, so the raw and
-# fused margins take that spread with 1.3 mV to spare. At the found code the
-# share had moved by at most 0.16 mV from code 0.
+# and ss_cold, and down to -4.9 mV at ff_hot before them, so the raw margin
+# takes that spread with 1.3 mV to spare. At the found code the share had
+# moved by at most 0.16 mV from code 0, so the decks at a found or fused code
+# take the share measured at code 0 with the trim margin.
 LATCH_SHARE_MV  = -1.75
 RAW_WINDOW_MV   = 25.6
 RAW_STEPS       = 9
@@ -50,7 +60,6 @@ RAW_MARGIN_MV   = 4.5
 TRIM_WINDOW_MV  = 6.4
 TRIM_STEPS      = 8
 TRIM_MARGIN_MV  = 0.8
-FUSED_MARGIN_MV = 4.5
 
 SAMPLE_TOLERANCE_MV = 0.01
 RAIL_MARGIN         = 0.2
@@ -167,12 +176,13 @@ xctrl vdd 0 clk en test dec ovp sar_go fused fused fused fused fused fused
 """
 
 
-def _deck(title, setting, body, control, temp=None):
+def _deck(title, setting, body, control, temp=None, klu=True):
     lines = [title, f'.include "{setting.header}"', f'.include "{setting.netlist}"',
              f'.include "{ROOT / "spice" / "bias_gen.spice"}"']
     if temp is not None:
         lines.append(f".temp {temp:g}")
-    return "\n".join(lines) + "\n\n" + COMMON + "\n" + body + "\n.control\nset num_threads=1\n" + control + ".endc\n\n.end\n"
+    return ("\n".join(lines) + "\n\n" + COMMON + "\n" + body + "\n.control\nset num_threads=1\n"
+            + ("option klu\n" if klu else "") + STEP_OPTIONS + control + ".endc\n\n.end\n")
 
 
 OPERATING_POINT = """\
@@ -322,7 +332,7 @@ echo "sar_done_end $&done_end"
 """
     for bit in range(6):
         control += f"let level = v(sar_code{bit})[last]\necho \"sar_code {bit} $&level\"\n"
-    return _deck("trim SAR search of cmp_core with davgate_ctrl in d_cosim", setting, body, control, temp=temp)
+    return _deck("trim SAR search of cmp_core with davgate_ctrl in d_cosim", setting, body, control, temp=temp, klu=False)
 
 
 # ----------------------------------------------------------------------------

@@ -81,6 +81,10 @@ xdut vdd 0 clk v1 v2 tp tn test search trim0 trim1 trim2 trim3 trim4 trim5
 
 .control
 set num_threads=1
+* trtol at 1 with steps of at most 50 ps holds the latch's decision as the
+* trim benches do (Design failures, section 3, item 16), and KLU solves it faster
+option klu
+option trtol=1
 save v(dout) v(vdd_source) v(xdut.outp) v(xdut.outn)
 
 op
@@ -227,7 +231,7 @@ foreach code -32 0 31
     let tp_level = 0.2 + middle
     set tp_value = "$&tp_level"
     alter vtp dc = $tp_value
-    tran 0.1n 34n 0 20p
+    tran 0.1n 34n 0 50p
     let decision = v(dout)[length(time) - 1]
     let middle = ($low + $high) / 2
     if decision > $vdd_half

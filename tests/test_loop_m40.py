@@ -68,7 +68,7 @@ def test_gate_deck_has_no_cells_and_keeps_the_probes():
     assert "davgate_ctrl as XSPICE gates" in deck.partition("\n")[0]
     assert len(cards(deck, r"^\.subckt\s+davgate_ctrl_gates\s")) == 1
     assert "sky130_fd_sc_hd__" not in deck
-    assert not cards(deck, r"^\.option\s+(method|klu)")
+    assert cards(deck, r"^\.option\s+(method\S*|klu)\s*$") == ["klu"]
     assert "set xtrtol=7" in deck
     assert all(card in deck for card in saved_probes())
 

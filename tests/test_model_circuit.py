@@ -48,7 +48,7 @@ def test_deck_runs_m40_on_the_gate_view():
     assert len(cards(deck, r"^\.subckt\s+davgate_ctrl_gates\s")) == 1
     assert len(cards(deck, r"^\.subckt\s+davgate_ctrl\s")) == 1
     assert "sky130_fd_sc_hd__" not in deck
-    assert not cards(deck, r"^\.option\s+(method|klu)")
+    assert cards(deck, r"^\.option\s+(method\S*|klu)\s*$") == ["klu"]
     assert cards(deck, r"^\.tran\s.*$") == [".tran 0.5n 4.08u"]
     assert model_circuit.run_stop(deck) == pytest.approx(4.08e-6)
     assert "set num_threads=1" in deck

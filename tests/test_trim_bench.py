@@ -273,6 +273,67 @@ def test_main_without_environment_prints_no_figure(monkeypatch, capsys):
     assert "=" not in capsys.readouterr().out
 
 
+# ----------------------------------------------------------------------------
+# Sequence of trim_search
+# ----------------------------------------------------------------------------
+
+def analysis_lines(*temperatures):
+    return "".join(f"Doing analysis at TEMP = {value:f} and TNOM = 27.000000\n" for value in temperatures)
+
+
+def sequence_runs(monkeypatch, tmp_path, temp, code, fused_code):
+    """Runs trim_search.measure on logs made here, and returns its result
+    with the names of the decks in the order it ran them."""
+    import trim_search
+    codes = {"search": code, "search_25c": fused_code}
+    trips = {"raw": -0.0043, "trimmed": 0.0001, "fused": 0.0012}
+    ran = []
+
+    def fake_run(setting, name, deck, minutes=10):
+        ran.append(name)
+        if name in codes:
+            return analysis_lines(25.0 if name == "search_25c" else temp) + search_log(common.code_bits(codes[name]))
+        steps = common.RAW_STEPS if name == "raw" else common.TRIM_STEPS
+        window = common.RAW_WINDOW_MV if name == "raw" else common.TRIM_WINDOW_MV
+        log = bisection_log(trips[name], window, steps) + "balance_mv -2.6\n"
+        return analysis_lines(*([25.0] if name == "fused" else []), temp, temp) + log
+
+    monkeypatch.setattr(common, "run_deck", fake_run)
+    monkeypatch.setattr(common, "link_image", lambda setting: None)
+    setting = common.Setting(tmp_path, tmp_path / "h", tmp_path / "n", temp)
+    figures, _, _ = trim_search.measure(setting, trim_search.arguments([]))
+    return figures, ran
+
+
+def test_sequence_at_25c_fuses_the_search(monkeypatch, tmp_path):
+    figures, ran = sequence_runs(monkeypatch, tmp_path, 25.0, 3, 3)
+    assert ran == ["raw", "search", "trimmed"]
+    assert figures["fused_code"] == figures["trim_code"] == 3
+    assert figures["offset_fused_mv"] == figures["offset_after_mv"]
+
+
+def test_sequence_with_one_code_at_both_temperatures(monkeypatch, tmp_path):
+    figures, ran = sequence_runs(monkeypatch, tmp_path, -20.0, -2, -2)
+    assert ran == ["raw", "search", "trimmed", "search_25c"]
+    assert figures["offset_fused_mv"] == figures["offset_after_mv"]
+
+
+def test_sequence_with_another_code_at_25c(monkeypatch, tmp_path):
+    figures, ran = sequence_runs(monkeypatch, tmp_path, 85.0, 4, 3)
+    assert ran == ["raw", "search", "trimmed", "search_25c", "fused"]
+    assert (figures["trim_code"], figures["fused_code"]) == (4, 3)
+    assert figures["offset_fused_mv"] == pytest.approx(1.2, abs=0.026)
+    assert figures["offset_after_mv"] == pytest.approx(0.1, abs=0.026)
+    assert figures["offset_before_mv"] == pytest.approx(-4.3, abs=0.051)
+
+
+def test_fused_deck_checks_the_sample_at_25c(tmp_path):
+    setting = common.Setting(tmp_path, tmp_path / "h", tmp_path / "n", 85.0)
+    deck = common.static_deck(setting, 3, common.TRIM_WINDOW_MV, common.TRIM_STEPS, common.READ_NS,
+                              common.TRIM_MARGIN_MV, -1.1, run_temp=85.0, check_temp=25.0)
+    assert deck.index("option temp=25") < deck.index("\nop\n") < deck.index("option temp=85")
+
+
 def test_missing_image_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(common, "COSIM_IMAGE", tmp_path / "absent.vvp")
     setting = common.Setting(tmp_path, tmp_path / "h", tmp_path / "n", 25.0)
