@@ -158,7 +158,7 @@ The plan was read by three passes that had only the specification and the plan, 
    * - DR28
      - tt, a code step of 16 LSB: the preamplifier outputs settle with about 5.7 ns, so a search that reads each bit on the next rising edge misjudges its upper bits by up to 2.8 LSB.
      - misses offset_trimmed on silicon
-     - trim_sar holds each trial for two falling edges and reads the decision taken 30 ns after the code changed; the search is simulated bit after bit in one transient on the extracted core.
+     - trim_sar holds each trial for three falling edges and reads the decision taken 50 ns after the code changed; the search is simulated bit after bit in one transient on the extracted core.
      - ctrl_bench (an early-read variant and the planted fault sar_early_read must fail); offset_trimmed and trim_fused through the SAR
    * - DR29
      - Selecting the SAR's code whenever TEST is high leaves a tester no way to measure the fused TRIM code through TP, TN and DOUT.
@@ -170,6 +170,11 @@ The plan was read by three passes that had only the specification and the plan, 
      - stress unseen
      - Project rows on power_down's drain-source, drain-bulk and gate-source figures with the specification's limits.
      - pd_vds, pd_vdb and pd_vgs at every corner
+   * - DR31
+     - The tester procedure read new TRIM codes after 30 ns, a schematic figure, while the drawn core settles with about 17 ns.
+     - misread trip points
+     - The datasheet asks for 120 ns, from the drawn core.
+     - datasheet section 10 (no run)
 
 2 Cases found sound
 ===================

@@ -19,7 +19,7 @@ davgate is an avalanche-photodiode bias and gain-control macro for SKY130 optica
 
 ## 1 Results
 
-The table below gives every row of the specification and of the project's own configuration, from the closing CI run of this work (`.ci/run` on a clean clone of commit ed8f21e with an empty HOME, which ran `signoff run signoff/cmp_core.toml` and `signoff run signoff/davgate.toml` at once). Rows that use the comparator come from its extracted layout (capacitance only), and every other block from its schematic with estimated wire loads. Offset and ovp rows hold over 20 fixed-seed mismatch samples at each corner. Both configurations ended SIGNOFF PASS: signoff/cmp_core.toml with 5 checks passed, and signoff/davgate.toml with all 55 spec items and all three of its planted faults. signoff/pending still holds three of the project's own rows (crossing_pump_start, whole_circuit_time and ovp_kickback) and run_cost, the 75-minute budget of CI, which this run missed (section 8).
+The table below gives every row of the specification and of the project's own configuration, from the closing CI run of this work (`.ci/run` on a clean clone of commit 678eec5 with an empty HOME, which ran `signoff run signoff/cmp_core.toml` and `signoff run signoff/davgate.toml` at once). Rows that use the comparator come from its extracted layout (capacitance only), and every other block from its schematic with estimated wire loads. Offset and ovp rows hold over 20 fixed-seed mismatch samples at each corner. Both configurations ended SIGNOFF PASS: signoff/cmp_core.toml with 5 checks passed, and signoff/davgate.toml with all 55 spec items and all three of its planted faults. signoff/pending still holds three of the project's own rows (crossing_pump_start, whole_circuit_time and ovp_kickback) and run_cost, the 75-minute budget of CI, which this run missed with 101 minutes and the run of 3c651bb with 95 (section 8).
 
 The davgate datasheet ([doc/datasheet.md](doc/datasheet.md)) sets these figures out by corner with their runs, beside the pins, gain codes, start-up, comparator noise estimate and tester procedure.
 
@@ -28,17 +28,17 @@ The davgate datasheet ([doc/datasheet.md](doc/datasheet.md)) sets these figures 
 | function_tt      | ±2.5 %             | 0.35 %   |          |          | extracted core | met             |
 | gain_m10         | ±2.5 %             | 0.28 %   | -0.30 %  | 0.80 %   | extracted core | met             |
 | gain_m40         | ±2.5 %             | 0.35 %   | -0.12 %  | 1.09 %   | extracted core | met             |
-| gain_m60         | ±2.5 % (stretch)   | 0.78 %   | 0.13 %   | 1.55 %   | extracted core | met             |
+| gain_m60         | ±2.5 % (stretch)   | 0.79 %   | 0.10 %   | 1.55 %   | extracted core | met             |
 | ripple_m10       | at most 60 mV      | 30.9     | 27.6     | 32.8     | extracted core | met             |
-| ripple_m40       | at most 60 mV      | 41.5     | 33.7     | 42.2     | extracted core | met             |
-| ripple at M = 60 | printed            | 76.9     | 70.6     | 76.5     | extracted core | no row          |
+| ripple_m40       | at most 60 mV      | 41.5     | 33.7     | 42.0     | extracted core | met             |
+| ripple at M = 60 | printed            | 76.2     | 73.3     | 76.5     | extracted core | no row          |
 | vds_m10/40/60    | at most 10.5 V     | 9.83 (worst of the three benches, ff_hot) | | | extracted core | met |
 | vgs_m10/40/60    | at most 5.5 V      | 4.72     |          |          | extracted core | met (worst at tt) |
 | mim_m10/40/60    | at most 5.0 V      | 4.08 (worst, ff_hot) | | | extracted core | met          |
 | current_tt       | at most 1000 uA    | 569      |          |          | extracted core | met             |
-| offset_trimmed   | ±1.5 mV            | -0.78 to 0.78 | -0.88 to 0.73 | -0.93 to 0.68 | extracted core, SAR sequence | met |
-| offset_untrimmed | reported           | -4.6 to 8.0 | -3.5 to 9.2 | -5.5 to 6.4 | extracted core | no limit     |
-| trim_fused       | ±1.5 mV            | -0.78 to 0.78 | -0.88 to 1.03 | -0.63 to 1.13 | extracted core, SAR sequence | met |
+| offset_trimmed   | ±1.5 mV            | -0.78 to 0.78 | -0.88 to 0.73 | -0.93 to 0.63 | extracted core, SAR sequence | met |
+| offset_untrimmed | reported           | -4.35 to 7.95 | -3.35 to 9.15 | -5.55 to 6.35 | extracted core | no limit     |
+| trim_fused       | ±1.5 mV            | -0.78 to 0.78 | -0.88 to 1.03 | -0.68 to 1.03 | extracted core, SAR sequence | met |
 | trim_range_pos   | at least 25 mV     | 37.9     | 38.6     | 36.5     | extracted core | met             |
 | trim_range_neg   | at most -25 mV     | -39.3    | -40.0    | -38.1    | extracted core | met             |
 | trim_lsb         | 0.8 to 1.5 mV      | 1.23     | 1.25     | 1.18     | extracted core | met (both configurations) |
@@ -50,28 +50,28 @@ The davgate datasheet ([doc/datasheet.md](doc/datasheet.md)) sets these figures 
 | pump_stress_vgs  | at most 5.5 V      | 4.78     | 5.42     | 4.54     | schematic  | met                 |
 | pump_start_mim   | at most 5.0 V      | 4.22     | 4.06     | 4.41     | schematic  | met                 |
 | pump_stress_mim  | at most 5.0 V      | 4.22     | 4.06     | 4.56     | schematic  | met                 |
-| ovp_trip         | 10.0 to 10.35 V    | 10.036 to 10.249 over 60 samples | | | schematic | met        |
+| ovp_trip         | 10.0 to 10.35 V    | 10.038 to 10.247 over 60 samples | | | schematic | met        |
 | ovp_pre_swing    | at most 1.98 V     | 1.63     | 1.41     | 1.84     | schematic  | met                 |
 | open_bias        | at most 10.5 V     | 10.27    | 10.23    | 10.23    | extracted core | met             |
 | open_overshoot   | at most 150 mV     | 40       | 22       | 37       | extracted core | met             |
 | open_vds, open_vdb | at most 10.5 V   | 10.27 (worst, tt and ff_hot) | | | extracted core | met  |
-| open_vgs         | at most 5.5 V      | 4.80     | 4.81     | 4.49     | extracted core | met             |
+| open_vgs         | at most 5.5 V      | 4.80     | 4.80     | 4.49     | extracted core | met             |
 | open_mim         | at most 5.0 V      | 4.10     | 3.92     | 4.23     | extracted core | met             |
 | power_down_thin  | at most 1.98 V     | 1.80     | 1.62     | 1.98     | extracted core | met             |
 | pd_vds, pd_vdb   | at most 10.5 V     | 9.34     | 9.20     | 9.50     | extracted core | met             |
-| pd_vgs           | at most 5.5 V      | 4.81     | 4.79     | 4.49     | extracted core | met             |
+| pd_vgs           | at most 5.5 V      | 4.80     | 4.79     | 4.49     | extracted core | met             |
 | ctrl_m10, ctrl_m40, ctrl_m60, ctrl_open, ctrl_pd | at most 0 cycles | 0 | 0 | 0 | extracted core | met |
 | ctrl_bench       | 0 failures         | 0        |          |          | RTL        | met                 |
 | ctrl_reset       | 0 unknown outputs  | 0        |          |          | RTL and mapped netlist | met     |
-| ctrl_setup_slack | at least 0 ns      | 2.67     |          |          | routed, slow and fast | met      |
-| ctrl_hold_slack  | at least 0 ns      | 0.12     |          |          | routed, slow and fast | met      |
+| ctrl_setup_slack | at least 0 ns      | 2.83     |          |          | routed, slow and fast | met      |
+| ctrl_hold_slack  | at least 0 ns      | 0.13     |          |          | routed, slow and fast | met      |
 | ctrl_route       | 0 violations       | 0        |          |          | routed     | met                 |
-| model_agree      | ±1 %               | 0.21     | 0.71     | 0.22     | model against extracted core | met  |
-| model_codes_low, model_codes_high | ±2.5 % at every code | -0.09 to 1.22 | -0.46 to 0.59 | 0.19 to 1.44 | model | met |
+| model_agree      | ±1 %               | 0.18     | 0.62     | 0.22     | model against extracted core | met  |
+| model_codes_low, model_codes_high | ±2.5 % at every code | -0.09 to 1.22 | -0.61 to 0.51 | 0.19 to 1.44 | model | met |
 
-The four planted faults were caught: ovp_divider_skip by ovp_trip (at its late trip 5 of the 60 runs find no trip on the slow ramp and print no trip_v), sar_early_read by ctrl_bench (244 failures), rl2_unit_width by model_codes_low (-19.5 to -20.0 %) and mim_plate_via by LVS of the drawn core. The stress rows of the loop benches give the worst of the three gain settings. The ripple at M = 60 is printed and has no row, as the specification binds ripple in regulation at M = 10 and 40 only. ctrl_mismatch_cycles, the cycles in which PUMP_EN or BLEED_EN leave the cycle model of loop_ctrl fed the run's own decisions, is 0 in all fifteen whole-circuit runs, with the logic as cells and Gear integration in loop_m40 at tt and power_down and as XSPICE gates in the others (section 6). power_down gives up to 2.22 V over the whole run at ff_hot, on the ovp latch input (thin_v_max_run_v), which stands open as ovp_kickback. power_down_thin, from the start of the supply ramp, is met.
+The four planted faults were caught: ovp_divider_skip by ovp_trip (the patched copy tripped at 10.28 to 10.49 V, above 10.35 V in 50 of the 60 runs, and the run that tripped at 10.49 V found no trip on the fast ramp, which ends at 10.5 V, and printed no trip_fast_v, which signoff reports first), sar_early_read by ctrl_bench (244 failures), rl2_unit_width by model_codes_low (-19.5 to -20.0 %) and mim_plate_via by LVS of the drawn core. The stress rows of the loop benches give the worst of the three gain settings. The ripple at M = 60 is printed and has no row, as the specification binds ripple in regulation at M = 10 and 40 only. ctrl_mismatch_cycles, the cycles in which PUMP_EN or BLEED_EN leave the cycle model of loop_ctrl fed the run's own decisions, is 0 in all fifteen whole-circuit runs, with the logic as cells and Gear integration in loop_m40 at tt and power_down and as XSPICE gates in the others (section 6). power_down gives up to 2.22 V over the whole run at ff_hot, on the ovp latch input (thin_v_max_run_v), which stands open as ovp_kickback. power_down_thin, from the start of the supply ramp, is met.
 
-offset_trimmed and trim_fused come from the macro's own search sequence (benches/trim_search.py and trim_fused.py, the SAR of davgate_ctrl bit after bit in one transient on the extracted core), with three settle cycles a bit. With two, trim_fused gave -1.725 mV at ss_cold sample 10 (Design failures, section 3, items 11 to 15). Every row of the project that is still open stands in signoff/pending with its reason. The crossings are recorded in doc/crossings.md.
+offset_trimmed and trim_fused come from the macro's own search sequence (benches/trim_search.py, the SAR of davgate_ctrl bit after bit in one transient on the extracted core), with three settle cycles a bit. With two, trim_fused gave -1.725 mV at ss_cold sample 10 (Design failures, section 3, items 11 to 15). Every row of the project that is still open stands in signoff/pending with its reason. The crossings are recorded in doc/crossings.md.
 
 ## 2 Blocks
 
@@ -81,7 +81,7 @@ Every block is a hand-written SPICE subcircuit under spice/, except the digital 
 |-------------|-----------|--------------------------------------------------------------------------------------------|-------------------------------|
 | bias_gen    | VDD       | constant-gm reference with start-up, Kuijk bandgap on pnp_05v5 (emitter ratio 24), VBG/R_U trim current | bias_start, bias_loop |
 | gain_ladder | VDD       | RL1 of 120 units, RL2 string of 12 units topped by A2, Kelvin force and sense switches, 3-to-8 decoder | loop_m10, loop_m40, loop_m60, power_down |
-| cmp_core    | VDD       | test mux, PMOS preamp, 6-bit trim DAC with half-weight search unit, StrongARM, SR latch, DOUT; drawn | trim_dac, trim_search, trim_fused |
+| cmp_core    | VDD       | test mux, PMOS preamp, 6-bit trim DAC with half-weight search unit, StrongARM, SR latch, DOUT; drawn | trim_dac, trim_search |
 | davgate_ctrl | VDD      | loop_ctrl (decision register, strength register and run counters, EN, TEST and OVP gating), trim_sar (offset-trim search) and the trim code select | ctrl_bench, ctrl_reset, ctrl_flow, tests/test_loop_ctrl.py |
 | pump_drv    | VDD, VDD3 | enable flops, non-overlap phases and gate phases, level shifters, thick-oxide drivers      | pump_unit, pump_stress, pump_start |
 | pump        | VDD3      | three five-stage Dickson chains of weight 1, 2 and 4, charge-transfer switches with clamped restores, substrate PNPs | pump_unit, pump_stress, pump_start |
@@ -163,10 +163,10 @@ davgate_ctrl has two views with the same ports, and each whole-circuit bench run
 | Bench                | Logic view                        | Integration, solver        | Reason                                            |
 |----------------------|-----------------------------------|----------------------------|---------------------------------------------------|
 | loop_m40 at tt       | cells (benches/ctrl_cells.spice)  | Gear, KLU                  | current_tt reads the logic's supply current        |
-| loop_m40 at ss_cold, ff_hot | XSPICE gates               | trapezoidal, trtol 7       | rows read neither the logic's current nor its stress |
+| loop_m40 at ss_cold, ff_hot | XSPICE gates               | trapezoidal, trtol 7, KLU  | rows read neither the logic's current nor its stress |
 | power_down           | cells                             | Gear, KLU                  | thin-oxide stress of the cells during the ramp     |
-| loop_m10, loop_m60   | XSPICE gates (benches/ctrl_gates.spice) | trapezoidal, trtol 7 | rows read neither the logic's current nor its stress |
-| loop_open            | XSPICE gates                      | trapezoidal, trtol 7       | as above                                          |
+| loop_m10, loop_m60   | XSPICE gates (benches/ctrl_gates.spice) | trapezoidal, trtol 7, KLU | rows read neither the logic's current nor its stress |
+| loop_open            | XSPICE gates                      | trapezoidal, trtol 7, KLU  | as above                                          |
 
 loop_m40 is a command bench (benches/loop_m40.py) that builds its deck from benches/loop_m40.sp with benches/model_circuit.py and prints the figures of benches/loop_post.py. It runs the cells at tt, where current_tt reads the logic's supply current, and the gates at ss_cold and ff_hot, where none of its rows reads the logic's current or stress.
 
@@ -174,11 +174,11 @@ The kit's cell netlists have no junction areas, so a flip-flop's storage node ho
 
 loop_open starts at BIAS = 9.9 V regulating at M = 60 and opens APD2 at 0.8 us with a bench switch. It prints the peak bias, the trip (BIAS where OVP rises after a whole clock period low) and the overshoot above it, with the stress figures. power_down holds EN low for four cycles, regulates at M = 40 from BIAS = 9.1 V until the clock stops after 20 cycles, and ramps VDD and VDD3 to zero in 1 us while BIAS holds its charge. It prints the largest voltage across two terminals of any thin-oxide device, or two pins of any standard cell, from the start of the ramp (thin_v_max_v), the same over the whole run (thin_v_max_run_v), the A2 peak and the hv figures, judged by pd_vds, pd_vdb and pd_vgs, and ctrl_mismatch_cycles over the cycles before the ramp. Standard cells are taken at their pins, because the kit's cell netlists carry no junction areas and their inner stack nodes float in simulation.
 
-The offset rows run 20 fixed-seed mismatch samples at each corner. trim_search (benches/trim_search.py) follows the macro's own search sequence. It bisects TP with TRIM at 0 and SAR_GO low for the raw offset, runs the SAR of davgate_ctrl (its d_cosim view) bit after bit in one transient with TEST and SAR_GO high, reads SAR_CODE, and bisects TP again with that code on TRIM and SAR_GO low, as a tester checks a fused part. Each of the three is an ngspice process of its own, and the bench fails unless all three hold the same mismatch sample (the preamplifier output at TP = TN and code 0 within 0.01 mV). trim_fused (benches/trim_fused.py) runs the SAR's search the same way at 25 C at the corner's process and supply, then bisects TP with that code on TRIM at the corner's own temperature, after a check point at 25 C that shows the same mismatch sample. Each bisection is seeded from the preamplifier's balance point, found by the secant rule on operating points with the latch in reset, plus the latch's own share (-1.75 mV until the raw trip point has measured it). Only the trials within 4.5 mV (raw and fused) or 0.8 mV (after trim) of the seed are simulated, and the others take their side of the seed, so the figure is that of the full bisection (±25.6 mV in nine halvings, ±6.4 mV in eight). A bisection without a simulated decision on each side prints no figure. A trial decides at half the supply, because one within 0.1 mV of the trip point can leave DEC short of a rail at the read, and trim_search accepts such a level, or a decision out of order, only within 0.2 mV of the trip point. trim_dac prints the preamplifier gain (about 8 at every corner) beside the trim figures. Both trim benches load IBO with ovp's NMOS diode, as on chip.
+The offset rows run 20 fixed-seed mismatch samples at each corner. trim_search (benches/trim_search.py) follows the macro's own search sequence. It bisects TP with TRIM at 0 and SAR_GO low for the raw offset, runs the SAR of davgate_ctrl (its d_cosim view) bit after bit in one transient with TEST and SAR_GO high, reads SAR_CODE, and bisects TP again with that code on TRIM and SAR_GO low, as a tester checks a fused part. For the trim_fused row the same bench then runs the SAR's search at 25 C at the corner's process and supply, and bisects TP with that code on TRIM at the corner's own temperature, after a check point at 25 C, and prints offset_fused_mv. At tt, whose temperature is 25 C, the search at the corner is that search, and at the other corners a code at 25 C equal to the corner's own gives the trimmed bisection again, so neither run is repeated. Each step is an ngspice process of its own, and the bench fails unless the runs at the corner's temperature hold the same mismatch sample (the preamplifier output at TP = TN and code 0 within 0.01 mV), and the runs at 25 C likewise. Each bisection is seeded from the preamplifier's balance point, found by the secant rule on operating points with the latch in reset, plus the latch's own share (-1.75 mV until the raw trip point has measured it, then the measured share). Only the trials within 4.5 mV (raw) or 0.8 mV (at a searched code) of the seed are simulated, and the others take their side of the seed, so the figure is that of the full bisection (±25.6 mV in nine halvings, ±6.4 mV in eight). A bisection without a simulated decision on each side prints no figure. A trial decides at half the supply, because one within 0.1 mV of the trip point can leave DEC short of a rail at the read, and trim_search accepts such a level, or a decision out of order, only within 0.2 mV of the trip point. trim_dac prints the preamplifier gain (about 8 at every corner) beside the trim figures. Both trim benches load IBO with ovp's NMOS diode, as on chip.
 
 pump_unit prints the strength and substrate share of chain 0 and the charge removed by BLEED_EN pulses of one, two and three cycles. pump_stress runs all chains at 8.0 and 10.5 V and pump_start starts them into the bias capacitor and from the widest rest state, and both print the stress over the whole run (vgs_start_v, mim_start_v). Each case has rails of its own, because in one deck the other cases' pump current moved the shared 0.5 ohm rails and with them chain 0's substrate share (0.20 % against 0.17 % at tt).
 
-The logic has three command benches with no corner. ctrl_bench (benches/ctrl_bench.sv) runs davgate_ctrl in Icarus around a model of the comparator with an input offset, the half unit while SEARCH is high, and a trim that settles with 5.7 ns. It searches offsets across the trim range, past both ends, and 0.3 and 0.7 LSB from a code, with the comparator stuck high and stuck low, and drops SAR_GO, TEST and EN in the middle of a search. Every cycle it checks the code select, SEARCH, the two-edge hold of each trial and the pump and bleed enables in test mode, and a copy of the logic that reads each trial one cycle early must miss codes. It prints failures. ctrl_reset (benches/ctrl_reset.sv) runs the RTL and the mapped netlist with the kit's cell models and prints unknown_outputs, the output bits that are ever x or z after EN. ctrl_flow (scripts/ctrl_flow.py, flow/davgate_ctrl/) takes davgate_ctrl through the stock sky130hd OpenROAD flow on a 70 by 70 um die with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and a 5 % derate, and prints the worst setup and hold slack of the two corners and the router's violation count. The planted logic fault (tests/faults/sar_early_read.patch) reads each trial one cycle early, which ctrl_bench must catch.
+The logic has three command benches with no corner. ctrl_bench (benches/ctrl_bench.sv) runs davgate_ctrl in Icarus around a model of the comparator with an input offset, the half unit while SEARCH is high, and a trim that settles with 5.7 ns. It searches offsets across the trim range, past both ends, and 0.3 and 0.7 LSB from a code, with the comparator stuck high and stuck low, and drops SAR_GO, TEST and EN in the middle of a search. Every cycle it checks the code select, SEARCH, the three-edge hold of each trial and the pump and bleed enables in test mode, and a copy of the logic that reads each trial one cycle early must miss codes. It prints failures. ctrl_reset (benches/ctrl_reset.sv) runs the RTL and the mapped netlist with the kit's cell models and prints unknown_outputs, the output bits that are ever x or z after EN. ctrl_flow (scripts/ctrl_flow.py, flow/davgate_ctrl/) takes davgate_ctrl through the stock sky130hd OpenROAD flow on a 70 by 70 um die with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and a 5 % derate, and prints the worst setup and hold slack of the two corners and the router's violation count. The planted logic fault (tests/faults/sar_early_read.patch) reads each trial one cycle early, which ctrl_bench must catch.
 
 The crossings (ss and 85 C, ff and -20 C, ff and 85 C at 1.62 V and 3.0 V, and the passives against the transistors) run outside CI from crossings/crossings.toml, and doc/crossings.md records every result, failures too.
 
@@ -226,37 +226,44 @@ A whole-circuit run spends its time in device evaluation, and the logic's cells 
 | d_cosim, Gear, trtol 7          | 166 s     | 152 s     | 7,574 (2,264)          | 68 / 19 / 5 %         |
 | d_cosim, trapezoidal, trtol 7   | 123 s     | 105 s     | 5,327 (1,174)          | 68 / 19 / 5 %         |
 
-Every variant took the same pump and bleed enables in all 39 cycles of the cut, and the mean of BIAS over its last 10 cycles agreed within 1.1 mV. Gear costs 40 to 60 % here, because the cells need it (DR27). KLU took the same time points as SPARSE and cut the transient by a third, so the runs with cells (loop_m40 at tt, power_down) use Gear with KLU. The runs whose rows need no cells (loop_m10, loop_m60, loop_open, loop_m40 at ss_cold and ff_hot) run the gate view with trapezoidal integration and trtol 7. Full runs: loop_m40 at tt with cells, Gear and SPARSE took 53 min 29 s beside six other runs, and loop_m10 with the gate view 7 min 25 s at tt, 6 min 45 s at ff_hot and 6 min 4 s at ss_cold. `make` runs loop_m40 at tt, with cells, Gear and KLU.
+Every variant took the same pump and bleed enables in all 39 cycles of the cut, and the mean of BIAS over its last 10 cycles agreed within 1.1 mV. Gear costs 40 to 60 % here, because the cells need it (DR27). KLU took the same time points as SPARSE and cut the transient by a third, so the runs with cells (loop_m40 at tt, power_down) use Gear with KLU. The runs whose rows need no cells (loop_m10, loop_m60, loop_open, loop_m40 at ss_cold and ff_hot) run the gate view with trapezoidal integration, trtol 7 and KLU, which took 160 s of transient against 215 s with SPARSE on a 40-cycle cut of loop_m10 at tt, with 4,503 against 4,507 time points and the same mean BIAS over the last 10 cycles (8.80377 V). Full runs: loop_m40 at tt with cells, Gear and SPARSE took 53 min 29 s beside six other runs, and loop_m10 with the gate view 7 min 25 s at tt, 6 min 45 s at ff_hot and 6 min 4 s at ss_cold. `make` runs loop_m40 at tt, with cells, Gear and KLU.
 
-A trim trial (two clock cycles from an operating point at a 20 ps step, on the extracted core) takes about 5 s, 0.4 s of it the operating point. trim_dac takes its rows from clocked trip points at codes -32, 0 and +31 only, each bisected over 10 mV either side of the static crossing, and its steps from the static preamplifier at every code, found by the secant rule on operating points (4 min 15 s at tt, against about 10 min). The trim benches seed each bisection from operating points and simulate only the trials near the seed (section 6), which took trim_search's static version from 121 to about 80 s a sample with the same figures (`signoff sim` of 3 samples at tt and ff_hot on the core of 5e2b311). trim_search now runs the SAR's own search, a 293 ns transient, between its two bisections, at 91 to 135 s a sample in the closing CI run of 7be2923. pump_unit was one deck of seven cases at 1,088 to 1,307 s a corner in the closing CI run of aeac57d, 210 s of it in parsing and subcircuit expansion (a run at tt alone). Split into pump_unit, pump_stress and pump_start, its longest run took 244 s (ss_cold, `signoff sim` beside one other run). ovp_trip ends 1.5 us after the drop that follows the slow-ramp trip, rather than at a fixed 8 us, and takes 16 to 27 s a run in the closing CI run of 7be2923, against about 35 s in that of aeac57d. signoff starts the benches in the order of their first rows, and the specification's rows come first, so the project rows of power_down and the pump benches lead the project's own.
+A trim trial (two clock cycles from an operating point, on the extracted core) takes about 700 time points at trtol 1 with steps of at most 50 ps and KLU, against 1,561 at trtol 7 with the 20 ps limit that the trim benches and trim_dac used before (the SAR search deck at trtol 1 and 50 ps with the default solver), and 2.4 times less time (seven trials at ss_cold beside ten other runs, 40 s against 95 s; Design failures, section 3, item 16). trim_dac takes its rows from clocked trip points at codes -32, 0 and +31 only, each bisected over 10 mV either side of the static crossing, and its steps from the static preamplifier at every code, found by the secant rule on operating points (4 min 15 s at tt, against about 10 min). The trim benches seed each bisection from operating points and simulate only the trials near the seed (section 6), which took trim_search's static version from 121 to about 80 s a sample with the same figures (`signoff sim` of 3 samples at tt and ff_hot on the core of 5e2b311). trim_search now runs the SAR's own search, a 293 ns transient, between its two bisections, at 91 to 135 s a sample in the closing CI run of 7be2923. pump_unit was one deck of seven cases at 1,088 to 1,307 s a corner in the closing CI run of aeac57d, 210 s of it in parsing and subcircuit expansion (a run at tt alone). Split into pump_unit, pump_stress and pump_start, its longest run took 244 s (ss_cold, `signoff sim` beside one other run). ovp_trip ends 1.5 us after the drop that follows the slow-ramp trip, rather than at a fixed 8 us, and takes 16 to 27 s a run in the closing CI run of 7be2923, against about 35 s in that of aeac57d. ovp_trip now starts its slow ramp 150 to 152 mV below the preamplifier's balance point, which it finds by the secant rule on operating points, rather than at 9.9 V, in whole 2 mV steps so that the ramp meets each clock edge at the same BIAS. A ramp from 80 mV below put the trip one cycle early on two tt samples. Against the ramp from 9.9 V in the CI run of 4fac1a7, the 20 samples moved by -5.9 to +2.0 mV at ss_cold (lowest 10.0786 against 10.0805 V) and by -8 to +6 mV at ff_hot (`signoff sim`, one corner at a time). The figure itself is no finer than that: at ff_hot, steps of at most 0.1 ns moved the trips of the 0.2 ns ramp from 9.9 V by -8 to +6 mV, and 0.5 ns steps by -12 to +8 mV, so the time step stays at 0.2 ns. The gain is mostly in the planted fault ovp_divider_skip, whose trips lie near the top of the old ramp: on a patched copy the runs at tt took 30 to 32 s and tripped at 10.35 to 10.49 V (nominal and four samples). signoff starts the benches in the order of their first rows, and the specification's rows come first, so the project rows of power_down and the pump benches lead the project's own.
 
-The following table gives the wall time of each CI stage in the closing run (`.ci/run` on a clean clone of commit ed8f21e, eight cores, with an empty HOME). The two configurations run at once, signoff/cmp_core.toml with two jobs and signoff/davgate.toml with eight.
+The following table gives the wall time of each CI stage in the last whole run, `.ci/run` on a clean clone of commit 678eec5 with an empty HOME, on eight cores, under a bound of 7,080 s. The two configurations ran at once, signoff/cmp_core.toml with two jobs and signoff/davgate.toml with twelve. Both ended SIGNOFF PASS.
 
-| Stage                         | Wall time      |
-|-------------------------------|----------------|
-| tool check                    | 1 s            |
-| build, with the Python environment | 71 s      |
-| pytest (221 tests)            | 64 s           |
-| signoff run, both at once     | 101 min 10 s   |
-| whole .ci/run                 | 103 min 26 s   |
+| Stage                              | Wall time            |
+|------------------------------------|----------------------|
+| tool check                         | 0 s                  |
+| build, with the Python environment | 96 s                 |
+| pytest (225 tests)                 | 133 s                |
+| signoff/cmp_core.toml              | about 17 minutes, beside the macro's benches |
+| signoff/davgate.toml, benches      | 5,294 s              |
+| signoff/davgate.toml, faults       | 531 s                |
+| both configurations                | 5,826 s              |
+| whole .ci/run                      | 6,055 s (101 min)    |
 
-This is over the 75-minute budget of CI, which stands open as run_cost in signoff/pending. signoff/cmp_core.toml ended after about 11 minutes. In signoff/davgate.toml the benches took 4,971 s and about 38,300 run-seconds (the sum of each run's wall time, from its run folder), and the three faults 1,098 s, all three at once after the benches. The following table gives the run-seconds of each bench.
+The following table gives the run-seconds of each bench (the sum of each run's wall time, from the file times in its run folder), about 59,100 in all. With twelve single-threaded runs on eight cores each run took about 1.6 times as long as beside seven others in the CI run of 4fac1a7, which had eight jobs (loop_m10 1,275 to 1,374 s against 789 to 805 s, power_down 969 to 1,018 s against 598 to 618 s), so the run-seconds of the two runs do not compare.
 
-| Bench        | Runs | Run-seconds | Each run (s)  |
-|--------------|------|-------------|---------------|
-| trim_search  | 60   | 10,487      | 135 to 211    |
-| trim_fused   | 60   | 7,284       | 102 to 156    |
-| loop_m40     | 3    | 4,319       | 817 to 2,655  |
-| model_m40    | 3    | 2,859       | 911 to 1,027  |
-| loop_m10     | 3    | 2,399       | 772 to 826    |
-| loop_m60     | 3    | 2,334       | 687 to 848    |
-| ovp_trip     | 63   | 1,654       | 20 to 40      |
-| power_down   | 3    | 1,484       | 483 to 509    |
-| pump_unit    | 3    | 1,082       | 345 to 370    |
-| loop_open    | 3    | 1,016       | 309 to 378    |
-| trim_dac     | 3    | 961         | 283 to 382    |
-| model_codes  | 3    | 805         | 262 to 280    |
-| pump_stress, pump_start | 6 | 1,507  | 220 to 271    |
-| the rest     | 9    | 143         | up to 100     |
+| Bench        | Runs | Run-seconds | Each run (s)    |
+|--------------|------|-------------|-----------------|
+| trim_search  | 60   | 19,968      | 193 to 474      |
+| loop_m40     | 3    | 7,678       | 1,436 to 4,761  |
+| model_m40    | 3    | 5,958       | 1,855 to 2,054  |
+| loop_m60     | 3    | 4,251       | 1,359 to 1,469  |
+| loop_m10     | 3    | 3,943       | 1,275 to 1,374  |
+| ovp_trip     | 63   | 3,331       | 36 to 72        |
+| power_down   | 3    | 2,971       | 969 to 1,018    |
+| pump_unit    | 3    | 2,651       | 849 to 913      |
+| pump_stress  | 3    | 1,897       | 591 to 687      |
+| pump_start   | 3    | 1,775       | 531 to 644      |
+| loop_open    | 3    | 1,594       | 470 to 571      |
+| model_codes  | 3    | 1,536       | 504 to 525      |
+| trim_dac     | 3    | 1,311       | 369 to 556      |
+| the rest     | 9    | 216         | up to 131       |
 
-The five longest runs were loop_m40 at tt with the cells (2,655 s), model_m40 at ss_cold, tt and ff_hot (1,027, 921 and 911 s) and loop_m60 at ss_cold (848 s). loop_m40 at ss_cold and ff_hot, now with the gate view, took 847 and 817 s against 2,160 and 1,848 s with the cells in the closing run of 7be2923. Against that run the CI grew by 41 minutes. The three settle cycles a bit of the SAR and trim_fused on the SAR's sequence added about 7,800 run-seconds to the trim benches, and model_m40 and model_codes about 3,660. Every other bench also ran 20 to 90 % longer than in that run on the same decks (pump_unit 1,082 against 572 run-seconds, loop_m10 2,399 against 1,831), with the machine at a load of 8, so part of the growth came from the machine rather than from the benches. The faults took 18 minutes against 8, because ovp_divider_skip's 60 runs (1,096 s) and rl2_unit_width's model_codes at three corners (626 s) now share the cores. The main job, `make`, runs loop_m40 at tt with the cells, which took 44 minutes in this run beside the other simulations.
+The longest run was loop_m40 at tt with the cells, 4,761 s, beside eleven other runs from the start of the benches, which ended 5,294 s after they began; model_m40 took 1,855 to 2,054 s a corner. trim_search, which now holds trim_fused's runs too, took 193 to 474 s a sample: raw offset, search and trimmed offset at every corner, and at ss_cold and ff_hot the search at 25 C and, for the samples whose code there differs, the fused bisection. Every row was met, with the figures of section 1. model_codes, whose rows came last, started as the last ovp_trip runs ended and ran for about 9 minutes on three of the eight cores. The project rows of signoff/davgate.toml are now ordered so that model_codes and the pump benches start before ovp_trip's 63 short runs (commit 3c651bb). The CI run of 3c651bb, the same way, took 5,705 s (95 min): build 77 s, pytest 100 s, benches 5,001 s, faults 526 s, both configurations SIGNOFF PASS, with a values table equal to that of 678eec5 line for line. Its longest run was again loop_m40 at tt with the cells, 4,698 s.
+
+The faults started after the benches and took 531 s. signoff gives each of the three planted faults an equal share of the twelve jobs. sar_early_read ended within seconds. ovp_divider_skip ran its 60 patched ovp_trip runs four at a time, at 28 to 56 s each, since the slow ramp now starts below the patched trip, and rl2_unit_width ran model_codes at the three corners at 461 to 499 s each. All three were caught. The main job, `make`, runs loop_m40 at tt with the cells.
+
+KLU in the pump benches cut pump_unit's factor time from 124 to 36 s at tt, but moved its figures (substrate_pct 0.197 against 0.168 %) and pump_stress's mim_start_v (4.74 against 4.22 V). Those runs start from the DC operating point, whose chain nodes rest on leakage, the likely cause (this was not traced further), so the pump benches keep the default solver.

@@ -73,7 +73,7 @@ No device rating may be exceeded in any transient, including start-up, an open A
 | g5v0d10v5 drain-source and drain-bulk, regulating    | 10.5 V | 9.83 V  | vds_m60, vdb_m60, ff_hot       | extracted core |
 | g5v0d10v5 drain-source and drain-bulk, APD2 opened   | 10.5 V | 10.27 V | open_vds at tt, open_vdb at ff_hot | extracted core |
 | g5v0d10v5 drain-source and drain-bulk, power-down    | 10.5 V | 9.50 V  | pd_vds, pd_vdb, ff_hot         | extracted core |
-| g5v0d10v5 gate-source, whole circuit                 | 5.5 V  | 4.81 V  | open_vgs, ss_cold              | extracted core |
+| g5v0d10v5 gate-source, whole circuit                 | 5.5 V  | 4.80 V  | open_vgs and pd_vgs, tt        | extracted core |
 | g5v0d10v5 gate-source, pump started from rest        | 5.5 V  | 5.42 V  | pump_stress_vgs, ss_cold       | schematic      |
 | cap_mim_m3_1, each physical capacitor, whole circuit | 5.0 V  | 4.23 V  | open_mim, ff_hot               | extracted core |
 | cap_mim_m3_1, each physical capacitor, pump alone    | 5.0 V  | 4.56 V  | pump_stress_mim, ff_hot        | schematic      |
@@ -96,10 +96,8 @@ Each figure names the run that made it. The following table gives the runs.
 
 | Run | Command                                                                                              |
 |-----|------------------------------------------------------------------------------------------------------|
-| C   | closing CI run of commit 7be2923 (`.ci/run` on a clean clone, `signoff run` on both configurations) |
-| C2  | closing CI run of commit ed8f21e, the same way; the rows marked C gave the same figures there to the digits shown |
+| C   | closing CI run of commit 678eec5 (`.ci/run` on a clean clone with an empty HOME, `signoff run` on both configurations) |
 | R   | `make records` on commit efef33e (the model with parameters from block simulations) |
-| T   | `signoff sim signoff/davgate.toml trim_search trim_fused --corner tt,ss_cold,ff_hot`, 20 samples a corner, SAR holding each trial three falling edges |
 | Z   | `signoff sim records/records.toml model_start --corner tt` on efef33e (benches/model_circuit.py from BIAS at 0 V for 400 cycles, logic as XSPICE gates) |
 | N   | `make noise` (benches/cmp_noise.sp at tt)                                                            |
 
@@ -108,15 +106,15 @@ In every whole-circuit run the comparator core is its extracted layout (capacita
 | Parameter                                     | Limit             | Min     | Typ            | Max     | Unit | Run | View           |
 |-----------------------------------------------|-------------------|---------|----------------|---------|------|-----|----------------|
 | Gain error, M = 10                            | ±2.5              | -0.30   | 0.28           | 0.80    | %    | C   | extracted core |
-| Gain error, M = 40                            | ±2.5              | -0.12   | 0.35           | 1.09    | %    | C2  | extracted core |
-| Gain error, M = 60 (stretch)                  | ±2.5              | 0.13    | 0.78           | 1.55    | %    | C   | extracted core |
+| Gain error, M = 40                            | ±2.5              | -0.12   | 0.35           | 1.09    | %    | C   | extracted core |
+| Gain error, M = 60 (stretch)                  | ±2.5              | 0.10    | 0.79           | 1.55    | %    | C   | extracted core |
 | BIAS ripple, peak to peak, M = 10             | at most 60        | 27.6    | 30.9           | 32.8    | mV   | C   | extracted core |
-| BIAS ripple, peak to peak, M = 40             | at most 60        | 33.7    | 41.5           | 42.0    | mV   | C2  | extracted core |
-| BIAS ripple, peak to peak, M = 60             | none              | 70.6    | 76.9           | 76.9    | mV   | C   | extracted core |
+| BIAS ripple, peak to peak, M = 40             | at most 60        | 33.7    | 41.5           | 42.0    | mV   | C   | extracted core |
+| BIAS ripple, peak to peak, M = 60             | none              | 73.3    | 76.2           | 76.5    | mV   | C   | extracted core |
 | Total current of VDD and VDD3, M = 40         | at most 1000      |         | 569            |         | uA   | C   | extracted core |
-| Comparator offset before trim                 | none              | -5.5    | -4.6 to 8.0    | 9.2     | mV   | T   | extracted core |
-| Comparator offset after the SAR search        | ±1.5              | -0.93   | -0.78 to 0.78  | 0.78    | mV   | T   | extracted core |
-| Offset with the code searched at 25 C         | ±1.5              | -0.88   | -0.78 to 0.78  | 1.13    | mV   | T   | extracted core |
+| Comparator offset before trim                 | none              | -5.55   | -4.35 to 7.95  | 9.15    | mV   | C   | extracted core |
+| Comparator offset after the SAR search        | ±1.5              | -0.93   | -0.78 to 0.78  | 0.78    | mV   | C   | extracted core |
+| Offset with the code searched at 25 C         | ±1.5              | -0.88   | -0.78 to 0.78  | 1.03    | mV   | C   | extracted core |
 | Trim LSB, mean over the code range            | 0.8 to 1.5        | 1.18    | 1.23           | 1.25    | mV   | C   | extracted core |
 | Trim range, code +31                          | at least 25       | 36.5    | 37.9           | 38.6    | mV   | C   | extracted core |
 | Trim range, code -32                          | at most -25       | -40.0   | -39.3          | -38.1   | mV   | C   | extracted core |
@@ -124,19 +122,19 @@ In every whole-circuit run the comparator core is its extracted layout (capacita
 | Input-referred noise, 1 Hz to 1 GHz, estimate | none              |         | 133            |         | uV rms | N | schematic      |
 | Reference settling after a 1 us VDD ramp      | at most 2.0       | 0.55    | 0.84           | 1.33    | us   | C   | schematic      |
 | Bandgap amplifier phase margin                | at least 45       | 54.4    | 54.4           | 59.0    | deg  | C   | schematic      |
-| Overvoltage trip, slow ramp                   | 10.0 to 10.35     | 10.036  | 10.087 to 10.249 | 10.249 | V   | C   | schematic      |
+| Overvoltage trip, slow ramp                   | 10.0 to 10.35     | 10.038  | 10.089 to 10.247 | 10.247 | V   | C   | schematic      |
 | Peak BIAS, APD2 opened while regulating       | at most 10.5      | 10.23   | 10.27          | 10.27   | V    | C   | extracted core |
 | BIAS overshoot above the trip, APD2 opened    | at most 150       | 22      | 40             | 40      | mV   | C   | extracted core |
 | Pump charge lost to the substrate             | at most 10        | 0.01    | 0.17           | 4.34    | %    | C   | schematic      |
-| Logic setup slack, slow and fast, 5 % derate  | at least 0        |         | 2.83           |         | ns   | C2  | routed netlist |
-| Logic hold slack, slow and fast, 5 % derate   | at least 0        |         | 0.13           |         | ns   | C2  | routed netlist |
-| Model less transistors, gain error at M = 40  | ±1                | 0.21    | 0.21           | 0.71    | points | C2 | model, extracted core |
-| Start-up from BIAS at 8.0 V, M = 40, model    | none              | 0.60    | 0.82           | 0.84    | us   | C2  | model          |
-| Start-up from BIAS at 8.0 V, M = 40, transistors | none           | 0.58    | 0.86           | 1.00    | us   | C2  | extracted core |
-| Gain error at every code, model               | ±2.5              | -0.46   | -0.09 to 1.22  | 1.44    | %    | C2  | model          |
-| Start-up from BIAS at 0 V, M = 40, model      | none              | 2.48    | 2.76           | 3.10    | us   | C2  | model          |
+| Logic setup slack, slow and fast, 5 % derate  | at least 0        |         | 2.83           |         | ns   | C   | routed netlist |
+| Logic hold slack, slow and fast, 5 % derate   | at least 0        |         | 0.13           |         | ns   | C   | routed netlist |
+| Model less transistors, gain error at M = 40  | ±1                | 0.18    | 0.18           | 0.62    | points | C  | model, extracted core |
+| Start-up from BIAS at 8.0 V, M = 40, model    | none              | 0.60    | 0.82           | 0.84    | us   | C   | model          |
+| Start-up from BIAS at 8.0 V, M = 40, transistors | none           | 0.58    | 0.86           | 1.00    | us   | C   | extracted core |
+| Gain error at every code, model               | ±2.5              | -0.61   | -0.09 to 1.22  | 1.44    | %    | C   | model          |
+| Start-up from BIAS at 0 V, M = 40, model      | none              | 2.48    | 2.76           | 3.10    | us   | C   | model          |
 
-The ripple at M = 60 has no limit, because the specification binds ripple in regulation at M = 10 and 40 only. Run C2 is the closing CI run of ed8f21e (`.ci/run` on a clean clone with an empty HOME), in which model_agree and the model_codes rows are met at every corner. The transistors of model_m40 run the logic as XSPICE gates.
+The ripple at M = 60 has no limit, because the specification binds ripple in regulation at M = 10 and 40 only. In run C model_agree and the model_codes rows are met at every corner. The transistors of model_m40 run the logic as XSPICE gates.
 
 ## 5 Gain codes
 
@@ -150,8 +148,8 @@ The GAIN code closes one force switch from A2 to a tap of the RL2 string and one
 | 3         | 20 | 6            | 10.0           | not run                             | 0.50 / 0.21 / 0.13 %                     |
 | 4         | 24 | 5            | 8.33           | not run                             | 0.73 / 0.83 / 0.53 %                     |
 | 5         | 30 | 4            | 6.67           | not run                             | 0.95 / 0.85 / 0.67 %                     |
-| 6         | 40 | 3            | 5.00           | 0.35 % (run C2)                     | 0.65 / 0.65 / 0.45 %                     |
-| 7         | 60 | 2            | 3.33           | 0.78 %                              | 0.74 / 1.25 / 0.74 %                     |
+| 6         | 40 | 3            | 5.00           | 0.35 %                              | 0.65 / 0.65 / 0.45 %                     |
+| 7         | 60 | 2            | 3.33           | 0.79 %                              | 0.74 / 1.25 / 0.74 %                     |
 
 Run R is `make records` on commit efef33e (davgate model records, section 2): model_codes at tt and -20, 25 and 85 C with 1 uA of photocurrent, each code from BIAS = 8.0 V for 200 cycles, on parameters from block simulations of the extracted core and the schematics. Every code holds ±2.5 % on the model, and the widest spread is -0.40 to 1.25 %. Codes 1 to 5 have no transistor run.
 
@@ -208,7 +206,7 @@ The ovp block compares a tap of a compensated 2 MΩ res_high_po divider on BIAS 
 
 | Parameter                                        | Limit          | tt              | ss_cold         | ff_hot          | View           |
 |--------------------------------------------------|----------------|-----------------|-----------------|-----------------|----------------|
-| Trip on a slow BIAS ramp, over the samples       | 10.0 to 10.35 V | 10.087 to 10.249 | 10.081 to 10.231 | 10.036 to 10.219 | schematic     |
+| Trip on a slow BIAS ramp, over the samples       | 10.0 to 10.35 V | 10.089 to 10.247 | 10.079 to 10.229 | 10.038 to 10.217 | schematic     |
 | Peak BIAS with APD2 opened at M = 60             | at most 10.5 V | 10.27           | 10.23           | 10.23           | extracted core |
 | Overshoot above the trip, APD2 opened            | at most 150 mV | 40              | 22              | 37              | extracted core |
 | g5v0d10v5 drain-source, drain-bulk, APD2 opened  | at most 10.5 V | 10.27           | 10.24           | 10.27           | extracted core |
@@ -222,24 +220,24 @@ The comparator is a PMOS-input preamplifier at a 0.2 V common mode, with 80 kΩ 
 | Parameter                              | tt             | ss_cold        | ff_hot         | Limit       |
 |----------------------------------------|----------------|----------------|----------------|-------------|
 | Offset before trim (mV)                | -4.6 to 8.0    | -3.5 to 9.2    | -5.5 to 6.4    | none        |
-| Offset after the SAR search (mV)       | -0.78 to 0.78  | -0.88 to 0.73  | -0.93 to 0.68  | ±1.5        |
-| Offset, code searched at 25 C (mV)     | -0.78 to 0.78  | -0.88 to 1.03  | -0.63 to 1.13  | ±1.5        |
+| Offset after the SAR search (mV)       | -0.78 to 0.78  | -0.88 to 0.73  | -0.93 to 0.63  | ±1.5        |
+| Offset, code searched at 25 C (mV)     | -0.78 to 0.78  | -0.88 to 1.03  | -0.68 to 1.03  | ±1.5        |
 | Trim LSB (mV)                          | 1.23           | 1.25           | 1.18           | 0.8 to 1.5  |
 | Trim range at +31 and -32 (mV)         | 37.9, -39.3    | 38.6, -40.0    | 36.5, -38.1    | ±25         |
 | Preamplifier gain                      | 7.85           | 7.44           | 7.93           | none        |
 
-The wiring of the drawn core adds -0.9 to -3.6 mV of systematic offset at code 0, which the trim removes. In run C, on the logic of 7be2923, the search left -1.125 to 0.625 mV over the three corners, within the limit. Run T, on the SAR that holds each trial for three falling edges, gives the figures above.
+The wiring of the drawn core adds -0.9 to -3.6 mV of systematic offset at code 0, which the trim removes. In the closing CI run of 7be2923, whose SAR held each trial for two falling edges, the search left -1.125 to 0.625 mV over the three corners, within the limit. Run C, with three, gives the figures above.
 
 The input-referred noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. Run N holds CLK low, so the latch stays in reset and the preamplifier is static, with TEST high, code 0 and TP = TN = 0.2 V. It integrates the differential output noise of the preamplifier from 1 Hz to 1 GHz, a band that contains the preamplifier's own pole, and refers it to the input by the static gain that the same deck measures. The source resistors on TP and TN are noiseless, so the figure is the comparator's own with bias_gen's noise included. The following table gives the results.
 
-| Figure                                             | Value              |
-|----------------------------------------------------|--------------------|
-| Static preamplifier gain                           | 7.87               |
-| Preamplifier -3 dB frequency (grid of 20 a decade) | about 35 MHz       |
-| Output noise, 1 Hz to 1 GHz                        | 1046 uV rms        |
-| Input-referred noise, 1 Hz to 1 GHz                | 133 uV rms         |
-| Input-referred density at 1 MHz                    | 18.9 nV/√Hz        |
-| Input-referred density at 10 MHz                   | 17.7 nV/√Hz        |
+| Figure                                                        | Value              |
+|---------------------------------------------------------------|--------------------|
+| Static preamplifier gain                                      | 7.87               |
+| Preamplifier -3 dB frequency, schematic (grid of 20 a decade) | about 35 MHz       |
+| Output noise, 1 Hz to 1 GHz                                   | 1046 uV rms        |
+| Input-referred noise, 1 Hz to 1 GHz                           | 133 uV rms         |
+| Input-referred density at 1 MHz                               | 18.9 nV/√Hz        |
+| Input-referred density at 10 MHz                              | 17.7 nV/√Hz        |
 
 Every one of the 181 noise points was positive and finite, and ngspice's own integrated output (onoise_total, 1045 uV) agrees with the deck's sum. The latch's own noise, its sampling window and the kickback are left out, and the run is on the schematic at tt only, so the figure is a guide to the spread of decisions near the trip point and not a limit.
 
@@ -270,7 +268,7 @@ The following table gives the timing at 50 MHz. The edges are falling edges of C
 | Trim DAC back on TRIM                         | 2                     | 20 ns       |
 | SAR_DONE low                                  | 3                     | 40 ns       |
 
-A full search therefore takes 18 cycles after the synchroniser. The comparator fires on the rising edge and DOUT settles within the following half cycle, so DOUT is read in the CLK-low half (trim_dac reads it 12 ns after the rising edge). Code changes on TRIM settle in the preamplifier with about 5.7 ns, so a new TRIM code needs 30 ns before its decisions are read (DR28 of the davgate design review).
+A full search therefore takes 18 cycles after the synchroniser. The comparator fires on the rising edge and DOUT settles within the following half cycle, so DOUT is read in the CLK-low half (trim_dac reads it 12 ns after the rising edge). On the drawn core the preamplifier settles after a code change with a time constant of about 17 ns at ss_cold (Design failures, section 3, item 13). A new TRIM code must therefore be held for at least 120 ns (six cycles at 50 MHz) before its decisions are read, which at that time constant leaves about 0.05 LSB of a full-scale step of 63 codes. The search's own 50 ns hold is shorter, and its result is judged by the offset after the SAR search in section 9.
 
 ## 11 Plots
 

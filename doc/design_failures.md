@@ -30,7 +30,7 @@ Each note gives what failed, its cause and the fix, in the order met.
 2. Trim steering switches in triode carried the drain capacitance of each group (about 20 fF for the 32-unit group) to the output chosen by the code, and latch kickback then gave code steps of 0.4 to 3.2 mV. Fix: the switch gates are driven to a cascode bias of about 0.65 V, so a closed switch sits in saturation.
 3. The shared clocked tail of the latch floated near 1 V during reset and kicked both preamp outputs up by about 0.3 V on firing, which pushed the cascodes out of saturation and gave non-monotonic steps at ff_hot. Fix: input sources tied to VDD, with a clock switch on each drain.
 4. An lvt dummy switch held off with gate and source at VDD leaked about 0.3 uA at ff_hot, a 20 mV preamp offset. Fix: its source is tied to its drain.
-5. At 0.1 ns transient steps the latch decisions followed numerical error for inputs within a few millivolts of the trip. Fix: the trim benches hold the step to 20 ps.
+5. At 0.1 ns transient steps the latch decisions followed numerical error for inputs within a few millivolts of the trip. Fix: the trim benches held the step to 20 ps, and now hold it to 50 ps with trtol at 1 (item 16).
 6. The raw offset at ff_hot had a sigma of 7.0 mV over 20 samples (-20.6 to 8.8 mV), against 2.0 mV at tt. The preamplifier was not the cause, because its static gain is about 8 at tt, ss_cold and ff_hot alike (trim_dac now prints it as preamp_gain), and sample 4 (-20.6 mV) has only -1.0 mV of static preamplifier offset (a DC sweep of TP with the latch held in reset). At firing, the charge held at VDD on top_p and top_n is shared onto the latch nodes and at ff_hot lifts them close to the threshold of the NMOS cross-coupled pair, so that pair regenerates before the input currents have integrated a difference. A 10 mV source in series with the gate of one device of the NMOS pair (nominal devices, bisection as in trim_search) moved the trip by 5.5 mV at ff_hot against 2.3 mV at tt. Fix: the NMOS pair goes from 2/0.5 to 4/1, which cuts that shift to 1.8 mV at ff_hot and halves the pair's mismatch. The raw offset at ff_hot is then -6.3 to 1.2 mV with a sigma of 2.4 mV over the same 20 samples (trim_search), and at ss_cold the latch nodes split by VDD/2 1.24 ns after the clock edge with 1 mV of overdrive, against 0.74 ns before.
 7. The switch drivers (cmp_core_inv_cas) tied their NMOS bodies to VSS inside the subcircuit, but VSS was not among its ports, so each body was a floating node of its own. The first LVS of the drawn core found it. Fix: VSS is a port of cmp_core_inv_cas and every driver connects it.
 8. The first drawn core ran every differential net on adjacent metal3 tracks in name order and on one metal4 spine beside the array. latch_n picked up 7 fF from clk_n against 1 fF on latch_p, and outn 33 fF from latch_p, so the latch decided latch_p high after its first cycle whatever the input, and every trip point of trim_dac sat at the -60 mV end of the search (extracted core, tt). Fix: the comparator's nets run between VSS shield tracks and on widely spaced spine columns, the latch halves are mirrored, twin tracks start and end together, and the SR latch and clock inverter sit in the latch rows.
@@ -40,7 +40,8 @@ Each note gives what failed, its cause and the fix, in the order met.
 12. Attempt 1 on item 11, kept in attempt 2 (item 13): a scratch copy of the core fed cas from two more mirror devices on IBP (8 uA in all) into a 32/4 diode in two 16/4 halves (one 32 um device broke LU.2), and made the drivers' pull-downs nfet_01v8_lvt 0.84/0.15, because the standard device, with its source at cas and its body at VSS, took over 40 ns to pull a drawn gate net of about 65 fF down at ss_cold. cas then sat 2 to 9 mV above its static value at each decision on the extracted core, against 63 to 296 mV before, and the drawn copy passed DRC and LVS, with trim_dac at tt still at 1.225 mV a code and +37.9 and -39.3 mV of range. On the schematic the SAR found the static code in every run that finished (3 samples at tt, 1 at ss_cold; two stopped on ngspice's gmin-stepping warning, which the bench now accepts). On the extracted copy it still landed 0 to 3 codes low at every corner (offset after trim -3.53 to -1.08 mV at tt, -2.63 to -0.38 mV at ff_hot, 3 samples, `signoff sim` of a scratch configuration with both benches). With cas and IBT held by ideal sources, tt sample 1 still landed on -1 against 2. The second cause is the wiring: the gate nets couple 6 to 14 fF into the group nets on shared metal3 tracks (gate_p3 to group3 14.2 fF, gate_ph to group2 12.5 fF), so a falling gate pulls up to 15 fC from a group of a few units, which its own current needs about 70 ns to restore. Raising SEARCH moved the preamplifier output by about -17 mV where +4 mV was due. The next attempt is to run the group nets between VSS shields, or beside both of their own gate nets so that the two edges cancel, together with the cas fix, and to rerun the extracted SAR bench at every corner.
 13. Attempt 2 on item 11 kept the cas fix of item 12 and found that the coupling into the group nets came from the metal4 jumper columns, not from the metal3 tracks. Over the whole trim array the column of each group net stood 0.4 um from that of a gate net (group3 beside gate_p3, group2 beside gate_ph, group_fixed beside gate_n4). Fix: the column of every group net (group0 to group5, group_fixed, group_half, half_mid) runs between two metal4 shield columns on VDD, the one rail that every trim channel carries, and neighbouring groups share a shield. The largest coupling from a gate net into a group net fell from 14.2 to 0.5 fF, and the sum over all gate nets into one group to at most 5.1 fF (group5, from gate columns that cross its metal3 tracks), while each group gained 6 to 22 fF to the shields (`signoff extract`). The drawn core stays DRC and LVS clean, and trim_dac gives 1.225, 1.249 and 1.184 mV a code at tt, ss_cold and ff_hot. In a scratch configuration with the SAR benches, trim_search.py gave offsets after trim of -1.125 to 0.625 mV at tt and -0.875 to 0.575 mV at ss_cold over 20 samples, and -0.625 to 0.125 mV at ff_hot over 3. One ss_cold sample stopped because a raw-bisection trial 0.1 mV from the trip point left DEC at 1.18 V at the read, so benches/trim_common.py now takes a trial's decision at half the supply and accepts an unsettled level, or a decision against the order of the others, within 0.2 mV of the trip point only. The SAR still lands one code below the nearest one on some samples (code 1 against 2 at tt sample 3, -2 against -1 at ss_cold sample 2), inside the rows' limits. At those deciding trials the preamplifier output was 0.3 to 0.6 mV (input-referred) from its static value, because it relaxes with a time constant of about 17 ns at ss_cold, and cas still jumps 68 to 116 mV at each code change and is back within 8 mV at each decision. The share of each in that error was not separated.
 14. The seeded bisections first took the latch's share of the trip point as -3.3 mV with a 3.2 mV margin, from nine samples of the core before the shields. On the shielded core the share spans -3.7 to +1.4 mV, and 8 of the first 36 samples of trim_search.py found every simulated trial low and printed no figure. Fix: the seed takes -1.75 mV and the raw and fused margins 4.5 mV, and all 60 samples bracketed in the closing CI run of 7be2923.
-15. Attempt 3 on item 11: the SAR holds each trial three falling edges (50 ns) rather than two. On the SAR's own sequence, trim_fused (benches/trim_fused.py, search at 25 C, the code on TRIM at the corner's temperature) then gave -0.875 to 1.125 mV over 60 samples, and ss_cold sample 10 moved from code 1 (-1.725 mV) to code 2 (-0.325 mV). offset_trimmed gave -0.925 to 0.775 mV over the same samples (`signoff sim` of trim_search and trim_fused at tt, ss_cold and ff_hot with 20 samples, the shielded core of item 13). The search now takes 413 ns against 293 ns, about 55 s a run on an idle core, and the static deck benches/trim_fused.sp is gone.
+15. Attempt 3 on item 11: the SAR holds each trial three falling edges (50 ns) rather than two. On the SAR's own sequence, trim_fused (then a bench of its own, search at 25 C, the code on TRIM at the corner's temperature) then gave -0.875 to 1.125 mV over 60 samples, and ss_cold sample 10 moved from code 1 (-1.725 mV) to code 2 (-0.325 mV). offset_trimmed gave -0.925 to 0.775 mV over the same samples (`signoff sim` of trim_search and trim_fused at tt, ss_cold and ff_hot with 20 samples, the shielded core of item 13). The search now takes 413 ns against 293 ns, about 55 s a run on an idle core, and the static deck benches/trim_fused.sp is gone.
+16. The trim benches spent about 1,560 time points on each 30.7 ns trial at the 20 ps limit, and trim_search and trim_fused took 46 % of the run-seconds of the closing CI run of ed8f21e. trtol at 1 with a 100 ps limit gave the trip point of the 20 ps limit within 0.01 mV at tt sample 3, but 2.00 against 1.85 mV at ss_cold sample 2, where a 10 ps limit at trtol 1 gave 1.85 mV. Fix: trtol at 1, a 50 ps limit and KLU, about 680 time points a trial, which gave 1.855 mV at ss_cold sample 2 and the 10 ps reference's -3.372 mV at ss_cold sample 1 (bisections to 0.01 mV on the trial deck). trim_search at ss_cold over 8 samples (`signoff sim ... --samples 8`) then gave the same codes and offsets as the 20 ps benches of the CI run of 9abb95b, but for sample 1: -3.35 against -3.45 mV before trim and 0.125 against 0.075 mV after. Its trial at -3.4 mV lies 0.03 mV from the trip point and decided low with KLU at 20 ps as well. A sample took about 130 s against about 380 s beside seven other runs. trim_dac takes the same settings and gave the same figures at ss_cold as in that run (1.24884 mV a code, +38.643 and -40.034 mV of range). In the CI run of 4fac1a7 the search deck with KLU failed true gmin stepping before source stepping converged at ss_cold samples 10, 14 and 18 of trim_search and 1, 11 and 16 of trim_fused, which the benches reject as a fault of the run, so those rows lacked three samples at ss_cold. Without KLU the same six decks converged by dynamic gmin stepping. Fix: the search deck keeps the default solver, and the static decks keep KLU, whose operating points converged in every sample of that run. trim_search and trim_fused at ss_cold then gave a figure at each of the 20 samples (after the search -0.875 to 0.725 mV, with the code searched at 25 C -0.875 to 1.025 mV; `signoff sim signoff/davgate.toml trim_search trim_fused --corner ss_cold`).
 
 ## 4 Pump start
 
