@@ -25,7 +25,9 @@ PLATFORM = "sky130hd"
 DESIGN = "davgate_ctrl"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
-TIMEOUT_S = 600
+# Under the ctrl_flow bench's 20 minutes of the macro's sign-off, so that
+# the flow's own log is named when it runs long
+TIMEOUT_S = 1080
 
 
 class FlowError(RuntimeError):
