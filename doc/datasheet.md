@@ -96,7 +96,7 @@ Each figure names the run that made it. The following table gives the runs.
 
 | Run | Command                                                                                              |
 |-----|------------------------------------------------------------------------------------------------------|
-| C   | closing CI run of commit 678eec5 (`.ci/run` on a clean clone with an empty HOME, `signoff run` on both configurations) |
+| C   | closing CI run of commit 5250692 (`.ci/run` on a clean clone with an empty HOME, `signoff run` on both configurations) |
 | R   | `make records` on commit efef33e (the model with parameters from block simulations) |
 | Z   | `signoff sim records/records.toml model_start --corner tt` on efef33e (benches/model_circuit.py from BIAS at 0 V for 400 cycles, logic as XSPICE gates) |
 | N   | `make noise` (benches/cmp_noise.sp at tt)                                                            |

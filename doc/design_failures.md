@@ -41,7 +41,7 @@ Each note gives what failed, its cause and the fix, in the order met.
 13. Attempt 2 on item 11 kept the cas fix of item 12 and found that the coupling into the group nets came from the metal4 jumper columns, not from the metal3 tracks. Over the whole trim array the column of each group net stood 0.4 um from that of a gate net (group3 beside gate_p3, group2 beside gate_ph, group_fixed beside gate_n4). Fix: the column of every group net (group0 to group5, group_fixed, group_half, half_mid) runs between two metal4 shield columns on VDD, the one rail that every trim channel carries, and neighbouring groups share a shield. The largest coupling from a gate net into a group net fell from 14.2 to 0.5 fF, and the sum over all gate nets into one group to at most 5.1 fF (group5, from gate columns that cross its metal3 tracks), while each group gained 6 to 22 fF to the shields (`signoff extract`). The drawn core stays DRC and LVS clean, and trim_dac gives 1.225, 1.249 and 1.184 mV a code at tt, ss_cold and ff_hot. In a scratch configuration with the SAR benches, trim_search.py gave offsets after trim of -1.125 to 0.625 mV at tt and -0.875 to 0.575 mV at ss_cold over 20 samples, and -0.625 to 0.125 mV at ff_hot over 3. One ss_cold sample stopped because a raw-bisection trial 0.1 mV from the trip point left DEC at 1.18 V at the read, so benches/trim_common.py now takes a trial's decision at half the supply and accepts an unsettled level, or a decision against the order of the others, within 0.2 mV of the trip point only. The SAR still lands one code below the nearest one on some samples (code 1 against 2 at tt sample 3, -2 against -1 at ss_cold sample 2), inside the rows' limits. At those deciding trials the preamplifier output was 0.3 to 0.6 mV (input-referred) from its static value, because it relaxes with a time constant of about 17 ns at ss_cold, and cas still jumps 68 to 116 mV at each code change and is back within 8 mV at each decision. The share of each in that error was not separated.
 14. The seeded bisections first took the latch's share of the trip point as -3.3 mV with a 3.2 mV margin, from nine samples of the core before the shields. On the shielded core the share spans -3.7 to +1.4 mV, and 8 of the first 36 samples of trim_search.py found every simulated trial low and printed no figure. Fix: the seed takes -1.75 mV and the raw and fused margins 4.5 mV, and all 60 samples bracketed in the closing CI run of 7be2923.
 15. Attempt 3 on item 11: the SAR holds each trial three falling edges (50 ns) rather than two. On the SAR's own sequence, trim_fused (then a bench of its own, search at 25 C, the code on TRIM at the corner's temperature) then gave -0.875 to 1.125 mV over 60 samples, and ss_cold sample 10 moved from code 1 (-1.725 mV) to code 2 (-0.325 mV). offset_trimmed gave -0.925 to 0.775 mV over the same samples (`signoff sim` of trim_search and trim_fused at tt, ss_cold and ff_hot with 20 samples, the shielded core of item 13). The search now takes 413 ns against 293 ns, about 55 s a run on an idle core, and the static deck benches/trim_fused.sp is gone.
-16. The trim benches spent about 1,560 time points on each 30.7 ns trial at the 20 ps limit, and trim_search and trim_fused took 46 % of the run-seconds of the closing CI run of ed8f21e. trtol at 1 with a 100 ps limit gave the trip point of the 20 ps limit within 0.01 mV at tt sample 3, but 2.00 against 1.85 mV at ss_cold sample 2, where a 10 ps limit at trtol 1 gave 1.85 mV. Fix: trtol at 1, a 50 ps limit and KLU, about 680 time points a trial, which gave 1.855 mV at ss_cold sample 2 and the 10 ps reference's -3.372 mV at ss_cold sample 1 (bisections to 0.01 mV on the trial deck). trim_search at ss_cold over 8 samples (`signoff sim ... --samples 8`) then gave the same codes and offsets as the 20 ps benches of the CI run of 9abb95b, but for sample 1: -3.35 against -3.45 mV before trim and 0.125 against 0.075 mV after. Its trial at -3.4 mV lies 0.03 mV from the trip point and decided low with KLU at 20 ps as well. A sample took about 130 s against about 380 s beside seven other runs. trim_dac takes the same settings and gave the same figures at ss_cold as in that run (1.24884 mV a code, +38.643 and -40.034 mV of range). In the CI run of 4fac1a7 the search deck with KLU failed true gmin stepping before source stepping converged at ss_cold samples 10, 14 and 18 of trim_search and 1, 11 and 16 of trim_fused, which the benches reject as a fault of the run, so those rows lacked three samples at ss_cold. Without KLU the same six decks converged by dynamic gmin stepping. Fix: the search deck keeps the default solver, and the static decks keep KLU, whose operating points converged in every sample of that run. trim_search and trim_fused at ss_cold then gave a figure at each of the 20 samples (after the search -0.875 to 0.725 mV, with the code searched at 25 C -0.875 to 1.025 mV; `signoff sim signoff/davgate.toml trim_search trim_fused --corner ss_cold`).
+16. The trim benches spent about 1,560 time points on each 30.7 ns trial at the 20 ps limit, and trim_search and trim_fused took 46 % of the run-seconds of the closing CI run of ed8f21e. trtol at 1 with a 100 ps limit gave the trip point of the 20 ps limit within 0.01 mV at tt sample 3, but 2.00 against 1.85 mV at ss_cold sample 2, where a 10 ps limit at trtol 1 gave 1.85 mV. Fix: trtol at 1, a 50 ps limit and KLU, about 680 time points a trial, which gave 1.855 mV at ss_cold sample 2 and the 10 ps reference's -3.372 mV at ss_cold sample 1 (bisections to 0.01 mV on the trial deck). trim_search at ss_cold over 8 samples (`signoff sim ... --samples 8`) then gave the same codes and offsets as the 20 ps benches in a CI run on this machine (a commit that did not land), but for sample 1: -3.35 against -3.45 mV before trim and 0.125 against 0.075 mV after. Its trial at -3.4 mV lies 0.03 mV from the trip point and decided low with KLU at 20 ps as well. A sample took about 130 s against about 380 s beside seven other runs. trim_dac takes the same settings and gave the same figures at ss_cold as in that run (1.24884 mV a code, +38.643 and -40.034 mV of range). In the next such CI run (a commit that did not land either) the search deck with KLU failed true gmin stepping before source stepping converged at ss_cold samples 10, 14 and 18 of trim_search and 1, 11 and 16 of trim_fused, which the benches reject as a fault of the run, so those rows lacked three samples at ss_cold. Without KLU the same six decks converged by dynamic gmin stepping. Fix: the search deck keeps the default solver, and the static decks keep KLU, whose operating points converged in every sample of that run. trim_search and trim_fused at ss_cold then gave a figure at each of the 20 samples (after the search -0.875 to 0.725 mV, with the code searched at 25 C -0.875 to 1.025 mV; `signoff sim signoff/davgate.toml trim_search trim_fused --corner ss_cold`).
 
 ## 4 Pump start
 
