@@ -487,6 +487,9 @@ def analysis_temperatures(text):
 
 
 def check_temperatures(name, text, expected):
-    found = analysis_temperatures(text)
+    check_temperature_list(name, analysis_temperatures(text), expected)
+
+
+def check_temperature_list(name, found, expected):
     if not found or any(abs(value - expected) > 0.01 for value in found):
         raise BenchError(f"{name}: analyses at {sorted(set(found))} C, expected {expected:g} C")

@@ -55,8 +55,7 @@ def held_offset(setting, options, name, code, latch_share_mv, supply, checks, ch
         if not temperatures or abs(temperatures[0] - check_temp) > 0.01:
             raise common.BenchError(f"{name}: the check point ran at {temperatures[:1]} C, not {check_temp:g} C")
         temperatures = temperatures[1:]
-    common.check_temperatures(name, "\n".join(f"Doing analysis at TEMP = {value}" for value in temperatures),
-                              setting.temp)
+    common.check_temperature_list(name, temperatures, setting.temp)
     checks[name] = common.one_value(text, "preamp_op_mv")
     if abs(common.one_value(text, "supply_v") - supply) > 1e-6:
         raise common.BenchError(f"{name}: the supply differs from the raw run's")
